@@ -1,0 +1,3 @@
+from dacprims.errors import DacprimsError, DeviceError, KitError, PlacementError
+
+__all__ = ["DacprimsError", "DeviceError", "KitError", "PlacementError"]

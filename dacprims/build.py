@@ -1,0 +1,111 @@
+import argparse
+import os
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from dacprims import kits
+from dacprims.devices import Batch
+from dacprims.errors import DacprimsError
+from dacprims.primitives import current_mirror, diff_pair, guard_ring
+from dacprims.route import Drawing
+from dacprims.schematic import read_subckt, unit_size
+
+
+def _diff_pair(drawing, batch, instances):
+    w, l, count = unit_size(instances, "XA")
+    diff_pair(drawing, batch, w=w, l=l, units=count)
+
+
+def _mirror(kind):
+    def build(drawing, batch, instances):
+        w, l, reference = unit_size(instances, "XR")
+        _, _, output = unit_size(instances, "XO")
+        if output % reference:
+            raise DacprimsError(f"{output} output units are no whole multiple of {reference} reference units")
+        current_mirror(drawing, batch, w=w, l=l, reference=reference, ratio=output // reference, kind=kind)
+    return build
+
+
+def _guard_ring(drawing, batch, instances):
+    w, l, count = unit_size(instances, "XA")
+    group = diff_pair(drawing, batch, w=w, l=l, units=count, body="vss", ring=False)
+    guard_ring(drawing, group)
+
+
+CELLS = {
+    "sky130": {
+        "diff_pair": _diff_pair,
+        "current_mirror_n": _mirror("nmos"),
+        "current_mirror_p": _mirror("pmos"),
+        "guard_ring": _guard_ring,
+    },
+}
+
+
+def sizes_of(kit_name, cell, netlists):
+    return read_subckt(Path(netlists) / f"{cell}.spice", cell)[1]
+
+
+def build(kit_name, cells, out, netlists, batch=None):
+    """Draw each cell into out/CELL.gds. Either every cell is written or none is."""
+    kit = kits.load(kit_name)
+    known = CELLS[kit_name]
+    for cell in cells:
+        if cell not in known:
+            raise DacprimsError(f"no cell {cell} on {kit_name}")
+    batch = batch or Batch(kit_name)
+    instances = {cell: sizes_of(kit_name, cell, netlists) for cell in cells}
+
+    # every device the schematics name, in one generator run
+    start = time.monotonic()
+    kinds = {model: kind for kind, model in kit.DEVICES.items()}
+    for cell in cells:
+        for instance in instances[cell].values():
+            if instance.model in kinds:
+                batch.ask(kinds[instance.model], w=instance.params["w"], l=instance.params["l"])
+    batch.generate()
+    generated = time.monotonic()
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=out, prefix=".part-") as scratch:
+        written = []
+        for cell in cells:
+            layout = db.Layout()
+            layout.dbu = 0.001
+            top = layout.create_cell(cell)
+            known[cell](Drawing(layout, top, kit), batch, instances[cell])
+            path = Path(scratch) / f"{cell}.gds"
+            layout.write(str(path))
+            written.append(path)
+        for path in written:
+            os.replace(path, out / path.name)
+    drawn = time.monotonic()
+    return batch, generated - start, drawn - generated
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dacprims.build")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--netlists", required=True)
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        cells = args.cells or list(CELLS.get(args.kit, {}))
+        batch, generation, drawing = build(args.kit, cells, args.out, args.netlists)
+    except DacprimsError as error:
+        print(f"dacprims: {error}", file=sys.stderr)
+        return 1
+    print(f"devices: {len(batch.requests)} asked, {batch.hits} cached, "
+          f"{batch.processes} generator run(s), {generation:.1f} s")
+    print(f"layout: {len(cells)} cell(s) drawn in {drawing:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from dacprims import kits
+from dacprims.errors import DeviceError
+
+CACHE = Path(os.environ.get("DACPRIMS_BUILD", "build")) / "devices"
+
+MAGIC_SCRIPT = r"""
+proc same_value {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} {
+        return [expr {abs($a - $b) < 1e-9}]
+    }
+    return [expr {$a eq $b}]
+}
+
+proc make_device {key library type asked out} {
+    set parameters [magic::gencell_defaults $type $library $asked]
+    if {[catch {set checked [${library}::${type}_check $parameters]} message]} {
+        puts "DACPRIMS REFUSED $key $message"
+        return
+    }
+    foreach {name value} $asked {
+        if {![dict exists $checked $name]} {
+            puts "DACPRIMS REFUSED $key unknown parameter $name"
+            return
+        }
+        if {![same_value [dict get $checked $name] $value]} {
+            puts "DACPRIMS REFUSED $key $name=$value changed to [dict get $checked $name]"
+            return
+        }
+    }
+    set cellname ${type}_${key}
+    cellname create $cellname
+    pushstack $cellname
+    set failed [catch {${library}::${type}_draw $checked} message]
+    popstack
+    if {$failed} {
+        puts "DACPRIMS REFUSED $key draw failed: $message"
+        return
+    }
+    load $cellname
+    gds write $out
+    puts "DACPRIMS WROTE $key"
+}
+"""
+
+
+@dataclass(frozen=True)
+class Request:
+    kit: str
+    kind: str
+    params: tuple
+
+    @classmethod
+    def make(cls, kit, kind, **params):
+        values = {name: round(value, 4) if isinstance(value, float) else value for name, value in params.items()}
+        return cls(kit, kind, tuple(sorted(values.items())))
+
+    @property
+    def key(self):
+        text = json.dumps([self.kit, self.kind, self.params])
+        return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+    def describe(self):
+        values = " ".join(f"{name}={value}" for name, value in self.params)
+        return f"{self.kit} {self.kind} ({values})"
+
+
+@dataclass
+class Batch:
+    kit: str
+    requests: dict = field(default_factory=dict)
+    processes: int = 0
+    hits: int = 0
+    seconds: float = 0.0
+
+    def ask(self, kind, **params):
+        request = Request.make(self.kit, kind, **params)
+        self.requests.setdefault(request.key, request)
+        return request
+
+    def path(self, request):
+        return CACHE / request.kit / f"{request.key}.gds"
+
+    def generate(self):
+        start = time.monotonic()
+        missing = [r for r in self.requests.values() if not self.path(r).exists()]
+        self.hits += len(self.requests) - len(missing)
+        if missing:
+            self._run_magic(missing)
+            self.processes += 1
+        self.seconds += time.monotonic() - start
+
+    def _run_magic(self, requests):
+        kit = kits.load(self.kit)
+        magicrc = kits.pdk_root() / kit.MAGICRC
+        if shutil.which("magic") is None:
+            raise DeviceError("magic is not on PATH; device generation needs it")
+        with tempfile.TemporaryDirectory(prefix="dacprims-magic-") as scratch:
+            scratch = Path(scratch)
+            lines = [MAGIC_SCRIPT]
+            for request in requests:
+                asked = dict(kit.UNIT_OPTIONS)
+                asked.update(dict(request.params))
+                device = kit.DEVICES[request.kind]
+                pairs = " ".join(f"{name} {value}" for name, value in asked.items())
+                lines.append(
+                    f"make_device {request.key} {kit.GENERATOR_LIBRARY} {device} "
+                    f"{{{pairs}}} {scratch / (request.key + '.gds')}"
+                )
+            lines.append("quit -noprompt")
+            script = scratch / "generate.tcl"
+            script.write_text("\n".join(lines) + "\n")
+            run = subprocess.run(
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
+                cwd=scratch, capture_output=True, text=True, timeout=600,
+            )
+            output = run.stdout + run.stderr
+            refused = {}
+            for line in output.splitlines():
+                if line.startswith("DACPRIMS REFUSED "):
+                    key, _, message = line[len("DACPRIMS REFUSED "):].partition(" ")
+                    refused[key] = message
+            if refused:
+                text = "; ".join(
+                    f"{self.requests[key].describe()}: {message}" for key, message in refused.items()
+                )
+                raise DeviceError(f"the device generator refused {text}")
+            if run.returncode != 0:
+                raise DeviceError(f"magic exited with {run.returncode}:\n{output[-2000:]}")
+            for request in requests:
+                written = scratch / f"{request.key}.gds"
+                if not written.exists():
+                    raise DeviceError(f"no layout came back for {request.describe()}")
+                check_not_empty(written, request)
+            for request in requests:
+                target = self.path(request)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copyfile(scratch / f"{request.key}.gds", target.with_suffix(".part"))
+                target.with_suffix(".part").replace(target)
+                target.with_suffix(".json").write_text(
+                    json.dumps({"kit": request.kit, "kind": request.kind, "params": dict(request.params)}) + "\n"
+                )
+
+    def cell(self, layout, request):
+        path = self.path(request)
+        if not path.exists():
+            raise DeviceError(f"{request.describe()} was asked for after the batch was generated")
+        source = db.Layout()
+        source.read(str(path))
+        top = source.top_cell()
+        if layout.has_cell(top.name):
+            return layout.cell(top.name)
+        cell = layout.create_cell(top.name)
+        cell.copy_tree(top)
+        return cell
+
+
+def check_not_empty(path, request):
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].bbox().empty():
+        raise DeviceError(f"the device generator gave an empty cell for {request.describe()}")
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise DeviceError(f"unexpected database unit {layout.dbu} in the layout of {request.describe()}")

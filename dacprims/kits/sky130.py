@@ -1,0 +1,81 @@
+NAME = "sky130"
+PDK_FOLDER = "sky130A"
+GRID = 5
+ISOLATION = "dnwell"
+
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+GENERATOR_LIBRARY = "sky130"
+
+DEVICES = {
+    "nmos": "sky130_fd_pr__nfet_01v8",
+    "pmos": "sky130_fd_pr__pfet_01v8",
+}
+
+# drawn layers (gds layer, datatype)
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+
+PIN_LAYERS = {
+    "li": ((67, 16), (67, 5)),
+    "met1": ((68, 16), (68, 5)),
+    "met2": ((69, 16), (69, 5)),
+    "met3": ((70, 16), (70, 5)),
+}
+
+# metal stack from li up; each cut joins the layer below to the one above
+STACK = ["li", "met1", "met2", "met3"]
+CUTS = {
+    ("li", "met1"): "mcon",
+    ("met1", "met2"): "via1",
+    ("met2", "met3"): "via2",
+}
+
+# all values in nm
+RULES = {
+    "licon": {"size": 170, "space": 170},
+    "mcon": {"size": 170, "space": 190},
+    "via1": {"size": 150, "space": 170},
+    "via2": {"size": 200, "space": 200},
+    # enclosure of each cut by (lower, upper) metal, all round
+    "enclosure": {
+        "mcon": (0, 60),
+        "via1": (85, 85),
+        "via2": (85, 65),
+    },
+    "width": {"li": 170, "met1": 140, "met2": 140, "met3": 300},
+    "space": {"li": 170, "met1": 140, "met2": 140, "met3": 300},
+    "tap_licon_enclosure": 120,
+    "implant_tap_enclosure": 125,
+    "li_licon_enclosure": 80,
+    "nwell_tap_enclosure": 180,
+    "nwell_pdiff_enclosure": 180,
+    "nwell_ndiff_space": 340,
+    "nwell_ptap_space": 130,
+    "diff_tap_space": 270,
+    "dnwell_width": 3000,
+    "nwell_dnwell_outside": 400,
+    "nwell_dnwell_inside": 1030,
+    "nwell_width": 840,
+    "dnwell_nwell_space": 4500,
+}
+
+MOS_MIN = {"w": 0.42, "l": 0.15}
+
+# magic generator parameters for one unit: one finger, no own guard ring,
+# gate contact on top only, metal1 over source and drain
+UNIT_OPTIONS = {"nf": 1, "guard": 0, "topc": 1, "botc": 0, "full_metal": 1}

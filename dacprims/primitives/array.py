@@ -1,0 +1,225 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from dacprims.errors import PlacementError
+from dacprims.primitives.taps import tap_ring
+
+TRACK = 300
+TRACK_SPACE = 200
+STRAP = 400
+STRAP_PITCH = 800
+ROW_GAP = 400
+STRAP_MIN_LENGTH = 600
+RING_MARGIN = 600
+
+
+@dataclass(frozen=True)
+class Unit:
+    """Nets of one unit device: gate, left diffusion, right diffusion."""
+    gate: str
+    left: str
+    right: str
+
+
+@dataclass
+class Terminals:
+    bbox: db.Box
+    diff: db.Box
+    left: db.Box
+    right: db.Box
+    gate: db.Box
+    poly: db.Box
+
+
+@dataclass
+class Array:
+    units: db.Box
+    inner: db.Box
+    ring: object = None
+    ties: list = field(default_factory=list)
+    centres: dict = field(default_factory=dict)
+
+
+def terminals(layout, cell, kit):
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
+
+    diff = region("diff").bbox()
+    metal = [polygon.bbox() for polygon in region("met1").each()]
+    middle = diff.center().y
+    strips = sorted((b for b in metal if b.bottom < middle < b.top), key=lambda b: b.left)
+    gates = [b for b in metal if b.bottom >= diff.top]
+    if len(strips) != 2 or len(gates) != 1:
+        raise PlacementError(f"device {cell.name} does not have one source, one drain and one gate contact")
+    return Terminals(cell.bbox(), diff, strips[0], strips[1], gates[0], region("poly").bbox())
+
+
+def ceil_to(value, step):
+    return -(-value // step) * step
+
+
+def spread(low, high, count, pitch):
+    """Centres of count tracks between low and high, at least pitch apart."""
+    if count == 1:
+        return [(low + high) // 2 // 5 * 5]
+    step = (high - low) // (count - 1) // 5 * 5
+    if step < pitch:
+        raise PlacementError(
+            f"the unit is too narrow for {count} tracks: {high - low} nm between the outer ones"
+        )
+    return [low + i * step for i in range(count)]
+
+
+def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None, ring=True):
+    """Rows of unit devices, one track per net over every row, straps beside the rows.
+
+    rows are strings of unit letters, top row first; meaning maps each letter to a Unit.
+    sides maps every net to "left", "right", "axis" or "ring" (the body net, strapped to the tap ring).
+    """
+    kit = drawing.kit
+    layout = drawing.layout
+    request = batch.ask(kind, w=w, l=l)
+    cell = batch.cell(layout, request)
+    unit = terminals(layout, cell, kit)
+    rules = kit.RULES
+    pad = rules["via1"]["size"] + 2 * rules["enclosure"]["via1"][0]
+
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise PlacementError("every row of an array must hold the same number of units")
+    for letter in set("".join(rows)):
+        if letter not in meaning:
+            raise PlacementError(f"unit letter {letter!r} has no meaning")
+
+    # horizontal pitch: diffusion space, via pad space, poly space
+    strip_left = unit.left.center().x
+    strip_right = unit.right.center().x
+    pitch_x = max(
+        unit.diff.width() + rules["diff_tap_space"],
+        strip_right - strip_left + pad + rules["space"]["met1"],
+        unit.poly.width() + 210,
+        unit.bbox.width(),
+    )
+    pitch_x = ceil_to(pitch_x, 10)
+
+    diffusion_nets = []
+    gate_nets = []
+    for row in rows:
+        for letter in row:
+            u = meaning[letter]
+            for net in (u.left, u.right):
+                if net not in diffusion_nets:
+                    diffusion_nets.append(net)
+            if u.gate not in gate_nets:
+                gate_nets.append(u.gate)
+    for net in diffusion_nets + gate_nets:
+        if net not in sides:
+            raise PlacementError(f"net {net} has no side for its strap")
+
+    track_pitch = TRACK + TRACK_SPACE
+    low = max(unit.left.bottom, unit.right.bottom) + pad // 2
+    high = min(unit.left.top, unit.right.top) - pad // 2
+    diffusion_y = dict(zip(diffusion_nets, spread(low, high, len(diffusion_nets), track_pitch)))
+    first_gate = max(unit.bbox.top, unit.gate.top) + TRACK_SPACE + TRACK // 2
+    first_gate = ceil_to(first_gate, 10)
+    gate_y = {net: first_gate + i * track_pitch for i, net in enumerate(gate_nets)}
+    row_top = first_gate + (len(gate_nets) - 1) * track_pitch + pad // 2
+    pitch_y = ceil_to(row_top - unit.bbox.bottom + ROW_GAP, 10)
+
+    # units, top row first, centred on x = 0
+    origin_x = -(width - 1) * pitch_x // 2
+    origin_x -= origin_x % 5
+    vias = {}
+    row_y = []
+    for r, row in enumerate(rows):
+        y0 = (len(rows) - 1 - r) * pitch_y
+        row_y.append(y0)
+        for c, letter in enumerate(row):
+            x0 = origin_x + c * pitch_x
+            drawing.place(cell, x0, y0)
+            u = meaning[letter]
+            for net, strip in ((u.left, unit.left), (u.right, unit.right)):
+                x = x0 + strip.center().x
+                y = y0 + diffusion_y[net]
+                drawing.via("met1", "met2", x, y)
+                vias.setdefault((r, net, y), []).append((x, y))
+            x = x0 + unit.gate.center().x
+            y = y0 + gate_y[u.gate]
+            drawing.rect("met1", x - pad // 2, y0 + unit.gate.bottom, x + pad // 2, y + pad // 2)
+            drawing.via("met1", "met2", x, y)
+            vias.setdefault((r, u.gate, y), []).append((x, y))
+
+    # one implant over each row, so the units' own implants leave no narrow gaps
+    implant = "psdm" if kind == "pmos" else "nsdm"
+    implant_box = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[implant]))).bbox()
+    for y0 in row_y:
+        drawing.rect(implant, origin_x + implant_box.left, y0 + implant_box.bottom,
+                     origin_x + (width - 1) * pitch_x + implant_box.right, y0 + implant_box.top)
+
+    units = db.Box()
+    for r in range(len(rows)):
+        units += db.Box(origin_x + unit.bbox.left, row_y[r] + unit.bbox.bottom,
+                        origin_x + (width - 1) * pitch_x + unit.bbox.right, row_y[r] + row_top)
+
+    # strap positions beside the rows
+    left_nets = [n for n in diffusion_nets + gate_nets if sides[n] == "left"]
+    right_nets = [n for n in diffusion_nets + gate_nets if sides[n] == "right"]
+    strap_x = {"axis": {}}
+    for i, net in enumerate(left_nets):
+        strap_x[net] = units.left - STRAP_PITCH // 2 - STRAP // 2 - i * STRAP_PITCH
+    for i, net in enumerate(right_nets):
+        strap_x[net] = units.right + STRAP_PITCH // 2 + STRAP // 2 + i * STRAP_PITCH
+    for net in diffusion_nets + gate_nets:
+        if sides[net] == "axis":
+            strap_x[net] = 0
+
+    contents = db.Box(units)
+    for net, x in strap_x.items():
+        if net != "axis":
+            contents += db.Box(x - STRAP // 2, units.bottom, x + STRAP // 2, units.top)
+    inner = contents.enlarged(RING_MARGIN, RING_MARGIN)
+    inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, ceil_to(inner.right, 5), ceil_to(inner.top, 5))
+    ring_half = 205
+    ring_left = inner.left - ring_half
+    ring_right = inner.right + ring_half
+
+    # tracks, then straps joining the rows
+    ties = []
+    strap_span = {}
+    for (r, net, y), points in vias.items():
+        y = points[0][1]
+        xs = [x for x, _ in points]
+        side = sides[net]
+        if side == "ring":
+            x1, x2 = ring_left, ring_right
+            ties += [(ring_left, y), (ring_right, y)]
+        elif side == "axis":
+            x1, x2 = min(xs + [0]), max(xs + [0])
+        else:
+            x1, x2 = min(xs + [strap_x[net]]), max(xs + [strap_x[net]])
+        drawing.rect("met2", x1 - pad // 2, y - TRACK // 2, x2 + pad // 2, y + TRACK // 2)
+        if side in ("left", "right", "axis"):
+            drawing.via("met2", "met3", strap_x[net], y)
+            low_y, high_y = strap_span.get(net, (y, y))
+            strap_span[net] = (min(low_y, y), max(high_y, y))
+
+    for net, (y1, y2) in strap_span.items():
+        x = strap_x[net]
+        short = STRAP_MIN_LENGTH - (y2 - y1 + STRAP)
+        if short > 0:
+            y1 -= ceil_to(short, 10) // 2
+            y2 += ceil_to(short, 10) // 2
+        box = drawing.rect("met3", x - STRAP // 2, y1 - STRAP // 2, x + STRAP // 2, y2 + STRAP // 2)
+        drawing.pin("met3", net, box)
+
+    result = Array(units=units, inner=inner, ties=ties)
+    if well:
+        enclosure = drawing.kit.RULES["nwell_tap_enclosure"]
+        outer = inner.enlarged(410 + enclosure, 410 + enclosure)
+        drawing.rect(well, outer.left, outer.bottom, outer.right, outer.top)
+    if ring:
+        result.ring = tap_ring(drawing, inner, "n" if kind == "pmos" else "p", body)
+        for x, y in ties:
+            drawing.via("met1", "met2", x, y)
+    return result

@@ -1,0 +1,74 @@
+import klayout.db as db
+
+from dacprims.errors import PlacementError
+
+
+class Drawing:
+    """Shapes of one cell on the kit's layers, in nm, and the pins drawn so far."""
+
+    def __init__(self, layout, cell, kit):
+        self.layout = layout
+        self.cell = cell
+        self.kit = kit
+        self.pins = {}
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            layer, datatype = self.kit.LAYERS[name]
+            self._layers[name] = self.layout.layer(layer, datatype)
+        return self._layers[name]
+
+    def _index(self, pair):
+        return self.layout.layer(*pair)
+
+    def on_grid(self, *values):
+        grid = self.kit.GRID
+        for value in values:
+            if value % grid:
+                raise PlacementError(f"{value} nm is off the {grid} nm grid")
+
+    def rect(self, name, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.on_grid(x1, y1, x2, y2)
+        box = db.Box(x1, y1, x2, y2)
+        self.cell.shapes(self.layer(name)).insert(box)
+        return box
+
+    def centred(self, name, x, y, width, height):
+        return self.rect(name, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def cut(self, name, x, y):
+        size = self.kit.RULES[name]["size"]
+        return self.centred(name, x, y, size, size)
+
+    def via(self, lower, upper, x, y):
+        """One cut between two adjacent metals, with square pads on both."""
+        name = self.kit.CUTS[(lower, upper)]
+        size = self.kit.RULES[name]["size"]
+        below, above = self.kit.RULES["enclosure"][name]
+        self.cut(name, x, y)
+        for metal, enclosure in ((lower, below), (upper, above)):
+            pad = max(size + 2 * enclosure, self.kit.RULES["width"][metal])
+            pad += pad % (2 * self.kit.GRID)
+            self.centred(metal, x, y, pad, pad)
+
+    def stack(self, lower, upper, x, y):
+        metals = self.kit.STACK
+        bottom, top = metals.index(lower), metals.index(upper)
+        for index in range(bottom, top):
+            self.via(metals[index], metals[index + 1], x, y)
+
+    def pin(self, metal, net, box):
+        drawn, text = self.kit.PIN_LAYERS[metal]
+        self.cell.shapes(self._index(drawn)).insert(box)
+        label = db.Text(net, db.Trans(box.center()))
+        self.cell.shapes(self._index(text)).insert(label)
+        self.pins.setdefault(net, []).append((metal, box))
+
+    def place(self, child, x, y, mirror_x=False):
+        self.on_grid(x, y)
+        trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, x, y)
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+        return trans

@@ -1,0 +1,41 @@
+# dacprims
+
+dacprims is a Python library of analog layout primitives for SKY130 and IHP SG13G2. Each primitive is drawn with klayout.db around devices that the kit's own generators make, and each has a test cell that is clean in DRC and LVS on its own. The primitives are a current mirror, a common-centroid differential pair with dummies, a matched resistor array, a MiM capacitor pair and a guard ring with deep n-well or buried-layer isolation. They are proved on the active-error feedforward OTA of "Phase compensation scheme for feedforward linearized CMOS operational transconductance amplifier", beside a plain differential pair at the same bias, for Gm-C receive filters that sit next to noisy digital logic.
+
+## State
+
+Only sky130 is built so far, with three primitives and four test cells.
+
+| cell | content |
+|---|---|
+| diff_pair | nfet_01v8, 4 units a side at 2.6/2 um, ABBA over BAAB, a dummy at each row end and a dummy row above and below, source strap on the axis, p-tap ring |
+| current_mirror_n | nfet_01v8, 1:2 at 2/1 um, two reference units interdigitated with four output units, a dummy at each end, p-tap ring |
+| current_mirror_p | the same mirror in pfet_01v8, n-tap ring in an n-well |
+| guard_ring | a diff_pair of 2 units a side inside an inner p-tap ring (vss), an n-well ring with n-tap over the edge of the deep n-well (iso), and an outer p-tap ring on the substrate (vsub) |
+
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Use
+
+The project needs the `signoff` command on the machine. It judges what the project builds against the specification in `signoff/KIT.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do all the set-up themselves:
+
+    make signoff    # netlists every schematic, draws every layout, runs signoff on each kit
+    make test       # the library's tests
+
+`make` alone builds the netlists under `build/netlist/KIT/` and the layouts under `build/gds/KIT/`. Device layouts from the kit's generators are cached under `build/devices/KIT/`.
+
+## Layout
+
+| path | content |
+|---|---|
+| dacprims/kits | layers, rules and device names of each kit |
+| dacprims/devices.py | device requests of one build, generated in one batch and cached |
+| dacprims/route.py | rectangles, via stacks, pins and labels |
+| dacprims/primitives | diff_pair, current_mirror, guard_ring and the shared unit array and tap ring |
+| dacprims/build.py | the test cells, with sizes read from the schematic netlists |
+| xschem/KIT | schematics of the test cells, and `xschem/netlist` that netlists them |
+| signoff | the signoff configuration of each kit, the copied limits and the pending list |
+| tests | pytest tests, with inputs written by the project in tests/cases |
+| doc | the project's design review table |
