@@ -66,6 +66,9 @@ def build(kit_name, cells, out, netlists, batch=None):
     for cell in cells:
         for instance in instances[cell].values():
             if instance.model in kinds:
+                missing = [key for key in ("w", "l") if key not in instance.params]
+                if missing:
+                    raise DacprimsError(f"{cell}: {instance.name} has no {' or '.join(missing)}")
                 batch.ask(kinds[instance.model], w=instance.params["w"], l=instance.params["l"])
     batch.generate()
     generated = time.monotonic()

@@ -63,7 +63,8 @@ class Request:
 
     @classmethod
     def make(cls, kit, kind, **params):
-        values = {name: round(value, 4) if isinstance(value, float) else value for name, value in params.items()}
+        values = {name: round(float(value), 4) if isinstance(value, (int, float)) else value
+                  for name, value in params.items()}
         return cls(kit, kind, tuple(sorted(values.items())))
 
     @property

@@ -63,7 +63,9 @@ class Drawing:
     def pin(self, metal, net, box):
         drawn, text = self.kit.PIN_LAYERS[metal]
         self.cell.shapes(self._index(drawn)).insert(box)
-        label = db.Text(net, db.Trans(box.center()))
+        grid = self.kit.GRID
+        centre = box.center()
+        label = db.Text(net, db.Trans(centre.x // grid * grid, centre.y // grid * grid))
         self.cell.shapes(self._index(text)).insert(label)
         self.pins.setdefault(net, []).append((metal, box))
 

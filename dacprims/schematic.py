@@ -77,6 +77,9 @@ def unit_size(instances, prefix):
     chosen = [i for name, i in instances.items() if name.upper().startswith(prefix.upper())]
     if not chosen:
         raise DacprimsError(f"no instance named {prefix}* in the schematic")
+    for instance in chosen:
+        if "w" not in instance.params or "l" not in instance.params:
+            raise DacprimsError(f"{instance.name} has no W or no L in the schematic")
     sizes = {(round(i.params["w"], 4), round(i.params["l"], 4)) for i in chosen}
     if len(sizes) != 1:
         raise DacprimsError(f"instances {prefix}* differ in size: {sorted(sizes)}")

@@ -1,0 +1,9 @@
+* current_mirror_n with units shorter than the kit allows
+.subckt current_mirror_n in out s b
+XR1 in in s b sky130_fd_pr__nfet_01v8 L=0.1 W=2 nf=1 m=1
+XR2 in in s b sky130_fd_pr__nfet_01v8 L=0.1 W=2 nf=1 m=1
+XO1 out in s b sky130_fd_pr__nfet_01v8 L=0.1 W=2 nf=1 m=1
+XO2 out in s b sky130_fd_pr__nfet_01v8 L=0.1 W=2 nf=1 m=1
+XO3 out in s b sky130_fd_pr__nfet_01v8 L=0.1 W=2 nf=1 m=1
+XO4 out in s b sky130_fd_pr__nfet_01v8 L=0.1 W=2 nf=1 m=1
+.ends
