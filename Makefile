@@ -2,12 +2,14 @@ PYTHON_BASE ?= python3
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 
-KITS := sky130
-CELLS_sky130 := diff_pair current_mirror_n current_mirror_p guard_ring
+KITS := sky130 sg13g2
+TEST_CELLS := diff_pair current_mirror_n current_mirror_p guard_ring
+CELLS_sky130 := $(TEST_CELLS)
+CELLS_sg13g2 := $(TEST_CELLS)
 
 NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
 
-.PHONY: all netlists layouts signoff test clean
+.PHONY: all netlists layouts rules signoff $(addprefix signoff-,$(KITS)) test clean
 
 all: layouts
 
@@ -26,8 +28,15 @@ build/netlist/%.spice: xschem/%.sch xschem/netlist
 layouts: $(VENV)/ready netlists
 	$(foreach kit,$(KITS),$(PYTHON) -m dacprims.build --kit $(kit) --out build/gds/$(kit) --netlists build/netlist/$(kit) &&) true
 
-signoff: all
-	$(foreach kit,$(KITS),signoff run signoff/$(kit).toml &&) true
+# own measurement of four kit rules on every sg13g2 layout, beside the kit's deck in signoff
+rules: layouts
+	$(PYTHON) -m dacprims.checks.sg13g2_rules $(foreach cell,$(CELLS_sg13g2),build/gds/sg13g2/$(cell).gds)
+
+$(addprefix signoff-,$(KITS)): signoff-%: layouts
+	signoff run signoff/$*.toml
+
+# make -j2 -O signoff runs the kits side by side
+signoff: rules $(addprefix signoff-,$(KITS))
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -36,18 +36,23 @@ def _guard_ring(drawing, batch, instances):
     guard_ring(drawing, group)
 
 
-CELLS = {
-    "sky130": {
-        "diff_pair": _diff_pair,
-        "current_mirror_n": _mirror("nmos"),
-        "current_mirror_p": _mirror("pmos"),
-        "guard_ring": _guard_ring,
-    },
+TEST_CELLS = {
+    "diff_pair": _diff_pair,
+    "current_mirror_n": _mirror("nmos"),
+    "current_mirror_p": _mirror("pmos"),
+    "guard_ring": _guard_ring,
 }
+CELLS = {"sky130": TEST_CELLS, "sg13g2": TEST_CELLS}
 
 
-def sizes_of(kit_name, cell, netlists):
-    return read_subckt(Path(netlists) / f"{cell}.spice", cell)[1]
+def sizes_of(kit, cell, netlists):
+    """Instances of the cell's schematic, with W and L in um."""
+    instances = read_subckt(Path(netlists) / f"{cell}.spice", cell)[1]
+    for instance in instances.values():
+        for key in ("w", "l"):
+            if key in instance.params:
+                instance.params[key] = round(instance.params[key] * kit.NETLIST_SCALE, 4)
+    return instances
 
 
 def build(kit_name, cells, out, netlists, batch=None):
@@ -58,7 +63,7 @@ def build(kit_name, cells, out, netlists, batch=None):
         if cell not in known:
             raise DacprimsError(f"no cell {cell} on {kit_name}")
     batch = batch or Batch(kit_name)
-    instances = {cell: sizes_of(kit_name, cell, netlists) for cell in cells}
+    instances = {cell: sizes_of(kit, cell, netlists) for cell in cells}
 
     # every device the schematics name, in one generator run
     start = time.monotonic()

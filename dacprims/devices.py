@@ -29,8 +29,9 @@ proc make_device {key library type asked out} {
         puts "DACPRIMS REFUSED $key $message"
         return
     }
+    set defaults [${library}::${type}_defaults]
     foreach {name value} $asked {
-        if {![dict exists $checked $name]} {
+        if {![dict exists $defaults $name]} {
             puts "DACPRIMS REFUSED $key unknown parameter $name"
             return
         }
@@ -52,6 +53,30 @@ proc make_device {key library type asked out} {
     gds write $out
     puts "DACPRIMS WROTE $key"
 }
+"""
+
+KLAYOUT_SCRIPT = r"""
+import json
+import pya
+
+for job in json.load(open(jobs)):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = technology
+    device = layout.create_cell(job["pcell"], library, job["params"])
+    if device is None:
+        print(f"DACPRIMS REFUSED {job['key']} no PCell {job['pcell']} in {library}")
+        continue
+    drawn = device.pcell_parameters_by_name()
+    changed = [name for name, value in job["params"].items() if str(drawn.get(name)) != value]
+    if changed:
+        print(f"DACPRIMS REFUSED {job['key']} the PCell changed {', '.join(changed)}")
+        continue
+    static = layout.create_cell(f"{job['pcell']}_{job['key']}")
+    static.copy_tree(device)
+    static.flatten(True)
+    static.write(job["out"])
+    print(f"DACPRIMS WROTE {job['key']}")
 """
 
 
@@ -98,60 +123,98 @@ class Batch:
         missing = [r for r in self.requests.values() if not self.path(r).exists()]
         self.hits += len(self.requests) - len(missing)
         if missing:
-            self._run_magic(missing)
-            self.processes += 1
+            kit = kits.load(self.kit)
+            for request in missing:
+                check_sizes(kit, request)
+            with tempfile.TemporaryDirectory(prefix="dacprims-devices-") as scratch:
+                scratch = Path(scratch)
+                if kit.GENERATOR == "magic":
+                    self._run_magic(kit, missing, scratch)
+                else:
+                    self._run_klayout(kit, missing, scratch)
+                self.processes += 1
+                self._store(missing, scratch)
         self.seconds += time.monotonic() - start
 
-    def _run_magic(self, requests):
-        kit = kits.load(self.kit)
-        magicrc = kits.pdk_root() / kit.MAGICRC
+    def _refusals(self, output):
+        refused = {}
+        for line in output.splitlines():
+            if line.startswith("DACPRIMS REFUSED "):
+                key, _, message = line[len("DACPRIMS REFUSED "):].partition(" ")
+                refused[key] = message
+        if refused:
+            text = "; ".join(
+                f"{self.requests[key].describe()}: {message}" for key, message in refused.items()
+            )
+            raise DeviceError(f"the device generator refused {text}")
+
+    def _store(self, requests, scratch):
+        for request in requests:
+            written = scratch / f"{request.key}.gds"
+            if not written.exists():
+                raise DeviceError(f"no layout came back for {request.describe()}")
+            check_not_empty(written, request)
+        for request in requests:
+            target = self.path(request)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(scratch / f"{request.key}.gds", target.with_suffix(".part"))
+            target.with_suffix(".part").replace(target)
+            target.with_suffix(".json").write_text(
+                json.dumps({"kit": request.kit, "kind": request.kind, "params": dict(request.params)}) + "\n"
+            )
+
+    def _run_klayout(self, kit, requests, scratch):
+        if shutil.which("klayout") is None:
+            raise DeviceError("klayout is not on PATH; device generation needs it")
+        jobs = []
+        for request in requests:
+            params = {name: f"{value}u" for name, value in request.params}
+            params.update({name: str(value) for name, value in kit.UNIT_OPTIONS.items()})
+            jobs.append({
+                "key": request.key,
+                "pcell": kit.PCELLS[request.kind],
+                "params": params,
+                "out": str(scratch / f"{request.key}.gds"),
+            })
+        (scratch / "jobs.json").write_text(json.dumps(jobs))
+        (scratch / "generate.py").write_text(KLAYOUT_SCRIPT)
+        environment = dict(os.environ, KLAYOUT_PATH=str(kits.pdk_root() / kit.KLAYOUT_PATH))
+        run = subprocess.run(
+            ["klayout", "-zz", "-rd", f"jobs={scratch / 'jobs.json'}",
+             "-rd", f"technology={kit.TECHNOLOGY}", "-rd", f"library={kit.PCELL_LIBRARY}",
+             "-r", str(scratch / "generate.py")],
+            cwd=scratch, capture_output=True, text=True, timeout=600, env=environment,
+        )
+        output = run.stdout + run.stderr
+        self._refusals(output)
+        if run.returncode != 0:
+            raise DeviceError(f"klayout exited with {run.returncode}:\n{output[-2000:]}")
+
+    def _run_magic(self, kit, requests, scratch):
         if shutil.which("magic") is None:
             raise DeviceError("magic is not on PATH; device generation needs it")
-        with tempfile.TemporaryDirectory(prefix="dacprims-magic-") as scratch:
-            scratch = Path(scratch)
-            lines = [MAGIC_SCRIPT]
-            for request in requests:
-                asked = dict(kit.UNIT_OPTIONS)
-                asked.update(dict(request.params))
-                device = kit.DEVICES[request.kind]
-                pairs = " ".join(f"{name} {value}" for name, value in asked.items())
-                lines.append(
-                    f"make_device {request.key} {kit.GENERATOR_LIBRARY} {device} "
-                    f"{{{pairs}}} {scratch / (request.key + '.gds')}"
-                )
-            lines.append("quit -noprompt")
-            script = scratch / "generate.tcl"
-            script.write_text("\n".join(lines) + "\n")
-            run = subprocess.run(
-                ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
-                cwd=scratch, capture_output=True, text=True, timeout=600,
+        magicrc = kits.pdk_root() / kit.MAGICRC
+        lines = [MAGIC_SCRIPT]
+        for request in requests:
+            asked = dict(kit.UNIT_OPTIONS)
+            asked.update(dict(request.params))
+            device = kit.DEVICES[request.kind]
+            pairs = " ".join(f"{name} {value}" for name, value in asked.items())
+            lines.append(
+                f"make_device {request.key} {kit.GENERATOR_LIBRARY} {device} "
+                f"{{{pairs}}} {scratch / (request.key + '.gds')}"
             )
-            output = run.stdout + run.stderr
-            refused = {}
-            for line in output.splitlines():
-                if line.startswith("DACPRIMS REFUSED "):
-                    key, _, message = line[len("DACPRIMS REFUSED "):].partition(" ")
-                    refused[key] = message
-            if refused:
-                text = "; ".join(
-                    f"{self.requests[key].describe()}: {message}" for key, message in refused.items()
-                )
-                raise DeviceError(f"the device generator refused {text}")
-            if run.returncode != 0:
-                raise DeviceError(f"magic exited with {run.returncode}:\n{output[-2000:]}")
-            for request in requests:
-                written = scratch / f"{request.key}.gds"
-                if not written.exists():
-                    raise DeviceError(f"no layout came back for {request.describe()}")
-                check_not_empty(written, request)
-            for request in requests:
-                target = self.path(request)
-                target.parent.mkdir(parents=True, exist_ok=True)
-                shutil.copyfile(scratch / f"{request.key}.gds", target.with_suffix(".part"))
-                target.with_suffix(".part").replace(target)
-                target.with_suffix(".json").write_text(
-                    json.dumps({"kit": request.kit, "kind": request.kind, "params": dict(request.params)}) + "\n"
-                )
+        lines.append("quit -noprompt")
+        script = scratch / "generate.tcl"
+        script.write_text("\n".join(lines) + "\n")
+        run = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
+            cwd=scratch, capture_output=True, text=True, timeout=600,
+        )
+        output = run.stdout + run.stderr
+        self._refusals(output)
+        if run.returncode != 0:
+            raise DeviceError(f"magic exited with {run.returncode}:\n{output[-2000:]}")
 
     def cell(self, layout, request):
         path = self.path(request)
@@ -165,6 +228,19 @@ class Batch:
         cell = layout.create_cell(top.name)
         cell.copy_tree(top)
         return cell
+
+
+def check_sizes(kit, request):
+    params = dict(request.params)
+    for name, least in kit.MOS_MIN.items():
+        if name in params and params[name] < least - 1e-9:
+            raise DeviceError(f"{request.describe()}: {name} is below the kit's minimum of {least} um")
+    # the IHP PCells draw a finger under 0.3 um off a 10 nm step without contacts
+    if kit.GENERATOR == "klayout":
+        finger = params["w"] / kit.UNIT_OPTIONS["ng"]
+        steps = round(finger * 1000)
+        if finger < 0.3 and (abs(finger * 1000 - steps) > 1e-6 or steps % 10):
+            raise DeviceError(f"{request.describe()}: a finger of {finger} um under 0.3 um must be a multiple of 10 nm")
 
 
 def check_not_empty(path, request):

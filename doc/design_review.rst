@@ -4,13 +4,13 @@ Design review findings
 The table below holds the findings of the review of the plan, as reported in
 "Design review of the architecture", together with the test or run that covers
 each finding and the state of that test now. So far the device batch and the
-diff_pair, current_mirror and guard_ring primitives are built, on sky130 only.
-Their four test cells pass DRC (KLayout deck and Magic full rules) and LVS in
-``signoff run signoff/sky130.toml``, which CI runs. Each part not built yet is
-a row in ``signoff/pending``, which CI prints. These are the sg13g2 kit,
-resistor_string, mim_pair, feedforward_ota, plain_pair, every bench, the
-analysis code, the faults, the sg13g2 rule script and the vcm window and
-crossing studies.
+diff_pair, current_mirror and guard_ring primitives are built on sky130 and
+sg13g2. Their four test cells on each kit pass DRC (the kit's KLayout deck,
+and Magic's full rules on sky130) and LVS in ``signoff run signoff/KIT.toml``,
+which CI runs. Each part not built yet is a row in ``signoff/pending``, which
+CI prints. These are resistor_string, mim_pair, feedforward_ota, plain_pair,
+every bench, the analysis code, the faults and the vcm window and crossing
+studies.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -75,7 +75,7 @@ crossing studies.
      - The sweep has not been run and is listed in ``signoff/pending``
        (``dacprims:study:vcm_window``). The guard_ring primitive is built and
        gives one isolated p-well per group, which takes the place of the
-       dropped fallback. Its test cell passes DRC and LVS on sky130.
+       dropped fallback. Its test cells pass DRC and LVS on both kits.
    * - R5
      - With R set for 40 uA/V, sky130 gm leaves the band at fast_hot.
      - fast_hot, R at 0.785 of its tt value, gm 50.9 uA/V against the upper
@@ -136,7 +136,7 @@ crossing studies.
      - ``thd_mismatch_pct`` with 20 fixed seeds.
      - ``thd_mismatch_pct`` has not been run, and the thd bench is listed in
        ``signoff/pending``. The diff_pair test cell is drawn at 2.6/2 um with
-       4 units a side and passes DRC and LVS on sky130.
+       4 units a side and passes DRC and LVS on both kits.
    * - R10
      - A single series resistor string cannot hold both the replica R and
        the bias resistor.
@@ -156,7 +156,7 @@ crossing studies.
        best figure and three recorded attempts. The switched tuning resistor
        of the next release is meant to close it.
      - gm bench at all corners on sg13g2, pending row with the attempts.
-     - Not yet built, as the sg13g2 kit is not built. Listed in
+     - Not yet built, as the OTA and the gm bench do not exist. Listed in
        ``signoff/pending``. The resistor corner study finds rppd within the
        band's 1.67 (second review, case 3), so the row is no longer
        expected out of reach.
@@ -239,6 +239,6 @@ A second review of the plan raised the cases below.
        smallest corner (slow_hot against fast_cold), leaving about 14 % for
        every other gm error, while rhigh spreads 2.205. A 12.9 kOhm rppd
        unit at 1 um takes 50 squares and a 1.40 x 51.12 um cell. R and the
-       bias resistor on sg13g2 are to be rppd. Not built yet, as the sg13g2
-       kit, resistor_string and the OTA do not exist. Listed in
+       bias resistor on sg13g2 are to be rppd. Not built yet, as
+       resistor_string and the OTA do not exist. Listed in
        ``signoff/pending``.

@@ -7,11 +7,11 @@ import klayout.db as db
 import pytest
 
 from dacprims import devices
-from dacprims.build import CELLS as KIT_CELLS, build
+from dacprims.build import CELLS, build
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS = list(KIT_CELLS["sky130"])
+KITS = list(CELLS)
 
 
 @dataclass
@@ -22,34 +22,55 @@ class Built:
 
 
 @pytest.fixture(scope="session")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
+def all_netlists(tmp_path_factory):
     home = tmp_path_factory.mktemp("home")
-    for cell in CELLS:
-        subprocess.run(
-            [str(ROOT / "xschem" / "netlist"), "sky130", cell, str(folder / f"{cell}.spice")],
-            env={**os.environ, "HOME": str(home)}, check=True, capture_output=True,
-        )
-    return folder
+    result = {}
+    for kit in KITS:
+        folder = tmp_path_factory.mktemp(f"netlist-{kit}")
+        for cell in CELLS[kit]:
+            subprocess.run(
+                [str(ROOT / "xschem" / "netlist"), kit, cell, str(folder / f"{cell}.spice")],
+                env={**os.environ, "HOME": str(home)}, check=True, capture_output=True,
+            )
+        result[kit] = folder
+    return result
 
 
-# One device cache for the whole session. The first build fills it from empty,
-# so it is done here before any test can ask for a device.
+# One device cache for the whole session. The first build of each kit fills it
+# from empty, so both are done here before any test can ask for a device.
 @pytest.fixture(scope="session", autouse=True)
-def built(tmp_path_factory, netlists):
+def all_built(tmp_path_factory, all_netlists):
     folder = tmp_path_factory.mktemp("build")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("DACPRIMS_BUILD", str(folder))
         patch.setattr(devices, "CACHE", folder / "devices")
-        gds = folder / "gds"
-        batch, _, _ = build("sky130", CELLS, gds, netlists)
-        yield Built(batch, gds, netlists)
+        result = {}
+        for kit in KITS:
+            gds = folder / "gds" / kit
+            batch, _, _ = build(kit, list(CELLS[kit]), gds, all_netlists[kit])
+            result[kit] = Built(batch, gds, all_netlists[kit])
+        yield result
+
+
+@pytest.fixture(scope="session", params=KITS)
+def kit(request):
+    return request.param
 
 
 @pytest.fixture(scope="session")
-def layouts(built):
+def built(all_built, kit):
+    return all_built[kit]
+
+
+@pytest.fixture(scope="session")
+def netlists(all_netlists, kit):
+    return all_netlists[kit]
+
+
+@pytest.fixture(scope="session")
+def layouts(built, kit):
     result = {}
-    for cell in CELLS:
+    for cell in CELLS[kit]:
         layout = db.Layout()
         layout.read(str(built.gds / f"{cell}.gds"))
         result[cell] = layout

@@ -10,14 +10,14 @@ def test_first_build_runs_one_generator(built):
     assert built.batch.hits == 0
 
 
-def test_second_build_hits_cache(built, tmp_path):
-    batch, _, _ = build("sky130", list(CELLS["sky130"]), tmp_path / "gds", built.netlists)
+def test_second_build_hits_cache(kit, built, tmp_path):
+    batch, _, _ = build(kit, list(CELLS[kit]), tmp_path / "gds", built.netlists)
     assert batch.processes == 0
     assert batch.hits == len(batch.requests) == 3
 
 
-def test_same_size_same_request():
-    batch = Batch("sky130")
+def test_same_size_same_request(kit):
+    batch = Batch(kit)
     batch.ask("nmos", w=2, l=1)
     batch.ask("nmos", w=2.0, l=1.0)
     assert len(batch.requests) == 1

@@ -44,20 +44,34 @@ def test_shapes_on_grid(cell, layouts):
     assert not off, off[:5]
 
 
-def test_guard_ring_closed(layouts):
+def test_guard_ring_closed(kit, layouts):
     layout = layouts["guard_ring"]
-    kit = kits.load("sky130")
+    kit = kits.load(kit)
 
-    taps = list(region(layout, kit.LAYERS["tap"]).each())
-    assert len(taps) == 3
-    assert all(polygon.holes() == 1 for polygon in taps)
+    # the rings are the only tap shapes with a hole
+    tap_layer = kit.TAP["layers"]["p"][0][0]
+    rings = [polygon for polygon in region(layout, kit.LAYERS[tap_layer]).each() if polygon.holes()]
+    assert len(rings) == 3
+    assert all(polygon.holes() == 1 for polygon in rings)
 
     wells = list(region(layout, kit.LAYERS["nwell"]).each())
     assert len(wells) == 1 and wells[0].holes() == 1
     outer = db.Region(db.Polygon(list(wells[0].each_point_hull())))
     hole = db.Region(db.Polygon(list(wells[0].each_point_hole(0))))
 
-    # deep n-well ends under the n-well ring, inside its outer edge and past its inner edge
+    # the isolation ends under the n-well ring, inside its outer edge and past its inner edge
+    isolation = region(layout, kit.LAYERS[kit.ISOLATION])
+    assert (isolation - outer).is_empty()
+    assert (hole.sized(kit.GUARD["isolation_inside"]) - isolation).is_empty()
+
+
+def test_sky130_deep_nwell_rules(all_built):
+    layout = db.Layout()
+    layout.read(str(all_built["sky130"].gds / "guard_ring.gds"))
+    kit = kits.load("sky130")
+    wells = list(region(layout, kit.LAYERS["nwell"]).each())
+    outer = db.Region(db.Polygon(list(wells[0].each_point_hull())))
+    hole = db.Region(db.Polygon(list(wells[0].each_point_hole(0))))
     isolation = region(layout, kit.LAYERS["dnwell"])
     assert (isolation.sized(kit.RULES["nwell_dnwell_outside"]) - outer).is_empty()
     assert (hole.sized(kit.RULES["nwell_dnwell_inside"]) - isolation).is_empty()

@@ -18,12 +18,12 @@ def letters(rows, letter):
     return [(column, row) for row, text in enumerate(rows) for column, found in enumerate(text) if found == letter]
 
 
-def draw(units):
-    kit = kits.load("sky130")
+def draw(units, kit_name):
+    kit = kits.load(kit_name)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("diff_pair")
-    batch = Batch("sky130")
+    batch = Batch(kit_name)
     batch.ask("nmos", w=2.6, l=2.0)
     batch.generate()
     drawing = Drawing(layout, top, kit)
@@ -75,9 +75,9 @@ def test_pattern_dummies_around(units):
 
 
 @pytest.mark.parametrize("units", [2, 4])
-def test_drawn_units_on_regular_grid(units):
+def test_drawn_units_on_regular_grid(units, kit):
     rows = pattern(units)
-    positions = drain_nets(draw(units))
+    positions = drain_nets(draw(units, kit))
     xs = sorted({x for x, _ in positions})
     ys = sorted({y for _, y in positions})
     assert len(positions) == len(xs) * len(ys) == len(rows) * len(rows[0])
@@ -86,9 +86,9 @@ def test_drawn_units_on_regular_grid(units):
 
 
 @pytest.mark.parametrize("units", [2, 4])
-def test_drawn_common_centroid(units):
+def test_drawn_common_centroid(units, kit):
     rows = pattern(units)
-    positions = drain_nets(draw(units))
+    positions = drain_nets(draw(units, kit))
     xs = sorted({x for x, _ in positions})
     ys = sorted({y for _, y in positions}, reverse=True)
 

@@ -2,6 +2,10 @@ import pytest
 
 from dacprims import DacprimsError, DeviceError, KitError, PlacementError
 from dacprims.build import build
+from dacprims.devices import Batch
+
+# the cases are sky130 netlists
+pytestmark = pytest.mark.parametrize("kit", ["sky130"], indirect=True)
 
 
 def written(out):
@@ -44,3 +48,10 @@ def test_missing_width(tmp_path, case_netlists):
     with pytest.raises(DacprimsError):
         build("sky130", ["diff_pair"], out, case_netlists("diff_pair", "missing_width.spice"))
     assert not written(out)
+
+
+def test_generator_refuses_unknown_parameter(kit):
+    batch = Batch(kit)
+    batch.ask("nmos", w=2.0, l=1.0, bogus=1)
+    with pytest.raises(DeviceError, match="refused .*bogus"):
+        batch.generate()

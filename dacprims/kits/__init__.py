@@ -4,7 +4,7 @@ from pathlib import Path
 
 from dacprims.errors import KitError
 
-KITS = {"sky130": "dacprims.kits.sky130"}
+KITS = {"sky130": "dacprims.kits.sky130", "sg13g2": "dacprims.kits.sg13g2"}
 
 
 def pdk_root():

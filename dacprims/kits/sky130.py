@@ -3,6 +3,7 @@ PDK_FOLDER = "sky130A"
 GRID = 5
 ISOLATION = "dnwell"
 
+GENERATOR = "magic"
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 GENERATOR_LIBRARY = "sky130"
 
@@ -59,20 +60,30 @@ RULES = {
     },
     "width": {"li": 170, "met1": 140, "met2": 140, "met3": 300},
     "space": {"li": 170, "met1": 140, "met2": 140, "met3": 300},
-    "tap_licon_enclosure": 120,
-    "implant_tap_enclosure": 125,
-    "li_licon_enclosure": 80,
     "nwell_tap_enclosure": 180,
-    "nwell_pdiff_enclosure": 180,
-    "nwell_ndiff_space": 340,
-    "nwell_ptap_space": 130,
     "diff_tap_space": 270,
-    "dnwell_width": 3000,
     "nwell_dnwell_outside": 400,
     "nwell_dnwell_inside": 1030,
-    "nwell_width": 840,
-    "dnwell_nwell_space": 4500,
 }
+
+TAP = {
+    "width": 410,
+    "layers": {"p": [("tap", 0), ("psdm", 125)], "n": [("tap", 0), ("nsdm", 125)]},
+    "straps": [("licon", "li", 330), ("mcon", "met1", 400)],
+}
+
+GUARD = {
+    "well_gap": 600,
+    "well_width": 1600,
+    "isolation_inside": 1100,
+    "well_tap_width": 410,
+    "substrate_gap": 400,
+}
+
+ROW_COVER = {"nmos": ["nsdm"], "pmos": ["psdm"]}
+
+GATE_HEAD = False
+NETLIST_SCALE = 1
 
 MOS_MIN = {"w": 0.42, "l": 0.15}
 

@@ -3,10 +3,11 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from dacprims.errors import PlacementError
-from dacprims.primitives.taps import tap_ring
+from dacprims.primitives.taps import contacts_along, tap_ring
+from dacprims.route import Drawing
 
 TRACK = 300
-TRACK_SPACE = 200
+TRACK_SPACE = 250
 STRAP = 400
 STRAP_PITCH = 800
 ROW_GAP = 400
@@ -55,6 +56,34 @@ def terminals(layout, cell, kit):
     return Terminals(cell.bbox(), diff, strips[0], strips[1], gates[0], region("poly").bbox())
 
 
+def gate_head(layout, device, kit):
+    """The device with a poly head, contacts and a metal1 bar above its gate."""
+    name = f"{device.name}_head"
+    if layout.has_cell(name):
+        return layout.cell(name)
+    unit = layout.create_cell(name)
+    unit.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    drawing = Drawing(layout, unit, kit)
+    rules = kit.RULES
+    poly = db.Region(device.begin_shapes_rec(layout.layer(*kit.LAYERS["poly"]))).bbox()
+    diff = db.Region(device.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"]))).bbox()
+    size = rules["cont"]["size"]
+    enclosure = rules["cont_poly_enclosure"]
+    bottom = max(poly.top, diff.top + rules["cont_poly_diff_space"]) + enclosure
+    bottom = ceil_to(bottom, 5)
+    y = bottom + size // 2
+    drawing.rect("poly", poly.left, poly.top - 10, poly.right, bottom + size + enclosure)
+    xs = contacts_along(poly.left + enclosure, poly.right - enclosure, size + rules["cont"]["space"], size)
+    if not xs:
+        raise PlacementError(f"gate of {device.name} is too short for a contact")
+    for x in xs:
+        drawing.cut("cont", x, y)
+    endcap = rules["met1_cont_endcap"]
+    half = size // 2
+    drawing.rect("met1", xs[0] - half - endcap, y - half - endcap, xs[-1] + half + endcap, y + half + endcap)
+    return unit
+
+
 def ceil_to(value, step):
     return -(-value // step) * step
 
@@ -81,6 +110,8 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
     layout = drawing.layout
     request = batch.ask(kind, w=w, l=l)
     cell = batch.cell(layout, request)
+    if kit.GATE_HEAD:
+        cell = gate_head(layout, cell, kit)
     unit = terminals(layout, cell, kit)
     rules = kit.RULES
     pad = rules["via1"]["size"] + 2 * rules["enclosure"]["via1"][0]
@@ -150,12 +181,12 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
             drawing.via("met1", "met2", x, y)
             vias.setdefault((r, u.gate, y), []).append((x, y))
 
-    # one implant over each row, so the units' own implants leave no narrow gaps
-    implant = "psdm" if kind == "pmos" else "nsdm"
-    implant_box = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[implant]))).bbox()
-    for y0 in row_y:
-        drawing.rect(implant, origin_x + implant_box.left, y0 + implant_box.bottom,
-                     origin_x + (width - 1) * pitch_x + implant_box.right, y0 + implant_box.top)
+    # one implant or oxide marker over each row, so the units' own leave no narrow gaps
+    for name in kit.ROW_COVER[kind]:
+        cover = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).bbox()
+        for y0 in row_y:
+            drawing.rect(name, origin_x + cover.left, y0 + cover.bottom,
+                         origin_x + (width - 1) * pitch_x + cover.right, y0 + cover.top)
 
     units = db.Box()
     for r in range(len(rows)):

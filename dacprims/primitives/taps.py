@@ -2,8 +2,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-TAP_WIDTH = 410
-METAL_WIDTH = 400
+
+# from a strap's end to its first cut, enough for every cut's enclosure on both kits
+CUT_MARGIN = 70
 
 
 @dataclass
@@ -30,14 +31,13 @@ def contacts_along(start, stop, pitch, size):
     return [snap(start + size / 2 + i * step) for i in range(count)]
 
 
-def tap_ring(drawing, inner, kind, net, label=True):
-    """A closed tap ring whose inside edge is the given box, strapped in li and metal1."""
-    rules = drawing.kit.RULES
-    implant = "psdm" if kind == "p" else "nsdm"
-    half = TAP_WIDTH // 2
-    outer = db.Box(inner.left - TAP_WIDTH, inner.bottom - TAP_WIDTH,
-                   inner.right + TAP_WIDTH, inner.top + TAP_WIDTH)
-    centre = db.Box(inner.left - half, inner.bottom - half, inner.right + half, inner.top + half)
+def tap_ring(drawing, inner, kind, net, width=None, label=True):
+    """A closed tap ring whose inside edge is the given box, strapped up to metal1."""
+    kit = drawing.kit
+    width = width or kit.TAP["width"]
+    half = width // 2
+    outer = inner.enlarged(width, width)
+    centre = inner.enlarged(half, half)
 
     sides = [
         (outer.left, outer.bottom, outer.right, inner.bottom),
@@ -45,31 +45,29 @@ def tap_ring(drawing, inner, kind, net, label=True):
         (outer.left, inner.bottom, inner.left, inner.top),
         (inner.right, inner.bottom, outer.right, inner.top),
     ]
-    enclosure = rules["implant_tap_enclosure"]
-    for x1, y1, x2, y2 in sides:
-        drawing.rect("tap", x1, y1, x2, y2)
-        drawing.rect(implant, x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
+    for layer, enclosure in kit.TAP["layers"][kind]:
+        for x1, y1, x2, y2 in sides:
+            drawing.rect(layer, x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
 
-    li_width = rules["licon"]["size"] + 2 * rules["li_licon_enclosure"]
-    for metal, width in (("li", li_width), ("met1", METAL_WIDTH)):
-        w = width // 2
+    for cut, metal, strap in kit.TAP["straps"]:
+        w = strap // 2
+        start = CUT_MARGIN - w
         drawing.rect(metal, centre.left - w, centre.bottom - w, centre.right + w, centre.bottom + w)
         drawing.rect(metal, centre.left - w, centre.top - w, centre.right + w, centre.top + w)
         drawing.rect(metal, centre.left - w, centre.bottom - w, centre.left + w, centre.top + w)
         drawing.rect(metal, centre.right - w, centre.bottom - w, centre.right + w, centre.top + w)
 
-    for cut in ("licon", "mcon"):
-        size = rules[cut]["size"]
-        pitch = size + rules[cut]["space"]
+        size = kit.RULES[cut]["size"]
+        pitch = size + kit.RULES[cut]["space"]
         # corners belong to the horizontal runs
         for y in (centre.bottom, centre.top):
-            for x in contacts_along(centre.left - half + 60, centre.right + half - 60, pitch, size):
+            for x in contacts_along(centre.left + start, centre.right - start, pitch, size):
                 drawing.cut(cut, x, y)
         for x in (centre.left, centre.right):
             for y in contacts_along(centre.bottom + half + 200, centre.top - half - 200, pitch, size):
                 drawing.cut(cut, x, y)
 
     if label:
-        w = METAL_WIDTH // 2
+        w = kit.TAP["straps"][-1][2] // 2
         drawing.pin("met1", net, db.Box(centre.left - w, centre.bottom - w, centre.right + w, centre.bottom + w))
     return Ring(inner=inner, outer=outer, centre=centre, net=net)

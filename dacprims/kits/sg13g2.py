@@ -1,0 +1,91 @@
+NAME = "sg13g2"
+PDK_FOLDER = "ihp-sg13g2"
+GRID = 5
+ISOLATION = "nbulay"
+
+GENERATOR = "klayout"
+KLAYOUT_PATH = "ihp-sg13g2/libs.tech/klayout"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+
+DEVICES = {
+    "nmos": "sg13_hv_nmos",
+    "pmos": "sg13_hv_pmos",
+}
+PCELLS = {
+    "nmos": "nmosHV",
+    "pmos": "pmosHV",
+}
+
+# schematic sizes are in metres
+NETLIST_SCALE = 1e6
+
+LAYERS = {
+    "diff": (1, 0),
+    "poly": (5, 0),
+    "cont": (6, 0),
+    "nsd": (7, 0),
+    "met1": (8, 0),
+    "met2": (10, 0),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "via2": (29, 0),
+    "met3": (30, 0),
+    "nwell": (31, 0),
+    "nbulay": (32, 0),
+    "thickox": (44, 0),
+}
+
+PIN_LAYERS = {
+    "met1": ((8, 2), (8, 25)),
+    "met2": ((10, 2), (10, 25)),
+    "met3": ((30, 2), (30, 25)),
+}
+
+STACK = ["met1", "met2", "met3"]
+CUTS = {
+    ("met1", "met2"): "via1",
+    ("met2", "met3"): "via2",
+}
+
+RULES = {
+    "cont": {"size": 160, "space": 180},
+    "via1": {"size": 190, "space": 220},
+    "via2": {"size": 190, "space": 220},
+    "enclosure": {
+        "via1": (50, 50),
+        "via2": (50, 50),
+    },
+    "width": {"met1": 160, "met2": 200, "met3": 200},
+    "space": {"met1": 180, "met2": 210, "met3": 210},
+    "diff_tap_space": 210,
+    "nwell_tap_enclosure": 240,
+    "cont_diff_enclosure": 70,
+    "cont_poly_enclosure": 70,
+    "cont_poly_diff_space": 140,
+    "met1_cont_endcap": 50,
+}
+
+TAP = {
+    "width": 400,
+    "layers": {"p": [("diff", 0), ("psd", 180)], "n": [("diff", 0)]},
+    "straps": [("cont", "met1", 400)],
+}
+
+# the n-tap over the isolation edge is 1 um wide (NBL.a), and the inner p-tap
+# stays 1.24 um inside the isolation edge (nmosi.b)
+GUARD = {
+    "well_gap": 700,
+    "well_width": 1600,
+    "isolation_inside": 620,
+    "well_tap_width": 1000,
+    "substrate_gap": 400,
+}
+
+ROW_COVER = {"nmos": ["thickox"], "pmos": ["thickox", "psd"]}
+
+# the PCells bring no gate contact; the array draws one above each gate
+GATE_HEAD = True
+
+MOS_MIN = {"w": 0.15, "l": 0.45}
+UNIT_OPTIONS = {"ng": 1}

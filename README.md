@@ -4,14 +4,16 @@ dacprims is a Python library of analog layout primitives for SKY130 and IHP SG13
 
 ## State
 
-Only sky130 is built so far, with three primitives and four test cells.
+Three primitives are built on both kits, each with test cells that signoff judges on its own. The same sizes are used on both kits, from the schematics under `xschem/KIT/`.
 
 | cell | content |
 |---|---|
-| diff_pair | nfet_01v8, 4 units a side at 2.6/2 um, ABBA over BAAB, a dummy at each row end and a dummy row above and below, source strap on the axis, p-tap ring |
-| current_mirror_n | nfet_01v8, 1:2 at 2/1 um, two reference units interdigitated with four output units, a dummy at each end, p-tap ring |
-| current_mirror_p | the same mirror in pfet_01v8, n-tap ring in an n-well |
-| guard_ring | a diff_pair of 2 units a side inside an inner p-tap ring (vss), an n-well ring with n-tap over the edge of the deep n-well (iso), and an outer p-tap ring on the substrate (vsub) |
+| diff_pair | NMOS, 4 units a side at 2.6/2 um, ABBA over BAAB, a dummy at each row end and a dummy row above and below, source strap on the axis, p-tap ring |
+| current_mirror_n | NMOS, 1:2 at 2/1 um, two reference units interdigitated with four output units, a dummy at each end, p-tap ring |
+| current_mirror_p | the same mirror in PMOS, n-tap ring in an n-well |
+| guard_ring | a diff_pair of 2 units a side inside an inner p-tap ring (vss), an n-well ring with n-tap over the edge of the isolation (iso), and an outer p-tap ring on the substrate (vsub) |
+
+The devices are nfet_01v8 and pfet_01v8 from Magic's generators on sky130, and sg13_hv_nmos and sg13_hv_pmos from the SG13_dev PCells on sg13g2. The isolation is deep n-well on sky130 and nBuLay on sg13g2. On sg13g2 the array draws a poly contact above each gate, because the PCells bring none.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -24,7 +26,7 @@ On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do 
     make signoff    # netlists every schematic, draws every layout, runs signoff on each kit
     make test       # the library's tests
 
-`make` alone builds the netlists under `build/netlist/KIT/` and the layouts under `build/gds/KIT/`. Device layouts from the kit's generators are cached under `build/devices/KIT/`.
+`make` alone builds the netlists under `build/netlist/KIT/` and the layouts under `build/gds/KIT/`. Device layouts from the kit's generators are cached under `build/devices/KIT/`. `make -j2 -O signoff` runs the two kits side by side. `make rules` measures LU.b and the wide-metal spacing rules again on every sg13g2 layout with the project's own KLayout script, beside the kit's whole deck that signoff runs.
 
 ## Layout
 
@@ -35,7 +37,9 @@ On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do 
 | dacprims/route.py | rectangles, via stacks, pins and labels |
 | dacprims/primitives | diff_pair, current_mirror, guard_ring and the shared unit array and tap ring |
 | dacprims/build.py | the test cells, with sizes read from the schematic netlists |
+| dacprims/checks | the own check of four sg13g2 rules |
 | xschem/KIT | schematics of the test cells, and `xschem/netlist` that netlists them |
 | signoff | the signoff configuration of each kit, the copied limits and the pending list |
 | tests | pytest tests, with inputs written by the project in tests/cases |
 | doc | the project's design review table |
+| studies | short simulation studies, each with its script and report |
