@@ -67,14 +67,16 @@ def build(kit_name, cells, out, netlists, batch=None):
 
     # every device the schematics name, in one generator run
     start = time.monotonic()
-    kinds = {model: kind for kind, model in kit.DEVICES.items()}
+    kinds = {device["model"]: kind for kind, device in kit.DEVICES.items()}
     for cell in cells:
         for instance in instances[cell].values():
             if instance.model in kinds:
-                missing = [key for key in ("w", "l") if key not in instance.params]
+                kind = kinds[instance.model]
+                sizes = kit.DEVICES[kind]["sizes"]
+                missing = [key for key in sizes if key not in instance.params]
                 if missing:
                     raise DacprimsError(f"{cell}: {instance.name} has no {' or '.join(missing)}")
-                batch.ask(kinds[instance.model], w=instance.params["w"], l=instance.params["l"])
+                batch.ask(kind, **{key: instance.params[key] for key in sizes})
     batch.generate()
     generated = time.monotonic()
 

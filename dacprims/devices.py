@@ -168,11 +168,13 @@ class Batch:
             raise DeviceError("klayout is not on PATH; device generation needs it")
         jobs = []
         for request in requests:
-            params = {name: f"{value}u" for name, value in request.params}
-            params.update({name: str(value) for name, value in kit.UNIT_OPTIONS.items()})
+            device = kit.DEVICES[request.kind]
+            params = {name: str(value) for name, value in device["options"].items()}
+            for name, value in request.params:
+                params[name] = f"{value}u" if name in device["sizes"] else str(value)
             jobs.append({
                 "key": request.key,
-                "pcell": kit.PCELLS[request.kind],
+                "pcell": device["generator"],
                 "params": params,
                 "out": str(scratch / f"{request.key}.gds"),
             })
@@ -196,12 +198,12 @@ class Batch:
         magicrc = kits.pdk_root() / kit.MAGICRC
         lines = [MAGIC_SCRIPT]
         for request in requests:
-            asked = dict(kit.UNIT_OPTIONS)
-            asked.update(dict(request.params))
             device = kit.DEVICES[request.kind]
+            asked = dict(device["options"])
+            asked.update(dict(request.params))
             pairs = " ".join(f"{name} {value}" for name, value in asked.items())
             lines.append(
-                f"make_device {request.key} {kit.GENERATOR_LIBRARY} {device} "
+                f"make_device {request.key} {kit.GENERATOR_LIBRARY} {device['generator']} "
                 f"{{{pairs}}} {scratch / (request.key + '.gds')}"
             )
         lines.append("quit -noprompt")
@@ -231,16 +233,17 @@ class Batch:
 
 
 def check_sizes(kit, request):
+    device = kit.DEVICES[request.kind]
     params = dict(request.params)
-    for name, least in kit.MOS_MIN.items():
+    # the IHP PCells draw a finger under 0.3 um off a 10 nm step without contacts
+    if "ng" in device["options"] and "w" in params:
+        finger = params["w"] / int(device["options"]["ng"])
+        nanometres = finger * 1000
+        if finger < 0.3 and (abs(nanometres - round(nanometres)) > 1e-6 or round(nanometres) % 10):
+            raise DeviceError(f"{request.describe()}: a finger of {finger} um under 0.3 um must be a multiple of 10 nm")
+    for name, least in device["least"].items():
         if name in params and params[name] < least - 1e-9:
             raise DeviceError(f"{request.describe()}: {name} is below the kit's minimum of {least} um")
-    # the IHP PCells draw a finger under 0.3 um off a 10 nm step without contacts
-    if kit.GENERATOR == "klayout":
-        finger = params["w"] / kit.UNIT_OPTIONS["ng"]
-        steps = round(finger * 1000)
-        if finger < 0.3 and (abs(finger * 1000 - steps) > 1e-6 or steps % 10):
-            raise DeviceError(f"{request.describe()}: a finger of {finger} um under 0.3 um must be a multiple of 10 nm")
 
 
 def check_not_empty(path, request):

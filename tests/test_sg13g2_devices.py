@@ -10,9 +10,14 @@ def test_narrow_finger_off_step_refused(width):
         check_sizes(kits.load("sg13g2"), Request.make("sg13g2", "nmos", w=width, l=1.0))
 
 
-@pytest.mark.parametrize("width", [0.26, 0.3, 0.305])
-def test_finger_on_step_or_wide_accepted(width):
+@pytest.mark.parametrize("width", [0.3, 0.305, 0.31])
+def test_finger_at_or_above_step_limit_accepted(width):
     check_sizes(kits.load("sg13g2"), Request.make("sg13g2", "nmos", w=width, l=1.0))
+
+
+def test_finger_on_step_below_minimum_refused():
+    with pytest.raises(DeviceError, match="w is below"):
+        check_sizes(kits.load("sg13g2"), Request.make("sg13g2", "nmos", w=0.26, l=1.0))
 
 
 def test_below_minimum_length_refused():

@@ -9,12 +9,41 @@ TECHNOLOGY = "sg13g2"
 PCELL_LIBRARY = "SG13_dev"
 
 DEVICES = {
-    "nmos": "sg13_hv_nmos",
-    "pmos": "sg13_hv_pmos",
-}
-PCELLS = {
-    "nmos": "nmosHV",
-    "pmos": "pmosHV",
+    "nmos": {
+        "model": "sg13_hv_nmos",
+        "generator": "nmosHV",
+        "sizes": ("w", "l"),
+        "options": {"ng": "1"},
+        "least": {"w": 0.3, "l": 0.45},
+    },
+    "pmos": {
+        "model": "sg13_hv_pmos",
+        "generator": "pmosHV",
+        "sizes": ("w", "l"),
+        "options": {"ng": "1"},
+        "least": {"w": 0.3, "l": 0.4},
+    },
+    "res": {
+        "model": "rppd",
+        "generator": "rppd",
+        "sizes": ("w", "l"),
+        "options": {"b": "0"},
+        "least": {"w": 0.5, "l": 0.5},
+    },
+    "rhigh": {
+        "model": "rhigh",
+        "generator": "rhigh",
+        "sizes": ("w", "l"),
+        "options": {"b": "0"},
+        "least": {"w": 0.5, "l": 0.96},
+    },
+    "cap": {
+        "model": "cap_cmim",
+        "generator": "cmim",
+        "sizes": ("w", "l"),
+        "options": {},
+        "least": {"w": 1.14, "l": 1.14},
+    },
 }
 
 # schematic sizes are in metres
@@ -87,5 +116,3 @@ ROW_COVER = {"nmos": ["thickox"], "pmos": ["thickox", "psd"]}
 # the PCells bring no gate contact; the array draws one above each gate
 GATE_HEAD = True
 
-MOS_MIN = {"w": 0.15, "l": 0.45}
-UNIT_OPTIONS = {"ng": 1}

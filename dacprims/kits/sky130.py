@@ -7,9 +7,38 @@ GENERATOR = "magic"
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 GENERATOR_LIBRARY = "sky130"
 
+# each kind: the model that schematics and extraction name, the generator that
+# draws it, the sizes a schematic gives, fixed generator options and least sizes
 DEVICES = {
-    "nmos": "sky130_fd_pr__nfet_01v8",
-    "pmos": "sky130_fd_pr__pfet_01v8",
+    "nmos": {
+        "model": "sky130_fd_pr__nfet_01v8",
+        "generator": "sky130_fd_pr__nfet_01v8",
+        "sizes": ("w", "l"),
+        # one finger, no own guard ring, gate contact on top only, metal1 over source and drain
+        "options": {"nf": 1, "guard": 0, "topc": 1, "botc": 0, "full_metal": 1},
+        "least": {"w": 0.42, "l": 0.15},
+    },
+    "pmos": {
+        "model": "sky130_fd_pr__pfet_01v8",
+        "generator": "sky130_fd_pr__pfet_01v8",
+        "sizes": ("w", "l"),
+        "options": {"nf": 1, "guard": 0, "topc": 1, "botc": 0, "full_metal": 1},
+        "least": {"w": 0.42, "l": 0.15},
+    },
+    "res": {
+        "model": "sky130_fd_pr__res_xhigh_po_0p69",
+        "generator": "sky130_fd_pr__res_xhigh_po_0p69",
+        "sizes": ("l",),
+        "options": {"nx": 1, "guard": 0, "full_metal": 1},
+        "least": {"l": 0.5},
+    },
+    "cap": {
+        "model": "sky130_fd_pr__cap_mim_m3_1",
+        "generator": "sky130_fd_pr__cap_mim_m3_1",
+        "sizes": ("w", "l"),
+        "options": {"nx": 1, "ny": 1},
+        "least": {"w": 2.0, "l": 2.0},
+    },
 }
 
 # drawn layers (gds layer, datatype)
@@ -85,8 +114,3 @@ ROW_COVER = {"nmos": ["nsdm"], "pmos": ["psdm"]}
 GATE_HEAD = False
 NETLIST_SCALE = 1
 
-MOS_MIN = {"w": 0.42, "l": 0.15}
-
-# magic generator parameters for one unit: one finger, no own guard ring,
-# gate contact on top only, metal1 over source and drain
-UNIT_OPTIONS = {"nf": 1, "guard": 0, "topc": 1, "botc": 0, "full_metal": 1}
