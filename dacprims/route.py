@@ -54,6 +54,11 @@ class Drawing:
             pad += pad % (2 * self.kit.GRID)
             self.centred(metal, x, y, pad, pad)
 
+    def kit_pair(self, first, second):
+        """The two metals in stack order, lower first."""
+        metals = self.kit.STACK
+        return tuple(sorted((first, second), key=metals.index))
+
     def stack(self, lower, upper, x, y):
         metals = self.kit.STACK
         bottom, top = metals.index(lower), metals.index(upper)

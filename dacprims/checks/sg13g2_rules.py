@@ -1,5 +1,8 @@
+import heapq
 import math
+import os
 import sys
+from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,14 +16,14 @@ from dacprims.errors import DacprimsError
 # N+ Activ is Activ outside pSD and nSD:block, as the kit's deck has it. The
 # p-well is everything outside NWell and PWell:block, and LU.b looks only at
 # the N+ Activ over it.
-# A p-tap is the pSD part of Activ over p-well, where it holds at least one
-# Cont. The kit's deck also counts P+ Activ without Cont, which ties nothing.
+# A p-tap is the pSD part of Activ over p-well, with or without Cont, as in
+# the kit's deck. The kit's bipolar cells ring the device with P+ Activ that
+# has no Cont, and the kit counts that ring as the tie.
 # A hole of NWell that lies wholly over nBuLay is an isolated p-well. Its N+
 # Activ is served only by p-taps in the same hole. The rest of the p-well is
 # the substrate, served by any p-tap outside the isolated p-wells.
 # The distance of LU.b is Euclidean, from any point of N+ Activ to the nearest
-# point of a p-tap. It is exact along x and y and may read up to 2 nm short on
-# a slant, so a point within 20 um is never reported.
+# point of a p-tap, and is found to within 1 nm.
 #
 # The wide part of a metal is what is left after shrinking it by half the
 # width limit and growing it back, which is the metal wider than the limit.
@@ -32,7 +35,6 @@ from dacprims.errors import DacprimsError
 
 LAYERS = {
     "activ": (1, 0),
-    "cont": (6, 0),
     "nsd_block": (7, 21),
     "metal1": (8, 0),
     "metal2": (10, 0),
@@ -115,6 +117,11 @@ def worst(violations):
 
 
 def read(path):
+    """The layers of the single top cell of a layout, on a 1 nm grid.
+
+    The store that holds the regions is returned beside them and must be kept
+    as long as they are used, because a region outliving it raises.
+    """
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such file")
@@ -127,18 +134,23 @@ def read(path):
     if len(tops) != 1:
         raise LayoutError(f"{path}: {len(tops)} top cells where one is expected")
 
-    # the rules are written for a 1 nm grid
+    # hierarchical regions give the flat result many times faster on arrays
+    store = db.DeepShapeStore()
+    store.threads = os.cpu_count() or 1
     scale = db.ICplxTrans(layout.dbu / 0.001)
     shapes = {}
     for name, (layer, datatype) in LAYERS.items():
         index = layout.find_layer(layer, datatype)
-        region = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index), scale)
-        shapes[name] = region.merged()
-    return shapes
+        shapes[name] = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index), store, scale)
+    return shapes, store
+
+
+def flat(region):
+    return db.Region(list(region.each_merged()))
 
 
 def check(path):
-    shapes = read(path)
+    shapes, store = read(path)
     found = []
     for x, y, value, limit in latchup(shapes):
         found.append(Violation(LATCHUP_RULE, str(path), x / 1000, y / 1000, value / 1000, limit / 1000))
@@ -152,68 +164,153 @@ def check(path):
 
 # latch-up
 
-def disk(radius):
-    """A polygon holding the disk of this radius, exact where it meets the axes."""
-    count = 4 * math.ceil(math.pi * math.sqrt(radius) / 4)
-    reach = radius / math.cos(math.pi / count)
-    points = []
-    for step in range(count):
-        angle = 2 * math.pi * (step + 0.5) / count
-        x, y = reach * math.cos(angle), reach * math.sin(angle)
-        # round away from the centre, so the polygon never falls short
-        points.append(db.Point(int(math.copysign(math.ceil(abs(x) - 1e-6), x)), int(math.copysign(math.ceil(abs(y) - 1e-6), y))))
-    return db.Polygon(points)
+class Taps:
+    """The edges of the p-taps of one p-well, sorted into square buckets."""
+
+    BUCKET = LATCHUP_DISTANCE
+
+    def __init__(self, taps):
+        self.polygons = []
+        self.buckets = defaultdict(list)
+        for polygon in taps.each():
+            box = polygon.bbox()
+            for column in range(box.left // self.BUCKET, box.right // self.BUCKET + 1):
+                for row in range(box.bottom // self.BUCKET, box.top // self.BUCKET + 1):
+                    self.buckets[column, row].append(len(self.polygons))
+            self.polygons.append([(edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y) for edge in polygon.each_edge()])
+
+    def within(self, box):
+        chosen = set()
+        for column in range(box.left // self.BUCKET, box.right // self.BUCKET + 1):
+            for row in range(box.bottom // self.BUCKET, box.top // self.BUCKET + 1):
+                chosen.update(self.buckets.get((column, row), ()))
+        return [edge for index in sorted(chosen) for edge in self.polygons[index]]
+
+    def near(self, box):
+        """Every tap edge that can be the nearest one to some point of box."""
+        margin = 2 * LATCHUP_DISTANCE
+        while not (found := self.within(box.enlarged(margin, margin))):
+            margin *= 2
+        corners = [(box.left, box.bottom), (box.left, box.top), (box.right, box.bottom), (box.right, box.top)]
+        margin = math.ceil(bound(corners, found)) + 1
+        return self.within(box.enlarged(margin, margin))
 
 
-def uncovered(region, taps, radius):
-    """The part of region further than radius from every tap."""
-    # an octagon grown with cut corners stays inside the true reach, so it
-    # settles most of the area before the slow exact sum
-    rest = region - taps.sized(radius, 0)
-    if rest.is_empty():
-        return rest
-    near = taps.interacting(rest.sized(radius))
-    return rest - near.minkowski_sum(disk(radius))
+def distance(x, y, edge):
+    left, bottom, right, top = edge
+    dx, dy = right - left, top - bottom
+    along = max(0.0, min(1.0, ((x - left) * dx + (y - bottom) * dy) / (dx * dx + dy * dy)))
+    return math.hypot(left + along * dx - x, bottom + along * dy - y)
 
 
-def farthest(piece, taps):
-    """Largest distance from piece to the taps, and the place where it is found."""
-    region = db.Region(piece)
+def reach(x, y, edges):
+    return min(distance(x, y, edge) for edge in edges)
+
+
+def bound(corners, edges):
+    """An upper limit of the distance to the edges over the box with these corners."""
+    # the distance to one edge is convex, so over a box it peaks at a corner
+    return min(max(distance(x, y, edge) for x, y in corners) for edge in edges)
+
+
+def plane(edge, corners):
+    """The distance to edge as a x + b y + c, where that holds over all corners."""
+    left, bottom, right, top = edge
+    length = math.hypot(right - left, top - bottom)
+    ux, uy = (right - left) / length, (top - bottom) / length
+    sides = [(x - left) * -uy + (y - bottom) * ux for x, y in corners]
+    spans = [(x - left) * ux + (y - bottom) * uy for x, y in corners]
+    if min(spans) < 0 or max(spans) > length or (min(sides) < 0 < max(sides)):
+        return None
+    sign = 1 if max(sides) > 0 else -1
+    return -uy * sign, ux * sign, (left * uy - bottom * ux) * sign
+
+
+def ridge(first, second, corners):
+    """Highest point of the lower of two planes over the box, which lies on its outline."""
+    def value(x, y):
+        return min(a * x + b * y + c for a, b, c in (first, second))
+
+    def gap(x, y):
+        return sum(sign * (a * x + b * y + c) for sign, (a, b, c) in ((1, first), (-1, second)))
+
+    candidates = list(corners)
+    outline = [corners[0], corners[1], corners[3], corners[2]]
+    for (x0, y0), (x1, y1) in zip(outline, outline[1:] + outline[:1]):
+        g0, g1 = gap(x0, y0), gap(x1, y1)
+        if g0 * g1 < 0:
+            t = g0 / (g0 - g1)
+            candidates.append((x0 + t * (x1 - x0), y0 + t * (y1 - y0)))
+    return max((value(x, y), (x, y)) for x, y in candidates)
+
+
+def farthest(piece, edges, limit):
+    """The point of piece furthest from the edges, searched to 1 nm where it lies beyond limit."""
+    shape = piece.to_dtype(1.0)
+    best, place = -1.0, None
+
+    def visit(x, y):
+        nonlocal best, place
+        if shape.inside(db.DPoint(x, y)):
+            length = reach(x, y, edges)
+            if length > best:
+                best, place = length, (x, y)
+
+    def square(x, y, half):
+        """The upper limit of the distance over the square, after trying its likely peaks."""
+        corners = [(x - half, y - half), (x - half, y + half), (x + half, y - half), (x + half, y + half)]
+        visit(x, y)
+        upper = bound(corners, edges)
+        # between two edges the peak lies on the crease, which the corner
+        # bound misses, so the two nearest edges are solved exactly
+        if len(edges) > 1:
+            first, second = sorted(edges, key=lambda edge: distance(x, y, edge))[:2]
+            planes = plane(first, corners), plane(second, corners)
+            if None not in planes:
+                height, (px, py) = ridge(*planes, corners)
+                visit(px, py)
+                upper = min(upper, height)
+        return upper
+
+    for point in piece.each_point_hull():
+        visit(point.x, point.y)
+
+    # branch and bound over squares that touch the piece
     box = piece.bbox()
-
-    def rest(radius):
-        local = taps.interacting(db.Region(box.enlarged(radius, radius)))
-        return uncovered(region, local, radius)
-
-    low, high = LATCHUP_DISTANCE, 2 * LATCHUP_DISTANCE
-    left = rest(low)
-    while True:
-        remainder = rest(high)
-        if remainder.is_empty():
+    x, y, half = box.center().x, box.center().y, max(box.width(), box.height()) / 2
+    squares = [(-square(x, y, half), x, y, half)]
+    while squares:
+        upper, x, y, half = heapq.heappop(squares)
+        if -upper <= max(best + 1, limit):
             break
-        low, high, left = high, 2 * high, remainder
-    while high - low > 1:
-        middle = (low + high) // 2
-        remainder = rest(middle)
-        if remainder.is_empty():
-            high = middle
-        else:
-            low, left = middle, remainder
-    if left.is_empty():
-        return high, box.center()
-    return high, left.bbox().center()
+        if half < 0.25:
+            continue
+        half /= 2
+        for cx, cy in ((x - half, y - half), (x - half, y + half), (x + half, y - half), (x + half, y + half)):
+            if shape.touches(db.DBox(cx - half, cy - half, cx + half, cy + half)):
+                upper = square(cx, cy, half)
+                if upper > max(best + 1, limit):
+                    heapq.heappush(squares, (-upper, cx, cy, half))
+    return best, place
 
 
 def latchup(shapes):
+    # the 20 um reach spans many cells, which is faster flat
     outside = shapes["nwell"] + shapes["pwell_block"]
-    nplus = shapes["activ"] - shapes["psd"] - shapes["nsd_block"] - outside
-    taps = ((shapes["activ"] & shapes["psd"]) - outside).overlapping(shapes["cont"])
+    nplus = flat(shapes["activ"] - shapes["psd"] - shapes["nsd_block"] - outside)
+    taps = flat((shapes["activ"] & shapes["psd"]) - outside)
 
-    # isolated p-wells, then the substrate
-    nwell = shapes["nwell"]
-    isolated = (nwell.holes() - nwell).inside(shapes["nbulay"])
-    wells = [(nplus & well, taps & well) for well in (db.Region(polygon) for polygon in isolated.each())]
-    wells.append((nplus - isolated, taps - isolated))
+    # isolated p-wells one by one, then the substrate
+    nwell = flat(shapes["nwell"])
+    isolated = (nwell.holes() - nwell).inside(flat(shapes["nbulay"]))
+    wells = []
+    if not isolated.is_empty():
+        inner_devices, inner_taps = nplus & isolated, taps & isolated
+        for polygon in isolated.each():
+            well = db.Region(polygon)
+            wells.append((inner_devices & well, inner_taps & well))
+        nplus, taps = nplus - isolated, taps - isolated
+    wells.append((nplus, taps))
 
     found = []
     for devices, ties in wells:
@@ -224,9 +321,17 @@ def latchup(shapes):
                 center = piece.bbox().center()
                 found.append((center.x, center.y, math.inf, LATCHUP_DISTANCE))
             continue
-        for piece in uncovered(devices, ties, LATCHUP_DISTANCE).each():
-            distance, place = farthest(piece, ties)
-            found.append((place.x, place.y, distance, LATCHUP_DISTANCE))
+
+        # an octagon grown with cut corners stays inside the true reach, so
+        # it clears most of the N+ Activ before the exact search
+        rest = devices - ties.sized(LATCHUP_DISTANCE, 0).merged()
+        if rest.is_empty():
+            continue
+        index = Taps(ties)
+        for piece in rest.each():
+            length, (x, y) = farthest(piece, index.near(piece.bbox()), LATCHUP_DISTANCE)
+            if length > LATCHUP_DISTANCE:
+                found.append((x, y, length, LATCHUP_DISTANCE))
     return found
 
 
@@ -238,18 +343,38 @@ def spacing(metal, source, rule):
     wide = source.sized(-half).sized(half) & source
     if wide.is_empty():
         return []
-    near = metal.interacting(wide.sized(rule.space))
-    pairs = near.space_check(rule.space, False, db.Metrics.Projection, None, rule.run + 1, None)
+
+    # the space check runs on the metal alone, so that other metal shields
+    # and notches count. It sees only the metal near the wide part, because
+    # every edge and shield that matters lies within the space limit of it.
+    near = metal & wide.sized(rule.space + 1)
+    pairs = near.space_check(rule.space, False, db.Metrics.Projection, None, rule.run + 1, None).interacting(wide)
+    if pairs.is_empty():
+        return []
+    beside = list(flat(wide.interacting(pairs.polygons(1))).each())
 
     found = {}
     for pair in pairs.each():
+        # a gap between two wide parts is one violation, not one for each side
+        taken = []
         for edge, facing in ((pair.first, pair.second), (pair.second, pair.first)):
-            for piece in (db.Edges([edge]) & wide).each():
+            touching = db.Region([polygon for polygon in beside if polygon.bbox().touches(edge.bbox())])
+            for piece in (db.Edges([edge]) & touching).each():
                 if piece.length() <= rule.run or piece in found:
                     continue
-                space = db.EdgePair(piece, facing).distance()
-                found[piece] = (*middle(piece, facing), space, piece.length())
+                span = along(pair.first, piece)
+                if any(min(span[1], other[1]) > max(span[0], other[0]) for other in taken):
+                    continue
+                taken.append(span)
+                found[piece] = (*middle(piece, facing), db.EdgePair(piece, facing).distance(), piece.length())
     return list(found.values())
+
+
+def along(reference, edge):
+    """The interval that edge covers along the direction of reference."""
+    dx, dy = reference.dx(), reference.dy()
+    ends = [(point.x - reference.p1.x) * dx + (point.y - reference.p1.y) * dy for point in (edge.p1, edge.p2)]
+    return min(ends), max(ends)
 
 
 def middle(piece, facing):

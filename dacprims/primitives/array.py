@@ -84,6 +84,66 @@ def gate_head(layout, device, kit):
     return unit
 
 
+def strap_positions(nets, sides, units, width=STRAP, pitch=STRAP_PITCH):
+    """x of each net's strap: beside the units on its side, or on the axis x = 0."""
+    strap_x = {}
+    left = [n for n in nets if sides[n] == "left"]
+    right = [n for n in nets if sides[n] == "right"]
+    for i, net in enumerate(left):
+        strap_x[net] = units.left - pitch // 2 - width // 2 - i * pitch
+    for i, net in enumerate(right):
+        strap_x[net] = units.right + pitch // 2 + width // 2 + i * pitch
+    for net in nets:
+        if sides[net] == "axis":
+            strap_x[net] = 0
+    return strap_x
+
+
+def ring_inner(units, strap_x, width=STRAP, margin=RING_MARGIN):
+    contents = db.Box(units)
+    for x in strap_x.values():
+        contents += db.Box(x - width // 2, units.bottom, x + width // 2, units.top)
+    inner = contents.enlarged(margin, margin)
+    return db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, ceil_to(inner.right, 5), ceil_to(inner.top, 5))
+
+
+def tracks_and_straps(drawing, vias, sides, strap_x, ring_x, track, strap, pad,
+                      track_width=TRACK, strap_width=STRAP, label=True):
+    """One track a row and net through its via points, joined across rows by a strap.
+
+    vias maps (row, net, y) to the points already joined to the track layer. A net on
+    the "ring" side runs to both ring_x ends instead, where the caller ties it down.
+    """
+    ties = []
+    span = {}
+    for (r, net, y), points in vias.items():
+        xs = [x for x, _ in points]
+        side = sides[net]
+        if side == "ring":
+            x1, x2 = ring_x
+            ties += [(ring_x[0], y), (ring_x[1], y)]
+        else:
+            x1, x2 = min(xs + [strap_x[net]]), max(xs + [strap_x[net]])
+        drawing.rect(track, x1 - pad // 2, y - track_width // 2, x2 + pad // 2, y + track_width // 2)
+        if side != "ring":
+            drawing.via(*drawing.kit_pair(track, strap), strap_x[net], y)
+            low, high = span.get(net, (y, y))
+            span[net] = (min(low, y), max(high, y))
+
+    straps = {}
+    for net, (y1, y2) in span.items():
+        x = strap_x[net]
+        short = STRAP_MIN_LENGTH - (y2 - y1 + strap_width)
+        if short > 0:
+            y1 -= ceil_to(short, 10) // 2
+            y2 += ceil_to(short, 10) // 2
+        box = drawing.rect(strap, x - strap_width // 2, y1 - strap_width // 2, x + strap_width // 2, y2 + strap_width // 2)
+        if label:
+            drawing.pin(strap, net, box)
+        straps[net] = box
+    return ties, straps
+
+
 def ceil_to(value, step):
     return -(-value // step) * step
 
@@ -193,61 +253,16 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
         units += db.Box(origin_x + unit.bbox.left, row_y[r] + unit.bbox.bottom,
                         origin_x + (width - 1) * pitch_x + unit.bbox.right, row_y[r] + row_top)
 
-    # strap positions beside the rows
-    left_nets = [n for n in diffusion_nets + gate_nets if sides[n] == "left"]
-    right_nets = [n for n in diffusion_nets + gate_nets if sides[n] == "right"]
-    strap_x = {"axis": {}}
-    for i, net in enumerate(left_nets):
-        strap_x[net] = units.left - STRAP_PITCH // 2 - STRAP // 2 - i * STRAP_PITCH
-    for i, net in enumerate(right_nets):
-        strap_x[net] = units.right + STRAP_PITCH // 2 + STRAP // 2 + i * STRAP_PITCH
-    for net in diffusion_nets + gate_nets:
-        if sides[net] == "axis":
-            strap_x[net] = 0
-
-    contents = db.Box(units)
-    for net, x in strap_x.items():
-        if net != "axis":
-            contents += db.Box(x - STRAP // 2, units.bottom, x + STRAP // 2, units.top)
-    inner = contents.enlarged(RING_MARGIN, RING_MARGIN)
-    inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, ceil_to(inner.right, 5), ceil_to(inner.top, 5))
-    ring_half = 205
-    ring_left = inner.left - ring_half
-    ring_right = inner.right + ring_half
-
-    # tracks, then straps joining the rows
-    ties = []
-    strap_span = {}
-    for (r, net, y), points in vias.items():
-        y = points[0][1]
-        xs = [x for x, _ in points]
-        side = sides[net]
-        if side == "ring":
-            x1, x2 = ring_left, ring_right
-            ties += [(ring_left, y), (ring_right, y)]
-        elif side == "axis":
-            x1, x2 = min(xs + [0]), max(xs + [0])
-        else:
-            x1, x2 = min(xs + [strap_x[net]]), max(xs + [strap_x[net]])
-        drawing.rect("met2", x1 - pad // 2, y - TRACK // 2, x2 + pad // 2, y + TRACK // 2)
-        if side in ("left", "right", "axis"):
-            drawing.via("met2", "met3", strap_x[net], y)
-            low_y, high_y = strap_span.get(net, (y, y))
-            strap_span[net] = (min(low_y, y), max(high_y, y))
-
-    for net, (y1, y2) in strap_span.items():
-        x = strap_x[net]
-        short = STRAP_MIN_LENGTH - (y2 - y1 + STRAP)
-        if short > 0:
-            y1 -= ceil_to(short, 10) // 2
-            y2 += ceil_to(short, 10) // 2
-        box = drawing.rect("met3", x - STRAP // 2, y1 - STRAP // 2, x + STRAP // 2, y2 + STRAP // 2)
-        drawing.pin("met3", net, box)
-
+    nets = diffusion_nets + gate_nets
+    strap_x = strap_positions(nets, sides, units)
+    inner = ring_inner(units, strap_x)
+    half = kit.TAP["width"] // 2
+    ties, straps = tracks_and_straps(
+        drawing, vias, sides, strap_x, (inner.left - half, inner.right + half), "met2", "met3", pad)
     result = Array(units=units, inner=inner, ties=ties)
     if well:
-        enclosure = drawing.kit.RULES["nwell_tap_enclosure"]
-        outer = inner.enlarged(410 + enclosure, 410 + enclosure)
+        enclosure = kit.RULES["nwell_tap_enclosure"]
+        outer = inner.enlarged(kit.TAP["width"] + enclosure, kit.TAP["width"] + enclosure)
         drawing.rect(well, outer.left, outer.bottom, outer.right, outer.top)
     if ring:
         result.ring = tap_ring(drawing, inner, "n" if kind == "pmos" else "p", body)
