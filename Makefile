@@ -3,7 +3,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 
 KITS := sky130 sg13g2
-TEST_CELLS := diff_pair current_mirror_n current_mirror_p guard_ring
+TEST_CELLS := diff_pair current_mirror_n current_mirror_p guard_ring resistor_string resistor_array mim_pair mim_pair_series
 CELLS_sky130 := $(TEST_CELLS)
 CELLS_sg13g2 := $(TEST_CELLS)
 

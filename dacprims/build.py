@@ -11,6 +11,8 @@ from dacprims import kits
 from dacprims.devices import Batch
 from dacprims.errors import DacprimsError
 from dacprims.primitives import current_mirror, diff_pair, guard_ring
+from dacprims.primitives.mim_pair import mim_pair
+from dacprims.primitives.resistor_string import resistor_string, series
 from dacprims.route import Drawing
 from dacprims.schematic import read_subckt, unit_size
 
@@ -36,11 +38,61 @@ def _guard_ring(drawing, batch, instances):
     guard_ring(drawing, group)
 
 
+def _unit(drawing, instances, prefix):
+    """Kind, sizes and count of the instances whose names start with prefix."""
+    kit = drawing.kit
+    chosen = [i for name, i in instances.items() if name.upper().startswith(prefix)]
+    if not chosen:
+        raise DacprimsError(f"no instance named {prefix}* in the schematic")
+    kinds = {device["model"]: kind for kind, device in kit.DEVICES.items()}
+    models = {i.model for i in chosen}
+    if len(models) != 1 or models & set(kinds) != models:
+        raise DacprimsError(f"instances {prefix}* are not all one device of the kit: {sorted(models)}")
+    kind = kinds[models.pop()]
+    sizes = {key: chosen[0].params[key] for key in kit.DEVICES[kind]["sizes"]}
+    if any({key: i.params.get(key) for key in sizes} != sizes for i in chosen):
+        raise DacprimsError(f"instances {prefix}* differ in size")
+    return kind, sizes, len(chosen)
+
+
+def _resistor_string(drawing, batch, instances):
+    kind, sizes, count = _unit(drawing, instances, "XR")
+    resistor_string(drawing, batch, sizes, series(count), kind=kind)
+
+
+def _resistor_array(drawing, batch, instances):
+    groups = []
+    for prefix, name in (("XA", "ra"), ("XB", "rb"), ("XC", "rc")):
+        kind, sizes, count = _unit(drawing, instances, prefix)
+        if count != 2:
+            raise DacprimsError(f"resistor_array takes two parallel units for each resistor, not {count} for {name}")
+        groups.append((f"{name}1", f"{name}2"))
+    resistor_string(drawing, batch, sizes, groups + groups[::-1], kind=kind)
+
+
+def _mim_pair(drawing, batch, instances):
+    _, sizes, count = _unit(drawing, instances, "XC")
+    if count % 2:
+        raise DacprimsError(f"a mim_pair needs an even number of units, not {count}")
+    mim_pair(drawing, batch, sizes, units=count // 2)
+
+
+def _mim_pair_series(drawing, batch, instances):
+    _, sizes, count = _unit(drawing, instances, "XC")
+    if count != 4:
+        raise DacprimsError(f"a series mim_pair has four units, not {count}")
+    mim_pair(drawing, batch, sizes, units=2, series=True)
+
+
 TEST_CELLS = {
     "diff_pair": _diff_pair,
     "current_mirror_n": _mirror("nmos"),
     "current_mirror_p": _mirror("pmos"),
     "guard_ring": _guard_ring,
+    "resistor_string": _resistor_string,
+    "resistor_array": _resistor_array,
+    "mim_pair": _mim_pair,
+    "mim_pair_series": _mim_pair_series,
 }
 CELLS = {"sky130": TEST_CELLS, "sg13g2": TEST_CELLS}
 

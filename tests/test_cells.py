@@ -17,7 +17,9 @@ def test_one_unit_per_schematic_device(cell, layouts, netlists):
     _, instances = read_subckt(netlists / f"{cell}.spice", cell)
     actives = [name for name in instances if not name.upper().startswith("XD")]
     dummies = [name for name in instances if name.upper().startswith("XD")]
-    assert actives and dummies
+    assert actives
+    # every array has its dummies but the MiM pair, whose units sit in common centroid alone
+    assert dummies or cell.startswith("mim_pair")
     units = sum(instance.size() for instance in layouts[cell].top_cell().each_inst())
     assert units == len(actives) + len(dummies)
 

@@ -60,15 +60,21 @@ LAYERS = {
     "via1": (19, 0),
     "via2": (29, 0),
     "met3": (30, 0),
+    "mim": (36, 0),
+    "met5": (67, 0),
+    "topmetal1": (126, 0),
     "nwell": (31, 0),
     "nbulay": (32, 0),
     "thickox": (44, 0),
+    "extblock": (111, 0),
 }
 
 PIN_LAYERS = {
     "met1": ((8, 2), (8, 25)),
     "met2": ((10, 2), (10, 25)),
     "met3": ((30, 2), (30, 25)),
+    "met5": ((67, 2), (67, 25)),
+    "topmetal1": ((126, 2), (126, 25)),
 }
 
 STACK = ["met1", "met2", "met3"]
@@ -111,7 +117,10 @@ GUARD = {
     "substrate_gap": 400,
 }
 
-ROW_COVER = {"nmos": ["thickox"], "pmos": ["thickox", "psd"]}
+ROW_COVER = {"nmos": ["thickox"], "pmos": ["thickox", "psd"], "res": ["psd", "extblock"], "rhigh": ["psd", "nsd", "extblock"]}
+
+# MiM units: plate marker, the metals the plates are reached on, track widths and unit spacing
+CAP = {"marker": "mim", "top": "topmetal1", "bottom": "met5", "track": 1640, "space": 2000}
 
 # the PCells bring no gate contact; the array draws one above each gate
 GATE_HEAD = True

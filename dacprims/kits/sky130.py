@@ -56,8 +56,12 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "urpm": (79, 20),
 }
 
 PIN_LAYERS = {
@@ -65,6 +69,7 @@ PIN_LAYERS = {
     "met1": ((68, 16), (68, 5)),
     "met2": ((69, 16), (69, 5)),
     "met3": ((70, 16), (70, 5)),
+    "met4": ((71, 16), (71, 5)),
 }
 
 # metal stack from li up; each cut joins the layer below to the one above
@@ -109,7 +114,10 @@ GUARD = {
     "substrate_gap": 400,
 }
 
-ROW_COVER = {"nmos": ["nsdm"], "pmos": ["psdm"]}
+ROW_COVER = {"nmos": ["nsdm"], "pmos": ["psdm"], "res": ["psdm", "urpm"]}
+
+# MiM units: plate marker, the metals the plates are reached on, track widths and unit spacing
+CAP = {"marker": "capm", "top": "met4", "bottom": "met3", "track": 1000, "space": 2000}
 
 GATE_HEAD = False
 NETLIST_SCALE = 1

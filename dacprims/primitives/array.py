@@ -144,6 +144,11 @@ def tracks_and_straps(drawing, vias, sides, strap_x, ring_x, track, strap, pad,
     return ties, straps
 
 
+def first_x(count, pitch, centre):
+    """x of the first of count units at pitch whose centres are mirrored about x = 0."""
+    return -(count - 1) * pitch // 2 - round(centre / 5) * 5
+
+
 def ceil_to(value, step):
     return -(-value // step) * step
 
@@ -219,8 +224,7 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
     pitch_y = ceil_to(row_top - unit.bbox.bottom + ROW_GAP, 10)
 
     # units, top row first, centred on x = 0
-    origin_x = -(width - 1) * pitch_x // 2
-    origin_x -= origin_x % 5
+    origin_x = first_x(width, pitch_x, unit.diff.center().x)
     vias = {}
     row_y = []
     for r, row in enumerate(rows):
