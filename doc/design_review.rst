@@ -3,14 +3,14 @@ Design review findings
 
 The table below holds the findings of the review of the plan, as reported in
 "Design review of the architecture", together with the test or run that covers
-each finding and the state of that test now. So far the device batch and the
-diff_pair, current_mirror and guard_ring primitives are built on sky130 and
-sg13g2. Their four test cells on each kit pass DRC (the kit's KLayout deck,
-and Magic's full rules on sky130) and LVS in ``signoff run signoff/KIT.toml``,
-which CI runs. Each part not built yet is a row in ``signoff/pending``, which
-CI prints. These are resistor_string, mim_pair, feedforward_ota, plain_pair,
-every bench, the analysis code, the faults and the vcm window and crossing
-studies.
+each finding and the state of that test now. So far the device batch and all
+five primitives (diff_pair, current_mirror, guard_ring, resistor_string and
+mim_pair) are built on sky130 and sg13g2. Their eight test cells on each kit
+pass DRC (the kit's KLayout deck, and Magic's full rules on sky130) and LVS in
+``signoff run signoff/KIT.toml``, which CI runs. Each part not built yet is a
+row in ``signoff/pending``, which CI prints. These are feedforward_ota,
+plain_pair, every bench, the analysis code, the faults and the vcm window and
+crossing studies.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -145,8 +145,11 @@ studies.
      - resistor_string gets an independent-unit mode with interleaved units
        and a dummy at each end.
      - The resistor_string test cell in signoff, block LVS.
-     - resistor_string is not yet built, so the independent-unit mode does
-       not exist. Listed in ``signoff/pending``.
+     - The independent-unit mode is built, and its test cell
+       resistor_array (three resistors of two units each, ABCCBA, a dummy at
+       each end, every terminal brought out) passes DRC and LVS on both
+       kits. Block LVS waits for feedforward_ota, listed in
+       ``signoff/pending``.
    * - R11
      - sg13g2 gm cannot stay in the band over corners.
      - fast_hot and slow_cold, R from 0.658 to 1.451 of its tt value, gm
@@ -239,6 +242,7 @@ A second review of the plan raised the cases below.
        smallest corner (slow_hot against fast_cold), leaving about 14 % for
        every other gm error, while rhigh spreads 2.205. A 12.9 kOhm rppd
        unit at 1 um takes 50 squares and a 1.40 x 51.12 um cell. R and the
-       bias resistor on sg13g2 are to be rppd. Not built yet, as
-       resistor_string and the OTA do not exist. Listed in
+       bias resistor on sg13g2 are to be rppd. resistor_string draws rppd,
+       and its sg13g2 test cell passes DRC and LVS. The OTA is not built
+       yet. Listed in
        ``signoff/pending``.

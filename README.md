@@ -4,7 +4,7 @@ dacprims is a Python library of analog layout primitives for SKY130 and IHP SG13
 
 ## State
 
-Three primitives are built on both kits, each with test cells that signoff judges on its own. The same sizes are used on both kits, from the schematics under `xschem/KIT/`.
+All five primitives are built on both kits, each with test cells that signoff judges on their own. The same sizes are used on both kits, from the schematics under `xschem/KIT/`. `doc/primitives.rst` gives each test cell's area and unit values.
 
 | cell | content |
 |---|---|
@@ -12,8 +12,12 @@ Three primitives are built on both kits, each with test cells that signoff judge
 | current_mirror_n | NMOS, 1:2 at 2/1 um, two reference units interdigitated with four output units, a dummy at each end, p-tap ring |
 | current_mirror_p | the same mirror in PMOS, n-tap ring in an n-well |
 | guard_ring | a diff_pair of 2 units a side inside an inner p-tap ring (vss), an n-well ring with n-tap over the edge of the isolation (iso), and an outer p-tap ring on the substrate (vsub) |
+| resistor_string | four resistor units in series with a tap at every joint, a dummy at each end |
+| resistor_array | three independent resistors of two units each, ABCCBA, every terminal brought out |
+| mim_pair | two capacitors of two MiM units each, AB over BA |
+| mim_pair_series | two capacitors of two MiM units in series each, for values below one unit |
 
-The devices are nfet_01v8 and pfet_01v8 from Magic's generators on sky130, and sg13_hv_nmos and sg13_hv_pmos from the SG13_dev PCells on sg13g2. The isolation is deep n-well on sky130 and nBuLay on sg13g2. On sg13g2 the array draws a poly contact above each gate, because the PCells bring none.
+The devices come from Magic's generators on sky130 (nfet_01v8, pfet_01v8, res_xhigh_po_0p69, cap_mim_m3_1) and from the SG13_dev PCells on sg13g2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The isolation is deep n-well on sky130 and nBuLay on sg13g2. On sg13g2 the array draws a poly contact above each gate, because the PCells bring none.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -35,11 +39,11 @@ On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do 
 | dacprims/kits | layers, rules and device names of each kit |
 | dacprims/devices.py | device requests of one build, generated in one batch and cached |
 | dacprims/route.py | rectangles, via stacks, pins and labels |
-| dacprims/primitives | diff_pair, current_mirror, guard_ring and the shared unit array and tap ring |
+| dacprims/primitives | diff_pair, current_mirror, guard_ring, resistor_string, mim_pair, and the shared unit array, tracks, straps and tap ring |
 | dacprims/build.py | the test cells, with sizes read from the schematic netlists |
 | dacprims/checks | the own check of four sg13g2 rules |
 | xschem/KIT | schematics of the test cells, and `xschem/netlist` that netlists them |
 | signoff | the signoff configuration of each kit, the copied limits and the pending list |
 | tests | pytest tests, with inputs written by the project in tests/cases |
-| doc | the project's design review table |
+| doc | the primitives' datasheet and the project's design review table |
 | studies | short simulation studies, each with its script and report |
