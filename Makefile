@@ -24,9 +24,13 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/netlist
 	xschem/netlist $(patsubst %/,%,$(dir $*)) $(notdir $*) $@
 
-# the layout generator is fast, so layouts are always drawn again
-layouts: $(VENV)/ready netlists
+SOURCES := $(shell find dacprims -name '*.py')
+
+layouts: build/gds/drawn
+
+build/gds/drawn: $(VENV)/ready $(NETLISTS) $(SOURCES)
 	$(foreach kit,$(KITS),$(PYTHON) -m dacprims.build --kit $(kit) --out build/gds/$(kit) --netlists build/netlist/$(kit) &&) true
+	touch $@
 
 # own measurement of four kit rules on every sg13g2 layout, beside the kit's deck in signoff
 rules: layouts
