@@ -1,0 +1,161 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dacprims import DacprimsError
+from dacprims.analysis import AnalysisError, wrdata
+from dacprims.analysis.phase import main, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "analysis"
+FREQUENCY = np.logspace(1, 9, 801)
+TAN_1DEG = math.tan(math.radians(1))
+
+
+# the analysis needs no kit, so the session's layout build is left out
+@pytest.fixture(scope="session")
+def all_built():
+    return {}
+
+
+def integrator(frequency=FREQUENCY, gain_db=45.0, pole=2e4, extra_pole=None, excess_deg=None):
+    response = 10 ** (gain_db / 20) / (1 + 1j * frequency / pole)
+    if extra_pole:
+        response /= 1 + 1j * frequency / extra_pole
+    if excess_deg:
+        response *= np.exp(1j * np.radians(excess_deg(frequency)))
+    return response
+
+
+def bump(centre, peak, width=0.15):
+    """An excess phase in degrees that peaks at centre, width in decades."""
+    return lambda frequency: peak * np.exp(-((np.log10(frequency / centre)) / width) ** 2)
+
+
+def printed(capsys, *arguments):
+    status = main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    values = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {name: float(value) for name, value in values.items()}, captured.err
+
+
+def table(path, frequency, response):
+    wrdata.write(path, ["frequency", "h", "h"], [frequency, response.real, response.imag])
+    return path
+
+
+@pytest.mark.parametrize("extra_pole", [2e8, 5e8])
+def test_extra_pole(extra_pole):
+    result = measure(FREQUENCY, integrator(extra_pole=extra_pole))
+    assert result.f1deg_hz == pytest.approx(extra_pole * TAN_1DEG, rel=1e-4)
+    assert result.pole_hz == pytest.approx(2e4, rel=1e-3)
+
+
+def test_ngspice_table(capsys):
+    status, values, _ = printed(capsys, CASES / "integrator_ac.txt", "--column", "h")
+    assert status == 0
+    assert values["dc_gain_db"] == pytest.approx(40, abs=1e-3)
+    assert values["f1deg_mhz"] == pytest.approx(500 * TAN_1DEG, rel=1e-4)
+
+
+@pytest.mark.parametrize("megahertz", [9.9, 10.1])
+def test_either_side_of_ten_megahertz(megahertz, tmp_path, capsys):
+    path = table(tmp_path / "ac.txt", FREQUENCY, integrator(extra_pole=megahertz * 1e6 / TAN_1DEG))
+    status, values, _ = printed(capsys, path, "--column", "h")
+    assert status == 0
+    assert values["f1deg_mhz"] == pytest.approx(megahertz, abs=2e-3)
+
+
+@pytest.mark.parametrize("gain_db", [39.9, 40.1])
+def test_either_side_of_forty_db(gain_db, tmp_path, capsys):
+    path = table(tmp_path / "ac.txt", FREQUENCY, integrator(gain_db=gain_db, extra_pole=5e8))
+    status, values, _ = printed(capsys, path, "--column", "h")
+    assert status == 0
+    assert values["dc_gain_db"] == pytest.approx(gain_db, abs=2e-3)
+
+
+# a lead or lag of 1.5 degrees near 8 MHz, then the other sense, larger, near 80 MHz;
+# a bump of 3 degrees at 300 kHz lies below 1 MHz and is not looked at
+@pytest.mark.parametrize("first, second", [(1.5, -6.0), (-1.5, 6.0)])
+def test_first_crossing_either_way(first, second):
+    def excess(frequency):
+        return bump(3e5, 3.0)(frequency) + bump(8e6, first)(frequency) + bump(8e7, second)(frequency)
+
+    result = measure(FREQUENCY, integrator(excess_deg=excess))
+    expected = 8e6 * 10 ** (-0.15 * math.sqrt(math.log(1.5)))
+    assert result.f1deg_hz == pytest.approx(expected, rel=1e-3)
+
+
+def test_past_the_limit_at_one_megahertz():
+    result = measure(FREQUENCY, integrator(excess_deg=bump(1e6, -2.0, width=0.3)))
+    assert result.f1deg_hz == 1e6
+
+
+def test_inverted_with_lead_of_feedback():
+    # a DC feedback closing at 0.1 Hz adds 5.7 degrees of lead and loses 0.04 dB at the
+    # first point, so the raw phase starts at -174 degrees and wraps through 180
+    frequency = np.logspace(0, 9, 901)
+    plain = integrator(frequency, extra_pole=5e8)
+    fed_back = -plain * (1j * frequency / 0.1) / (1 + 1j * frequency / 0.1)
+    assert np.any(np.abs(np.diff(np.angle(fed_back, deg=True))) > 180)
+    result = measure(frequency, fed_back)
+    assert result.f1deg_hz == pytest.approx(5e8 * TAN_1DEG, rel=1e-4)
+    assert result.dc_gain_db == pytest.approx(45, abs=1e-4)
+    assert result.pole_hz == pytest.approx(2e4, rel=1e-4)
+
+
+@pytest.mark.parametrize("gigahertz, stop, expected", [(0.95, 1e9, 950), (1.05, 2e9, 1000), (1000, 1e9, 1000)])
+def test_one_gigahertz(gigahertz, stop, expected, tmp_path, capsys):
+    frequency = np.logspace(1, math.log10(stop), round(100 * math.log10(stop / 10)) + 1)
+    path = table(tmp_path / "ac.txt", frequency, integrator(frequency, extra_pole=gigahertz * 1e9 / TAN_1DEG))
+    status, values, error = printed(capsys, path, "--column", "h")
+    assert status == 0
+    assert values["f1deg_mhz"] == pytest.approx(expected, rel=1e-4)
+    assert ("1000" in error) == (expected == 1000)
+
+
+def test_refused_from_the_command_line():
+    result = subprocess.run([sys.executable, "-m", "dacprims.analysis.phase", str(CASES / "absent.txt"),
+                             "--column", "h"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "absent.txt: no such file" in result.stderr
+
+
+@pytest.mark.parametrize("case, words", [
+    ("absent", ["absent.txt", "no such file"]),
+    ("empty", ["empty.txt", "empty file"]),
+    ("garbled", ["garbled.txt:32", "7.1505#577e-01"]),
+    ("transient", ["short.txt", "scale is time"]),
+    ("real", ["column h is real"]),
+    ("ends early", ["stays within 1 degree", "below 1e+09 Hz"]),
+    ("starts late", ["starts at", "above 1e+06 Hz"]),
+    ("flat", ["never falls 3 dB"]),
+])
+def test_refused(case, words, tmp_path, capsys):
+    paths = {"absent": CASES / "absent.txt", "empty": CASES / "empty.txt", "garbled": CASES / "garbled.txt",
+             "transient": CASES / "short.txt"}
+    if case == "real":
+        paths[case] = tmp_path / "ac.txt"
+        wrdata.write(paths[case], ["frequency", "h"], [FREQUENCY, np.abs(integrator())])
+    if case == "ends early":
+        paths[case] = table(tmp_path / "ac.txt", FREQUENCY[:601], integrator(FREQUENCY[:601], extra_pole=1e12))
+    if case == "starts late":
+        paths[case] = table(tmp_path / "ac.txt", FREQUENCY[510:], integrator(FREQUENCY[510:]))
+    if case == "flat":
+        paths[case] = table(tmp_path / "ac.txt", FREQUENCY, integrator(pole=1e12))
+
+    with pytest.raises(AnalysisError) as caught:
+        read = wrdata.read(paths[case])
+        measure(read.scale("frequency"), read.complex("h"))
+    assert isinstance(caught.value, DacprimsError)
+
+    status, values, error = printed(capsys, paths[case], "--column", "h")
+    assert status == 2
+    assert not values
+    for word in words:
+        assert word in error
