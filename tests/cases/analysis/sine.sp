@@ -1,4 +1,4 @@
-sine of 3 periods, written out and then damaged by hand as garbled.txt and truncated.txt
+sine of 3 periods; garbled.txt and truncated.txt are its wrdata output with one line garbled and the last line cut
 vin in 0 sin(0 1 1meg)
 rload in 0 1k
 
