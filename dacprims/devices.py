@@ -85,16 +85,18 @@ class Request:
     kit: str
     kind: str
     params: tuple
+    recipe: str = ""
 
     @classmethod
-    def make(cls, kit, kind, **params):
+    def make(cls, kit, kind, recipe="", **params):
         values = {name: round(float(value), 4) if isinstance(value, (int, float)) else value
                   for name, value in params.items()}
-        return cls(kit, kind, tuple(sorted(values.items())))
+        return cls(kit, kind, tuple(sorted(values.items())), recipe)
 
     @property
     def key(self):
-        text = json.dumps([self.kit, self.kind, self.params])
+        # the generator and its fixed options are part of the key, so a changed recipe is drawn again
+        text = json.dumps([self.kit, self.kind, self.params, self.recipe])
         return hashlib.sha256(text.encode()).hexdigest()[:16]
 
     def describe(self):
@@ -111,7 +113,12 @@ class Batch:
     seconds: float = 0.0
 
     def ask(self, kind, **params):
-        request = Request.make(self.kit, kind, **params)
+        devices = kits.load(self.kit).DEVICES
+        if kind not in devices:
+            raise DeviceError(f"{self.kit} has no device kind {kind!r}; it has {', '.join(devices)}")
+        device = devices[kind]
+        recipe = json.dumps([device["generator"], device["options"]], sort_keys=True)
+        request = Request.make(self.kit, kind, recipe, **params)
         self.requests.setdefault(request.key, request)
         return request
 

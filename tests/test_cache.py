@@ -1,6 +1,7 @@
 import pytest
 
 from dacprims.build import CELLS, build
+from dacprims import DeviceError
 from dacprims.devices import Batch
 
 
@@ -26,3 +27,17 @@ def test_same_size_same_request(kit):
     batch.ask("nmos", w=2, l=1)
     batch.ask("nmos", w=2.0, l=1.0)
     assert len(batch.requests) == 1
+
+
+def test_unknown_kind_refused(kit):
+    with pytest.raises(DeviceError, match="no device kind"):
+        Batch(kit).ask("varactor", w=1.0, l=1.0)
+
+
+def test_changed_recipe_changes_key(kit, monkeypatch):
+    from dacprims import kits
+    before = Batch(kit).ask("nmos", w=2.0, l=1.0).key
+    devices = dict(kits.load(kit).DEVICES)
+    devices["nmos"] = dict(devices["nmos"], options={**devices["nmos"]["options"], "extra": 1})
+    monkeypatch.setattr(kits.load(kit), "DEVICES", devices)
+    assert Batch(kit).ask("nmos", w=2.0, l=1.0).key != before
