@@ -1,7 +1,7 @@
 import pytest
 
-from dacprims.build import CELLS, build
 from dacprims import DeviceError
+from dacprims.build import CELLS, build
 from dacprims.devices import Batch
 
 
