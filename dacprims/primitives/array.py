@@ -39,7 +39,6 @@ class Array:
     inner: db.Box
     ring: object = None
     ties: list = field(default_factory=list)
-    centres: dict = field(default_factory=dict)
 
 
 def terminals(layout, cell, kit):
