@@ -7,7 +7,10 @@ TEST_CELLS := diff_pair current_mirror_n current_mirror_p guard_ring resistor_st
 CELLS_sky130 := $(TEST_CELLS)
 CELLS_sg13g2 := $(TEST_CELLS)
 
-NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
+# cells simulated from their schematics only, with no layout yet
+SCHEMATIC_CELLS := plain_pair
+
+NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS),build/netlist/$(kit)/$(cell).spice))
 
 .PHONY: all netlists layouts rules signoff $(addprefix signoff-,$(KITS)) test clean
 

@@ -8,9 +8,10 @@ five primitives (diff_pair, current_mirror, guard_ring, resistor_string and
 mim_pair) are built on sky130 and sg13g2. Their eight test cells on each kit
 pass DRC (the kit's KLayout deck, and Magic's full rules on sky130) and LVS in
 ``signoff run signoff/KIT.toml``, which CI runs. Each part not built yet is a
-row in ``signoff/pending``, which CI prints. These are feedforward_ota,
-plain_pair, every bench, the analysis code, the faults and the vcm window and
-crossing studies.
+row in ``signoff/pending``, which CI prints. The analysis code and the six
+benches are built and run on the plain_pair schematic on both kits. Not built
+yet are feedforward_ota, the layout of plain_pair, the faults and the vcm
+window of the OTA.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -33,9 +34,12 @@ crossing studies.
      - Excess phase is taken against the integrator's own dominant pole. A
        new binding row ``dc_gain_db`` requires at least 40 dB. Each output
        has an NMOS cascode and long-channel PMOS sources.
-     - integrator bench at every corner, on the schematic and after
-       extraction.
-     - Not yet built. Listed in ``signoff/pending``.
+     - integrator bench (``benches/integrator.sp``) at every corner, on
+       the schematic and after extraction.
+     - The bench and ``dacprims.analysis.phase`` are built. On the
+       cascoded plain_pair schematic it reads 52 to 60 dB of DC gain on
+       sky130 and 72 dB on sg13g2 at every corner (``doc/plain_pair.rst``).
+       The OTA is not built yet, listed in ``signoff/pending``.
    * - R2
      - Nothing set the DC level of the replica drains, so the error pairs
        could sit far from balance.
@@ -98,9 +102,12 @@ crossing studies.
      - A start-up bench with the binding rows ``startup_ratio`` and
        ``startup_vcm_error_mv``, and a fault that removes the start-up
        device.
-     - startup bench at every corner with 1 us and 100 us ramps, fault
-       start-up removed.
-     - Not yet built. Listed in ``signoff/pending``.
+     - startup bench (``benches/startup.sp``) at every corner with 1 us and
+       100 us ramps, fault start-up removed.
+     - The bench is built and runs on plain_pair, whose bias comes from the
+       bench, so its supply current stands in for the bias current. The
+       constant-gm bias, its start-up and the fault are not built yet,
+       listed in ``signoff/pending``.
    * - R7
      - C*c only adds lead in this topology, and a single sky130 MiM unit
        already fails the 10 MHz row.
@@ -123,8 +130,11 @@ crossing studies.
      - The project's own row ``thd_margin_floor_db``, set once at the clean
        design's worst-corner margin less 3 dB and never lowered. The fault
        run prints the margin at every corner.
-     - Fault one error pair mis-sized.
-     - Not yet built. Listed in ``signoff/pending``.
+     - The thd bench (``benches/thd.sp``) and the fault one error pair
+       mis-sized.
+     - The thd bench and ``dacprims.analysis.thd`` are built and measure
+       plain_pair at every corner. The OTA, the row thd_margin_floor_db and
+       the fault are not built yet, listed in ``signoff/pending``.
    * - R9
      - At the planned pair area, THD under mismatch sits close to its
        limit.

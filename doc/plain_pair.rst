@@ -1,0 +1,170 @@
+plain_pair
+==========
+
+plain_pair is the reference cell of the feedforward OTA. It is the OTA's main pair
+alone at the same tail current, with an NMOS cascode above each drain, a PMOS current
+source on each output (cascoded on sg13g2) and a common-mode loop that holds the
+outputs at vcm by acting on part of the tail. The THD bench is written to drive it
+beside feedforward_ota from the same sources, so that the OTA's distortion margin is
+read against it.
+
+Unlike the OTA, plain_pair takes its bias from outside. A current sunk by the ibias
+pin sets an NMOS diode that feeds the fixed tail, the common-mode sense tails and a
+PMOS reference for the output sources. The cascode gate is derived from vcm by a
+follower and a weak diode. Device sizes are those of the schematic
+(``xschem/KIT/plain_pair.sch``), which is their only source. The cell has no layout
+yet, so every figure below is of the schematic.
+
+Ports
+-----
+
+=========== ========= ======================================================
+port        direction description
+=========== ========= ======================================================
+inp, inn    in        differential input, common mode at vcm
+outp, outn  out       differential output current, common mode held at vcm
+vcm         in        common-mode reference
+vdd         supply    1.8 V (sky130) or 3.3 V (sg13g2)
+vss         supply    ground
+vsub        supply    substrate tie
+ibias       in        bias current of 5 uA, sunk from vdd
+=========== ========= ======================================================
+
+Testbenches
+-----------
+
+The six decks in ``benches/`` serve both kits and are listed as benches in
+``signoff/sky130.toml`` and ``signoff/sg13g2.toml``. Each places plain_pair with vss
+and vsub at ground, feeds vdd from the corner and pulls ibias from vdd into the ibias
+pin, so that current is counted in the supply current. The per-kit values are in
+``benches/sky130.param`` and ``benches/sg13g2.param``, which each configuration
+includes under ``[spice]``.
+
+======= ======= ======
+kit     vcm     ibias
+======= ======= ======
+sky130  1.1 V   5 uA
+sg13g2  1.7 V   5 uA
+======= ======= ======
+
+The vcm window study has not run yet, so both values of vcm may still move. signoff
+places the ``[spice]`` include ahead of the deck, and the last ``.param`` wins, so no
+deck may define vcm or ibias itself. The assembled deck of each run
+(``build/signoff/KIT.sim.BENCH/spec/BENCH/CORNER/run.sp``) shows the include, and
+the operating point reads vcm at 1.1 V on sky130 and 1.7 V on sg13g2.
+
+The benches follow the architecture's table, with these differences.
+
+gm
+    The figure is the real part of (i_outp - i_outn) / 2 at 10 kHz for 1 V of
+    differential input, in uA/V, with i_out the current that leaves the output pin
+    into its 0 V hold source. A gm of the wrong sign therefore reads negative.
+
+psrr
+    Two AC runs at 1 MHz are made, the first with the differential input and the
+    second with 1 V on vdd alone, and the figure is gm over the supply's
+    transconductance to (i_outp - i_outn) / 2. The schematic is exactly symmetric,
+    so the supply reaches the differential output only by rounding, at 3e-16 of gm
+    or less, and the nominal figure means nothing. The deck holds the figure at a
+    ceiling of 160 dB whenever the ratio is below 1e-8, and says so in its log. The
+    mismatch samples, which lie between 69 and 118 dB on both kits, are the real
+    measure.
+
+integrator
+    Each output is free with 1 pF to ground. A bench-only loop feeds v_od back to
+    the differential input through a first-order low-pass at 0.16 nHz, which holds
+    the outputs against offset at DC and is open from 1 Hz up. The table is v_od
+    over the applied v(inp) - v(inn), so it is the open-loop response at every
+    frequency. It is written with wrdata at 100 points a decade from 1 Hz to 1 GHz
+    and read by ``dacprims.analysis.phase``.
+
+thd
+    The output difference over the last 2 of 5 periods, with the step held at 1 ns,
+    is read by ``dacprims.analysis.thd``. ngspice's ``fourier`` of the last period is
+    kept in the log for comparison and agrees within 0.0001 % at every corner of both
+    kits. Only plain_pair is driven, so only thd_plain_pct is printed.
+
+startup
+    vcm and the ibias current ramp with vdd, so every node starts at zero. The
+    transient ends 20 us after the ramp, where both figures are taken, and the deck
+    runs it for the 1 us and the 100 us ramp in turn. The bias of plain_pair comes
+    from outside, so the total supply current stands for the bias current. Its
+    operating-point value is taken from an operating point with every source at its
+    DC value. The 5 uA of the bench's own reference flows whatever the cell does, so
+    a cell whose branches are dead reads about 0.1.
+
+plain_pair has no replica, so the benches print no replica drain distance.
+
+sky130
+------
+
+The figures were made on 2026-12-24 by
+``signoff sim -j 1 signoff/sky130.toml BENCH --schematic --corner CORNER`` for every
+bench and corner, on the netlist that ``xschem/netlist sky130 plain_pair
+build/netlist/sky130/plain_pair.spice`` wrote from the schematic. The locked rows
+bind feedforward_ota, so signoff judges none of them on plain_pair, and these
+figures are for comparison only.
+
+========== ============= ====== ====== ======= ========== ========= ========== ============
+corner     thd_plain_pct gm_uav idd_ua psrr_db dc_gain_db f1deg_mhz bias_ratio vcm_error_mv
+========== ============= ====== ====== ======= ========== ========= ========== ============
+tt         11.18         69.35  47.89  160     57.02      5.32      1.000      3.80
+slow_hot   9.12          61.17  47.51  160     52.60      4.77      1.000      5.70
+fast_cold  14.27         82.13  48.44  160     59.89      5.95      1.000      3.33
+slow_cold  13.92         83.71  48.07  160     56.00      6.06      1.000      11.07
+fast_hot   9.45          58.40  46.74  160     52.06      4.42      1.000      1.28
+========== ============= ====== ====== ======= ========== ========= ========== ============
+
+psrr_db is the ceiling at every corner. bias_ratio lies within 6e-5 of 1 for both
+ramps at every corner, and vcm_error_mv is the same for both ramps to within 1 nV.
+
+The same runs drew 20 mismatch samples at every corner with signoff's fixed seeds.
+
+========== ============== ============== ==============
+corner     thd_plain_pct  gm_uav         psrr_db
+========== ============== ============== ==============
+tt         10.84 to 11.48 66.94 to 71.66 73.7 to 117.8
+slow_hot   8.85 to 9.36   59.26 to 63.01 69.3 to 103.2
+fast_cold  13.85 to 14.64 78.83 to 85.33 74.1 to 114.8
+slow_cold  13.48 to 14.30 80.57 to 86.82 68.7 to 107.5
+fast_hot   9.18 to 9.65   56.34 to 60.30 69.0 to 103.6
+========== ============== ============== ==============
+
+sg13g2
+------
+
+The figures were made on 2026-12-24 by
+``signoff sim -j 1 signoff/sg13g2.toml BENCH --schematic --corner CORNER`` for every
+bench and corner, on the netlist that ``xschem/netlist sg13g2 plain_pair
+build/netlist/sg13g2/plain_pair.spice`` wrote from the schematic, with vcm at 1.7 V.
+
+========== ============= ====== ====== ======= ========== ========= ========== ============
+corner     thd_plain_pct gm_uav idd_ua psrr_db dc_gain_db f1deg_mhz bias_ratio vcm_error_mv
+========== ============= ====== ====== ======= ========== ========= ========== ============
+tt         3.64          42.50  51.39  160     72.18      7.17      1.000      0.97
+slow_hot   2.87          36.88  50.72  160     72.01      6.55      1.000      6.91
+fast_cold  4.60          49.20  52.32  160     71.99      7.78      1.000      3.85
+slow_cold  4.30          45.14  50.71  160     71.77      7.63      1.000      3.75
+fast_hot   3.17          39.34  51.24  160     71.91      6.61      1.000      1.86
+========== ============= ====== ====== ======= ========== ========= ========== ============
+
+psrr_db is the ceiling at every corner. bias_ratio lies within 5e-6 of 1 for both
+ramps at every corner, and vcm_error_mv is the same for both ramps to within 1 nV.
+The same runs drew 20 mismatch samples at every corner.
+
+========== ============== ============== ==============
+corner     thd_plain_pct  gm_uav         psrr_db
+========== ============== ============== ==============
+tt         3.46 to 3.87   40.93 to 44.18 77.3 to 103.9
+slow_hot   2.74 to 3.03   35.67 to 38.16 78.1 to 107.7
+fast_cold  4.35 to 4.92   47.15 to 51.42 75.9 to 101.2
+slow_cold  4.07 to 4.60   43.27 to 47.13 76.3 to 100.8
+fast_hot   3.03 to 3.35   38.03 to 40.75 78.2 to 106.8
+========== ============== ============== ==============
+
+Not measured yet
+----------------
+
+- thd_pct and margin_db, which need feedforward_ota in the THD bench.
+- Every figure after extraction, since plain_pair has no layout.
+- The figures at the vcm that the window study chooses, where it differs.
