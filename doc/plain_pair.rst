@@ -30,6 +30,33 @@ vsub        supply    substrate tie
 ibias       in        bias current of 5 uA, sunk from vdd
 =========== ========= ======================================================
 
+Operating point
+---------------
+
+vcm was chosen from ``studies/vcm_window/run`` of 2026-12-24, which sweeps it in
+20 mV steps at the five locked corners with the outputs held at vcm and at +-0.1 V
+differential, and reports where every transistor keeps the magnitude of vds above its saturation
+voltage. The window that serves every corner is 0.96 to 1.14 V on sky130 and 1.50
+to 1.94 V on sg13g2. On sky130 it is bounded below at slow_hot and slow_cold by the
+common-mode part of the tail (Mt2) and the sense-pair tails, and above at slow_hot
+by the PMOS that feeds the cascode-gate diode (Mpc). 1.06 V, near the middle of the sky130 window, leaves at least
+50 mV at every corner. On sg13g2, 1.7 V leaves at least 160 mV.
+
+========== ========================== ==========================
+corner     sky130 window (V)          sg13g2 window (V)
+========== ========================== ==========================
+tt         0.94 to 1.38               1.44 to 2.12
+slow_hot   0.96 to 1.14               1.50 to 2.16
+fast_cold  0.92 to 1.50               1.38 to 2.06
+slow_cold  0.96 to 1.22               1.46 to 2.26
+fast_hot   0.92 to 1.18               1.38 to 1.94
+========== ========================== ==========================
+
+The window holds only at the bench's 5 uA of bias. The constant-gm bias of the OTA
+raises its current at fast_hot, so the window is to be swept again once that bias
+exists. ``studies/crossings`` runs the supply bench at the skewed corners sf and fs
+as well, and finds every transistor saturated there too.
+
 Testbenches
 -----------
 
@@ -43,15 +70,15 @@ includes under ``[spice]``.
 ======= ======= ======
 kit     vcm     ibias
 ======= ======= ======
-sky130  1.1 V   5 uA
+sky130  1.06 V  5 uA
 sg13g2  1.7 V   5 uA
 ======= ======= ======
 
-The vcm window study has not run yet, so both values of vcm may still move. signoff
+Each vcm comes from the window study below. signoff
 places the ``[spice]`` include ahead of the deck, and the last ``.param`` wins, so no
 deck may define vcm or ibias itself. The assembled deck of each run
 (``build/signoff/KIT.sim.BENCH/spec/BENCH/CORNER/run.sp``) shows the include, and
-the operating point reads vcm at 1.1 V on sky130 and 1.7 V on sg13g2.
+the operating point reads vcm at 1.06 V on sky130 and 1.7 V on sg13g2.
 
 The benches follow the architecture's table, with these differences.
 
@@ -95,27 +122,32 @@ startup
 
 plain_pair has no replica, so the benches print no replica drain distance.
 
+The gm figure was compared at tt with half the transconductance of one input
+transistor at the operating point, which ngspice gives as @m[gm]. For a plain pair
+the two should nearly agree. sky130 gives 140.6 uA/V, so 70.3 against the bench's
+69.18 uA/V, and sg13g2 gives 85.46 uA/V, so 42.7 against 42.50 uA/V.
+
 sky130
 ------
 
 The figures were made on 2026-12-24 by
 ``signoff sim -j 1 signoff/sky130.toml BENCH --schematic --corner CORNER`` for every
 bench and corner, on the netlist that ``xschem/netlist sky130 plain_pair
-build/netlist/sky130/plain_pair.spice`` wrote from the schematic. The locked rows
+build/netlist/sky130/plain_pair.spice`` wrote from the schematic, with vcm at 1.06 V. The locked rows
 bind feedforward_ota, so signoff judges none of them on plain_pair, and these
 figures are for comparison only.
 
 ========== ============= ====== ====== ======= ========== ========= ========== ============
 corner     thd_plain_pct gm_uav idd_ua psrr_db dc_gain_db f1deg_mhz bias_ratio vcm_error_mv
 ========== ============= ====== ====== ======= ========== ========= ========== ============
-tt         11.18         69.35  47.89  160     57.02      5.32      1.000      3.80
-slow_hot   9.12          61.17  47.51  160     52.60      4.77      1.000      5.70
-fast_cold  14.27         82.13  48.44  160     59.89      5.95      1.000      3.33
-slow_cold  13.92         83.71  48.07  160     56.00      6.06      1.000      11.07
-fast_hot   9.45          58.40  46.74  160     52.06      4.42      1.000      1.28
+tt         11.17         69.18  47.86  160     57.47      5.31      1.000      2.91
+slow_hot   9.11          61.05  47.48  160     53.50      4.79      1.000      4.56
+fast_cold  14.27         81.93  48.41  160     60.16      5.95      1.000      2.61
+slow_cold  13.90         83.50  48.04  160     56.73      6.07      1.000      10.29
+fast_hot   9.45          58.29  46.71  160     52.93      4.43      1.000      2.34
 ========== ============= ====== ====== ======= ========== ========= ========== ============
 
-psrr_db is the ceiling at every corner. bias_ratio lies within 6e-5 of 1 for both
+psrr_db is the ceiling at every corner. bias_ratio lies within 1e-4 of 1 for both
 ramps at every corner, and vcm_error_mv is the same for both ramps to within 1 nV.
 
 The same runs drew 20 mismatch samples at every corner with signoff's fixed seeds.
@@ -123,11 +155,11 @@ The same runs drew 20 mismatch samples at every corner with signoff's fixed seed
 ========== ============== ============== ==============
 corner     thd_plain_pct  gm_uav         psrr_db
 ========== ============== ============== ==============
-tt         10.84 to 11.48 66.94 to 71.66 73.7 to 117.8
-slow_hot   8.85 to 9.36   59.26 to 63.01 69.3 to 103.2
-fast_cold  13.85 to 14.64 78.83 to 85.33 74.1 to 114.8
-slow_cold  13.48 to 14.30 80.57 to 86.82 68.7 to 107.5
-fast_hot   9.18 to 9.65   56.34 to 60.30 69.0 to 103.6
+tt         10.83 to 11.47 66.78 to 71.47 73.8 to 118.1
+slow_hot   8.85 to 9.36   59.14 to 62.86 71.3 to 121.2
+fast_cold  13.84 to 14.63 78.64 to 85.10 74.2 to 115.5
+slow_cold  13.47 to 14.28 80.39 to 86.58 68.8 to 106.0
+fast_hot   9.19 to 9.66   56.23 to 60.18 70.4 to 108.7
 ========== ============== ============== ==============
 
 sg13g2
@@ -167,4 +199,3 @@ Not measured yet
 
 - thd_pct and margin_db, which need feedforward_ota in the THD bench.
 - Every figure after extraction, since plain_pair has no layout.
-- The figures at the vcm that the window study chooses, where it differs.
