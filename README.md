@@ -19,6 +19,8 @@ All five primitives are built on both kits, each with test cells that signoff ju
 
 The devices come from Magic's generators on sky130 (nfet_01v8, pfet_01v8, res_xhigh_po_0p69, cap_mim_m3_1) and from the SG13_dev PCells on sg13g2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The isolation is deep n-well on sky130 and nBuLay on sg13g2. On sg13g2 the array draws a poly contact above each gate, because the PCells bring none.
 
+The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes, sources and common-mode loop, is drawn in xschem for both kits and measured by the six benches of the specification at every corner (`doc/plain_pair.rst`). It has no layout yet. `dacprims.analysis` recomputes the reference paper's theory (`doc/theory.rst`) and measures THD and excess phase for the benches. The OTA itself is not built yet.
+
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
@@ -42,8 +44,10 @@ On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do 
 | dacprims/primitives | diff_pair, current_mirror, guard_ring, resistor_string, mim_pair, and the shared unit array, tracks, straps and tap ring |
 | dacprims/build.py | the test cells, with sizes read from the schematic netlists |
 | dacprims/checks | the own check of four sg13g2 rules |
+| dacprims/analysis | theory of the reference paper, THD and excess-phase measurements |
+| benches | ngspice decks shared by both kits, and each kit's vcm and bias current |
 | xschem/KIT | schematics of the test cells, and `xschem/netlist` that netlists them |
 | signoff | the signoff configuration of each kit, the copied limits and the pending list |
 | tests | pytest tests, with inputs written by the project in tests/cases |
-| doc | the primitives' datasheet and the project's design review table |
+| doc | datasheets of the primitives and plain_pair, the theory comparison and the project's design review table |
 | studies | short simulation studies, each with its script and report |
