@@ -14,71 +14,64 @@ from dacprims.primitives import current_mirror, diff_pair, guard_ring
 from dacprims.primitives.mim_pair import mim_pair
 from dacprims.primitives.resistor_string import resistor_string, series
 from dacprims.route import Drawing
-from dacprims.schematic import read_subckt, unit_size
+from dacprims.schematic import read_subckt, units
+
+
+def _same(first, second, cell):
+    if first[:2] != second[:2]:
+        raise DacprimsError(f"{cell} takes one device at one size for all its units, not {first[:2]} and {second[:2]}")
 
 
 def _diff_pair(drawing, batch, instances):
-    w, l, count = unit_size(instances, "XA")
-    diff_pair(drawing, batch, w=w, l=l, units=count)
+    kind, sizes, count = units(drawing.kit, instances, "XA")
+    _same((kind, sizes), units(drawing.kit, instances, "XB"), "diff_pair")
+    diff_pair(drawing, batch, units=count, kind=kind, **sizes)
 
 
-def _mirror(kind):
-    def build(drawing, batch, instances):
-        w, l, reference = unit_size(instances, "XR")
-        _, _, output = unit_size(instances, "XO")
-        if output % reference:
-            raise DacprimsError(f"{output} output units are no whole multiple of {reference} reference units")
-        current_mirror(drawing, batch, w=w, l=l, reference=reference, ratio=output // reference, kind=kind)
-    return build
+def _mirror(drawing, batch, instances):
+    kind, sizes, reference = units(drawing.kit, instances, "XR")
+    other = units(drawing.kit, instances, "XO")
+    _same((kind, sizes), other, "current_mirror")
+    output = other[2]
+    if output % reference:
+        raise DacprimsError(f"{output} output units are no whole multiple of {reference} reference units")
+    current_mirror(drawing, batch, reference=reference, ratio=output // reference, kind=kind, **sizes)
 
 
 def _guard_ring(drawing, batch, instances):
-    w, l, count = unit_size(instances, "XA")
-    group = diff_pair(drawing, batch, w=w, l=l, units=count, body="vss", ring=False)
+    kind, sizes, count = units(drawing.kit, instances, "XA")
+    _same((kind, sizes), units(drawing.kit, instances, "XB"), "guard_ring")
+    group = diff_pair(drawing, batch, units=count, kind=kind, body="vss", ring=False, **sizes)
     guard_ring(drawing, group)
 
 
-def _unit(drawing, instances, prefix):
-    """Kind, sizes and count of the instances whose names start with prefix."""
-    kit = drawing.kit
-    chosen = [i for name, i in instances.items() if name.upper().startswith(prefix)]
-    if not chosen:
-        raise DacprimsError(f"no instance named {prefix}* in the schematic")
-    kinds = {device["model"]: kind for kind, device in kit.DEVICES.items()}
-    models = {i.model for i in chosen}
-    if len(models) != 1 or models & set(kinds) != models:
-        raise DacprimsError(f"instances {prefix}* are not all one device of the kit: {sorted(models)}")
-    kind = kinds[models.pop()]
-    sizes = {key: chosen[0].params[key] for key in kit.DEVICES[kind]["sizes"]}
-    if any({key: i.params.get(key) for key in sizes} != sizes for i in chosen):
-        raise DacprimsError(f"instances {prefix}* differ in size")
-    return kind, sizes, len(chosen)
-
-
 def _resistor_string(drawing, batch, instances):
-    kind, sizes, count = _unit(drawing, instances, "XR")
+    kind, sizes, count = units(drawing.kit, instances, "XR")
     resistor_string(drawing, batch, sizes, series(count), kind=kind)
 
 
 def _resistor_array(drawing, batch, instances):
+    found = [units(drawing.kit, instances, prefix) for prefix in ("XA", "XB", "XC")]
+    for other in found[1:]:
+        _same(found[0], other, "resistor_array")
     groups = []
-    for prefix, name in (("XA", "ra"), ("XB", "rb"), ("XC", "rc")):
-        kind, sizes, count = _unit(drawing, instances, prefix)
+    for (_, _, count), name in zip(found, ("ra", "rb", "rc")):
         if count != 2:
             raise DacprimsError(f"resistor_array takes two parallel units for each resistor, not {count} for {name}")
         groups.append((f"{name}1", f"{name}2"))
+    kind, sizes, _ = found[0]
     resistor_string(drawing, batch, sizes, groups + groups[::-1], kind=kind)
 
 
 def _mim_pair(drawing, batch, instances):
-    _, sizes, count = _unit(drawing, instances, "XC")
+    _, sizes, count = units(drawing.kit, instances, "XC")
     if count % 2:
         raise DacprimsError(f"a mim_pair needs an even number of units, not {count}")
     mim_pair(drawing, batch, sizes, units=count // 2)
 
 
 def _mim_pair_series(drawing, batch, instances):
-    _, sizes, count = _unit(drawing, instances, "XC")
+    _, sizes, count = units(drawing.kit, instances, "XC")
     if count != 4:
         raise DacprimsError(f"a series mim_pair has four units, not {count}")
     mim_pair(drawing, batch, sizes, units=2, series=True)
@@ -86,8 +79,8 @@ def _mim_pair_series(drawing, batch, instances):
 
 TEST_CELLS = {
     "diff_pair": _diff_pair,
-    "current_mirror_n": _mirror("nmos"),
-    "current_mirror_p": _mirror("pmos"),
+    "current_mirror_n": _mirror,
+    "current_mirror_p": _mirror,
     "guard_ring": _guard_ring,
     "resistor_string": _resistor_string,
     "resistor_array": _resistor_array,

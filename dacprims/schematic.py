@@ -72,16 +72,25 @@ def read_subckt(path, cell):
     return ports, instances
 
 
-def unit_size(instances, prefix):
-    """W and L in um shared by every instance whose name starts with prefix."""
+def units(kit, instances, prefix):
+    """Kind, sizes and count of the kit devices whose instance names start with prefix.
+
+    Every one of them must be the same device at the same size.
+    """
     chosen = [i for name, i in instances.items() if name.upper().startswith(prefix.upper())]
     if not chosen:
         raise DacprimsError(f"no instance named {prefix}* in the schematic")
+    kinds = {device["model"]: kind for kind, device in kit.DEVICES.items()}
+    models = {i.model for i in chosen}
+    if len(models) != 1 or not models <= set(kinds):
+        raise DacprimsError(f"instances {prefix}* are not all one device of the kit: {sorted(models)}")
+    kind = kinds[models.pop()]
+    names = kit.DEVICES[kind]["sizes"]
     for instance in chosen:
-        if "w" not in instance.params or "l" not in instance.params:
-            raise DacprimsError(f"{instance.name} has no W or no L in the schematic")
-    sizes = {(round(i.params["w"], 4), round(i.params["l"], 4)) for i in chosen}
-    if len(sizes) != 1:
-        raise DacprimsError(f"instances {prefix}* differ in size: {sorted(sizes)}")
-    w, l = sizes.pop()
-    return w, l, len(chosen)
+        missing = [name for name in names if name not in instance.params]
+        if missing:
+            raise DacprimsError(f"{instance.name} has no {' or '.join(missing)} in the schematic")
+    found = {tuple(round(i.params[name], 4) for name in names) for i in chosen}
+    if len(found) != 1:
+        raise DacprimsError(f"instances {prefix}* differ in size: {sorted(found)}")
+    return kind, dict(zip(names, found.pop())), len(chosen)

@@ -33,6 +33,8 @@ def test_pdk_root_unset(tmp_path, netlists, monkeypatch):
     (["diff_pair", "current_mirror_n"], "mirror_short.spice", DeviceError, ["nmos", "w=2.0", "l=0.1"]),
     (["diff_pair", "current_mirror_n"], "mirror_unplaceable.spice", PlacementError, ["1 reference", "1 output"]),
     (["current_mirror_n", "diff_pair"], "diff_pair_three.spice", PlacementError, ["diff_pair", "not 3"]),
+    (["current_mirror_n", "diff_pair"], "diff_pair_unequal.spice", DacprimsError, ["diff_pair", "one size"]),
+    (["diff_pair", "resistor_array"], "resistor_array_mixed.spice", DacprimsError, ["resistor_array", "one size"]),
 ])
 def test_refused_build_writes_nothing(cells, case, error, words, tmp_path, case_netlists):
     out = tmp_path / "gds"
