@@ -3,6 +3,7 @@ import os
 import sys
 import tempfile
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -11,10 +12,21 @@ from dacprims import kits
 from dacprims.devices import Batch
 from dacprims.errors import DacprimsError
 from dacprims.primitives import current_mirror, diff_pair, guard_ring
+from dacprims.primitives.current_mirror import interleave
+from dacprims.primitives.diff_pair import pattern
 from dacprims.primitives.mim_pair import mim_pair
 from dacprims.primitives.resistor_string import resistor_string, series
 from dacprims.route import Drawing
-from dacprims.schematic import read_subckt, units
+from dacprims.schematic import check_devices, number, read_subckt, units
+
+
+@dataclass
+class Plan:
+    """What a cell's primitive draws: one device at one size, and how many instances of each name prefix."""
+    kind: str
+    sizes: dict
+    groups: dict
+    draw: object
 
 
 def _same(first, second, cell):
@@ -22,36 +34,49 @@ def _same(first, second, cell):
         raise DacprimsError(f"{cell} takes one device at one size for all its units, not {first[:2]} and {second[:2]}")
 
 
-def _diff_pair(drawing, batch, instances):
-    kind, sizes, count = units(drawing.kit, instances, "XA")
-    _same((kind, sizes), units(drawing.kit, instances, "XB"), "diff_pair")
-    diff_pair(drawing, batch, units=count, kind=kind, **sizes)
+def _diff_pair(kit, instances):
+    kind, sizes, count = units(kit, instances, "XA")
+    _same((kind, sizes), units(kit, instances, "XB"), "diff_pair")
+    dummies = sum(row.count("D") for row in pattern(count))
+    return Plan(kind, sizes, {"XA": count, "XB": count, "XD": dummies},
+                lambda drawing, batch: diff_pair(drawing, batch, units=count, kind=kind, **sizes))
 
 
-def _mirror(drawing, batch, instances):
-    kind, sizes, reference = units(drawing.kit, instances, "XR")
-    other = units(drawing.kit, instances, "XO")
+def _mirror(kit, instances):
+    kind, sizes, reference = units(kit, instances, "XR")
+    other = units(kit, instances, "XO")
     _same((kind, sizes), other, "current_mirror")
     output = other[2]
     if output % reference:
         raise DacprimsError(f"{output} output units are no whole multiple of {reference} reference units")
-    current_mirror(drawing, batch, reference=reference, ratio=output // reference, kind=kind, **sizes)
+    # the primitive's row, with a dummy at each end
+    row = "D" + interleave(reference, output) + "D"
+    return Plan(kind, sizes, {"XR": reference, "XO": output, "XD": row.count("D")},
+                lambda drawing, batch: current_mirror(drawing, batch, reference=reference,
+                                                      ratio=output // reference, kind=kind, **sizes))
 
 
-def _guard_ring(drawing, batch, instances):
-    kind, sizes, count = units(drawing.kit, instances, "XA")
-    _same((kind, sizes), units(drawing.kit, instances, "XB"), "guard_ring")
-    group = diff_pair(drawing, batch, units=count, kind=kind, body="vss", ring=False, **sizes)
-    guard_ring(drawing, group)
+def _guard_ring(kit, instances):
+    kind, sizes, count = units(kit, instances, "XA")
+    _same((kind, sizes), units(kit, instances, "XB"), "guard_ring")
+    dummies = sum(row.count("D") for row in pattern(count))
+
+    def draw(drawing, batch):
+        group = diff_pair(drawing, batch, units=count, kind=kind, body="vss", ring=False, **sizes)
+        guard_ring(drawing, group)
+
+    return Plan(kind, sizes, {"XA": count, "XB": count, "XD": dummies}, draw)
 
 
-def _resistor_string(drawing, batch, instances):
-    kind, sizes, count = units(drawing.kit, instances, "XR")
-    resistor_string(drawing, batch, sizes, series(count), kind=kind)
+def _resistor_string(kit, instances):
+    kind, sizes, count = units(kit, instances, "XR")
+    # one dummy at each end of the row
+    return Plan(kind, sizes, {"XR": count, "XD": 2},
+                lambda drawing, batch: resistor_string(drawing, batch, sizes, series(count), kind=kind))
 
 
-def _resistor_array(drawing, batch, instances):
-    found = [units(drawing.kit, instances, prefix) for prefix in ("XA", "XB", "XC")]
+def _resistor_array(kit, instances):
+    found = [units(kit, instances, prefix) for prefix in ("XA", "XB", "XC")]
     for other in found[1:]:
         _same(found[0], other, "resistor_array")
     groups = []
@@ -60,21 +85,24 @@ def _resistor_array(drawing, batch, instances):
             raise DacprimsError(f"resistor_array takes two parallel units for each resistor, not {count} for {name}")
         groups.append((f"{name}1", f"{name}2"))
     kind, sizes, _ = found[0]
-    resistor_string(drawing, batch, sizes, groups + groups[::-1], kind=kind)
+    return Plan(kind, sizes, {"XA": 2, "XB": 2, "XC": 2, "XD": 2},
+                lambda drawing, batch: resistor_string(drawing, batch, sizes, groups + groups[::-1], kind=kind))
 
 
-def _mim_pair(drawing, batch, instances):
-    _, sizes, count = units(drawing.kit, instances, "XC")
+def _mim_pair(kit, instances):
+    _, sizes, count = units(kit, instances, "XC")
     if count % 2:
         raise DacprimsError(f"a mim_pair needs an even number of units, not {count}")
-    mim_pair(drawing, batch, sizes, units=count // 2)
+    return Plan("cap", sizes, {"XC": count},
+                lambda drawing, batch: mim_pair(drawing, batch, sizes, units=count // 2))
 
 
-def _mim_pair_series(drawing, batch, instances):
-    _, sizes, count = units(drawing.kit, instances, "XC")
+def _mim_pair_series(kit, instances):
+    _, sizes, count = units(kit, instances, "XC")
     if count != 4:
         raise DacprimsError(f"a series mim_pair has four units, not {count}")
-    mim_pair(drawing, batch, sizes, units=2, series=True)
+    return Plan("cap", sizes, {"XC": 4},
+                lambda drawing, batch: mim_pair(drawing, batch, sizes, units=2, series=True))
 
 
 TEST_CELLS = {
@@ -89,15 +117,85 @@ TEST_CELLS = {
 }
 CELLS = {"sky130": TEST_CELLS, "sg13g2": TEST_CELLS}
 
+# instance parameters that repeat a device, which the primitives never do
+MULTIPLIERS = ("m", "mult", "mf")
+
+
+def _text(value):
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def _shown(values):
+    return " ".join(f"{name}={_text(value)}" for name, value in values.items())
+
+
+def _same_value(given, option):
+    try:
+        return number(_text(given)) == number(str(option))
+    except ValueError:
+        return False
+
+
+def check_plan(kit, cell, instances, plan):
+    """Every instance of the schematic is one the primitive draws, and the primitive draws no other."""
+    device = kit.DEVICES[plan.kind]
+    found = dict.fromkeys(plan.groups, 0)
+    for instance in instances.values():
+        prefix = next((p for p in plan.groups if instance.name.upper().startswith(p)), None)
+        if prefix is None:
+            drawn = ", ".join(f"{p}*" for p in plan.groups)
+            raise DacprimsError(f"{cell}: {instance.name} is no unit or dummy of the primitive, which draws {drawn}")
+        found[prefix] += 1
+        if instance.model != device["model"]:
+            raise DacprimsError(f"{cell}: {instance.name} is {instance.model}, the primitive draws {device['model']}")
+        missing = [name for name in device["sizes"] if name not in instance.params]
+        if missing:
+            raise DacprimsError(f"{cell}: {instance.name} has no {' or '.join(missing)}")
+        sizes = {name: round(instance.params[name], 4) for name in device["sizes"]}
+        if sizes != plan.sizes:
+            raise DacprimsError(
+                f"{cell}: {instance.name} has {_shown(sizes)}, the primitive draws {_shown(plan.sizes)}"
+            )
+        for name, value in device["options"].items():
+            if name in instance.params and not _same_value(instance.params[name], value):
+                raise DacprimsError(
+                    f"{cell}: {instance.name} has {name}={_text(instance.params[name])}, "
+                    f"the primitive draws {name}={value}"
+                )
+        for name in MULTIPLIERS:
+            if instance.params.get(name, 1) != 1:
+                raise DacprimsError(
+                    f"{cell}: {instance.name} has {name}={_text(instance.params[name])}, "
+                    f"the primitive draws one device for each instance"
+                )
+    for prefix, count in plan.groups.items():
+        if found[prefix] != count:
+            noun = "instance" if found[prefix] == 1 else "instances"
+            raise DacprimsError(f"{cell} has {found[prefix]} {noun} {prefix}*, the primitive draws {count}")
+
 
 def sizes_of(kit, cell, netlists):
     """Instances of the cell's schematic, with W and L in um."""
-    instances = read_subckt(Path(netlists) / f"{cell}.spice", cell)[1]
+    path = Path(netlists) / f"{cell}.spice"
+    instances = read_subckt(path, cell)[1]
+    check_devices(kit, instances, path)
     for instance in instances.values():
         for key in ("w", "l"):
             if key in instance.params:
                 instance.params[key] = round(instance.params[key] * kit.NETLIST_SCALE, 4)
     return instances
+
+
+def output_folder(out):
+    """The output folder, made if missing, and a scratch folder inside it."""
+    out = Path(out)
+    if out.exists() and not out.is_dir():
+        raise DacprimsError(f"the output folder {out} is a file")
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        return out, tempfile.TemporaryDirectory(dir=out, prefix=".part-")
+    except OSError as error:
+        raise DacprimsError(f"cannot write the output folder {out}: {error.strerror}") from error
 
 
 def build(kit_name, cells, out, netlists, batch=None):
@@ -108,33 +206,27 @@ def build(kit_name, cells, out, netlists, batch=None):
         if cell not in known:
             raise DacprimsError(f"no cell {cell} on {kit_name}")
     batch = batch or Batch(kit_name)
-    instances = {cell: sizes_of(kit, cell, netlists) for cell in cells}
-
-    # every device the schematics name, in one generator run
-    start = time.monotonic()
-    kinds = {device["model"]: kind for kind, device in kit.DEVICES.items()}
+    plans = {}
     for cell in cells:
-        for instance in instances[cell].values():
-            if instance.model in kinds:
-                kind = kinds[instance.model]
-                sizes = kit.DEVICES[kind]["sizes"]
-                missing = [key for key in sizes if key not in instance.params]
-                if missing:
-                    raise DacprimsError(f"{cell}: {instance.name} has no {' or '.join(missing)}")
-                batch.ask(kind, **{key: instance.params[key] for key in sizes})
-    batch.generate()
-    generated = time.monotonic()
+        instances = sizes_of(kit, cell, netlists)
+        plans[cell] = known[cell](kit, instances)
+        batch.ask(plans[cell].kind, **plans[cell].sizes)
+        check_plan(kit, cell, instances, plans[cell])
+    out, scratch = output_folder(out)
 
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=out, prefix=".part-") as scratch:
+    with scratch:
+        # every device of the cells in one generator run
+        start = time.monotonic()
+        batch.generate()
+        generated = time.monotonic()
+
         written = []
         for cell in cells:
             layout = db.Layout()
             layout.dbu = 0.001
             top = layout.create_cell(cell)
-            known[cell](Drawing(layout, top, kit), batch, instances[cell])
-            path = Path(scratch) / f"{cell}.gds"
+            plans[cell].draw(Drawing(layout, top, kit), batch)
+            path = Path(scratch.name) / f"{cell}.gds"
             layout.write(str(path))
             written.append(path)
         for path in written:
@@ -143,13 +235,26 @@ def build(kit_name, cells, out, netlists, batch=None):
     return batch, generated - start, drawn - generated
 
 
+def parser():
+    cells = "\n".join(f"  {kit}: {' '.join(known)}" for kit, known in CELLS.items())
+    result = argparse.ArgumentParser(
+        prog="python -m dacprims.build",
+        description="Draw the layout of test cells from their schematic netlists, one GDS file a cell.\n"
+                    "Either every cell is written or none is.",
+        epilog=f"cells of each kit:\n{cells}",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+    )
+    result.add_argument("--kit", required=True, help=f"process kit under PDK_ROOT ({' or '.join(CELLS)})")
+    result.add_argument("--out", required=True, metavar="FOLDER",
+                        help="folder for CELL.gds, made if missing")
+    result.add_argument("--netlists", required=True, metavar="FOLDER",
+                        help="folder holding CELL.spice, the netlist of each cell's schematic")
+    result.add_argument("cells", nargs="*", metavar="CELL", help="cells to draw (default: every cell of the kit)")
+    return result
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dacprims.build")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--netlists", required=True)
-    parser.add_argument("cells", nargs="*")
-    args = parser.parse_args(argv)
+    args = parser().parse_args(argv)
     try:
         cells = args.cells or list(CELLS.get(args.kit, {}))
         batch, generation, drawing = build(args.kit, cells, args.out, args.netlists)

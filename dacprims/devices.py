@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -95,7 +96,8 @@ class Request:
 
     @property
     def key(self):
-        # the generator and its fixed options are part of the key, so a changed recipe is drawn again
+        # the kit's folder and version, the generator and its fixed options are part of the key,
+        # so a device of another kit or recipe is drawn again
         text = json.dumps([self.kit, self.kind, self.params, self.recipe])
         return hashlib.sha256(text.encode()).hexdigest()[:16]
 
@@ -113,12 +115,14 @@ class Batch:
     seconds: float = 0.0
 
     def ask(self, kind, **params):
-        devices = kits.load(self.kit).DEVICES
-        if kind not in devices:
-            raise DeviceError(f"{self.kit} has no device kind {kind!r}; it has {', '.join(devices)}")
-        device = devices[kind]
-        recipe = json.dumps([device["generator"], device["options"]], sort_keys=True)
+        kit = kits.load(self.kit)
+        if kind not in kit.DEVICES:
+            raise DeviceError(f"{self.kit} has no device kind {kind!r}; it has {', '.join(kit.DEVICES)}")
+        device = kit.DEVICES[kind]
+        recipe = json.dumps([kits.identity(kit), device["generator"], device["options"]], sort_keys=True)
         request = Request.make(self.kit, kind, recipe, **params)
+        # sizes are checked on every request, since a device in the cache may predate a raised minimum
+        check_sizes(kit, request)
         self.requests.setdefault(request.key, request)
         return request
 
@@ -131,8 +135,6 @@ class Batch:
         self.hits += len(self.requests) - len(missing)
         if missing:
             kit = kits.load(self.kit)
-            for request in missing:
-                check_sizes(kit, request)
             with tempfile.TemporaryDirectory(prefix="dacprims-devices-") as scratch:
                 scratch = Path(scratch)
                 if kit.GENERATOR == "magic":
@@ -242,6 +244,11 @@ class Batch:
 def check_sizes(kit, request):
     device = kit.DEVICES[request.kind]
     params = dict(request.params)
+    for name in device["sizes"]:
+        value = params.get(name)
+        if name in params and (isinstance(value, bool) or not isinstance(value, (int, float))
+                               or not math.isfinite(value) or value <= 0):
+            raise DeviceError(f"{request.describe()}: {name}={value!r} is not a finite positive size")
     # the IHP PCells draw a finger under 0.3 um off a 10 nm step without contacts
     if "ng" in device["options"] and "w" in params:
         finger = params["w"] / int(device["options"]["ng"])

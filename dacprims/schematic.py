@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,8 +16,11 @@ class Instance:
 
 TOKEN = re.compile(r"""[^\s=]+='[^']*'|[^\s=]+="[^"]*"|\S+""")
 
+# sizes, finger and gate counts and multipliers, each a finite positive number
+COUNTS = ("w", "l", "nf", "ng", "m", "mult", "mf")
 
-def _number(text):
+
+def number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     text = text.strip().lower().strip("'\"{}")
     for suffix in sorted(scale, key=len, reverse=True):
@@ -33,8 +37,16 @@ def read_subckt(path, cell):
     path = Path(path)
     if not path.exists():
         raise DacprimsError(f"netlist {path} is missing; build it from the schematic first")
+    try:
+        text = path.read_bytes().decode()
+    except UnicodeDecodeError as error:
+        raise DacprimsError(f"{path} is not a text netlist: byte {error.start} is no UTF-8") from error
+    except OSError as error:
+        raise DacprimsError(f"cannot read netlist {path}: {error.strerror}") from error
+    if "\0" in text:
+        raise DacprimsError(f"{path} is not a text netlist: it holds a NUL byte")
     lines = []
-    for raw in path.read_text().splitlines():
+    for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
@@ -55,21 +67,44 @@ def read_subckt(path, cell):
             break
         if inside and head.startswith("x"):
             positional = [w for w in words[1:] if "=" not in w]
+            if len(positional) < 2:
+                raise DacprimsError(f"{path}: {words[0]} has too few fields for a device line")
             params = {}
             for word in words[1:]:
                 if "=" in word:
                     key, _, value = word.partition("=")
                     params[key.lower()] = value
-            for key in ("w", "l", "nf", "m"):
+            for key in COUNTS:
                 if key in params:
+                    given = params[key]
                     try:
-                        params[key] = _number(params[key])
+                        params[key] = number(given)
                     except ValueError as error:
-                        raise DacprimsError(f"{path}: unreadable {key}={params[key]!r} on {words[0]}") from error
+                        raise DacprimsError(f"{path}: unreadable {key}={given!r} on {words[0]}") from error
+                    if not math.isfinite(params[key]) or params[key] <= 0:
+                        raise DacprimsError(
+                            f"{path}: {words[0]} has {key}={given}, which is not a finite positive number"
+                        )
             instances[words[0]] = Instance(words[0], positional[:-1], positional[-1], params)
     if ports is None:
         raise DacprimsError(f"{path} has no subcircuit {cell}")
     return ports, instances
+
+
+def check_devices(kit, instances, path):
+    """Every instance is a device of the kit, with one net for each of its terminals."""
+    devices = {device["model"]: device for device in kit.DEVICES.values()}
+    for instance in instances.values():
+        device = devices.get(instance.model)
+        if device is None:
+            raise DacprimsError(
+                f"{path}: {instance.name} ends in {instance.model!r}, which is no device model of {kit.NAME}, "
+                f"so its line is cut short or names a foreign device"
+            )
+        if len(instance.nets) != device["pins"]:
+            raise DacprimsError(
+                f"{path}: {instance.name} has {len(instance.nets)} nets, but {instance.model} takes {device['pins']}"
+            )
 
 
 def units(kit, instances, prefix):

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,12 +7,25 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dacprims import devices
+from dacprims import KitError, devices, kits
 from dacprims.build import CELLS, build
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 KITS = list(CELLS)
+
+
+# every test uses the session build of both kits, so a missing kit or tool stops the run
+# here with its own message instead of failing each test on a netlister error
+def pytest_sessionstart(session):
+    try:
+        for kit in KITS:
+            kits.load(kit)
+    except KitError as error:
+        pytest.exit(f"dacprims: {error}", returncode=pytest.ExitCode.USAGE_ERROR)
+    for tool in ("xschem", "magic", "klayout"):
+        if shutil.which(tool) is None:
+            pytest.exit(f"dacprims: {tool} is not on PATH", returncode=pytest.ExitCode.USAGE_ERROR)
 
 
 @dataclass
@@ -83,10 +97,10 @@ def case_netlists(tmp_path, netlists):
     folder = tmp_path / "netlist"
     folder.mkdir()
     for path in netlists.iterdir():
-        (folder / path.name).write_text(path.read_text())
+        (folder / path.name).write_bytes(path.read_bytes())
 
     def use(cell, case):
-        (folder / f"{cell}.spice").write_text((CASES / case).read_text())
+        (folder / f"{cell}.spice").write_bytes((CASES / case).read_bytes())
         return folder
 
     return use

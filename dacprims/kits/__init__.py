@@ -1,3 +1,4 @@
+import hashlib
 import importlib
 import os
 from pathlib import Path
@@ -26,3 +27,16 @@ def load(name):
     if not (root / kit.PDK_FOLDER).is_dir():
         raise KitError(f"kit {name!r} is not installed: {root / kit.PDK_FOLDER} is missing")
     return kit
+
+
+def identity(kit):
+    """The kit's folder and a digest of its version files, which name the kit in the device cache."""
+    folder = pdk_root().absolute() / kit.PDK_FOLDER
+    digest = hashlib.sha256()
+    for name in kit.VERSION_FILES:
+        path = folder / name
+        try:
+            digest.update(path.read_bytes())
+        except OSError as error:
+            raise KitError(f"kit {kit.NAME} has no version file {path}") from error
+    return [str(folder), digest.hexdigest()]

@@ -3,6 +3,9 @@ PDK_FOLDER = "ihp-sg13g2"
 GRID = 5
 ISOLATION = "nbulay"
 
+# the kit carries no version number, so its tool list and change log stand for one
+VERSION_FILES = ("versions.txt", "CHANGELOG.md")
+
 GENERATOR = "klayout"
 KLAYOUT_PATH = "ihp-sg13g2/libs.tech/klayout"
 TECHNOLOGY = "sg13g2"
@@ -11,6 +14,7 @@ PCELL_LIBRARY = "SG13_dev"
 DEVICES = {
     "nmos": {
         "model": "sg13_hv_nmos",
+        "pins": 4,
         "generator": "nmosHV",
         "sizes": ("w", "l"),
         "options": {"ng": "1"},
@@ -18,6 +22,7 @@ DEVICES = {
     },
     "pmos": {
         "model": "sg13_hv_pmos",
+        "pins": 4,
         "generator": "pmosHV",
         "sizes": ("w", "l"),
         "options": {"ng": "1"},
@@ -25,6 +30,7 @@ DEVICES = {
     },
     "res": {
         "model": "rppd",
+        "pins": 3,
         "generator": "rppd",
         "sizes": ("w", "l"),
         "options": {"b": "0"},
@@ -32,6 +38,7 @@ DEVICES = {
     },
     "rhigh": {
         "model": "rhigh",
+        "pins": 3,
         "generator": "rhigh",
         "sizes": ("w", "l"),
         "options": {"b": "0"},
@@ -39,6 +46,7 @@ DEVICES = {
     },
     "cap": {
         "model": "cap_cmim",
+        "pins": 2,
         "generator": "cmim",
         "sizes": ("w", "l"),
         "options": {},

@@ -3,15 +3,19 @@ PDK_FOLDER = "sky130A"
 GRID = 5
 ISOLATION = "dnwell"
 
+# open_pdks records the sources and tool versions the kit was built from
+VERSION_FILES = (".config/nodeinfo.json",)
+
 GENERATOR = "magic"
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 GENERATOR_LIBRARY = "sky130"
 
-# each kind: the model that schematics and extraction name, the generator that
-# draws it, the sizes a schematic gives, fixed generator options and least sizes
+# each kind: the model that schematics and extraction name, its terminal count, the
+# generator that draws it, the sizes a schematic gives, fixed generator options and least sizes
 DEVICES = {
     "nmos": {
         "model": "sky130_fd_pr__nfet_01v8",
+        "pins": 4,
         "generator": "sky130_fd_pr__nfet_01v8",
         "sizes": ("w", "l"),
         # one finger, no own guard ring, gate contact on top only, metal1 over source and drain
@@ -20,6 +24,7 @@ DEVICES = {
     },
     "pmos": {
         "model": "sky130_fd_pr__pfet_01v8",
+        "pins": 4,
         "generator": "sky130_fd_pr__pfet_01v8",
         "sizes": ("w", "l"),
         "options": {"nf": 1, "guard": 0, "topc": 1, "botc": 0, "full_metal": 1},
@@ -27,6 +32,7 @@ DEVICES = {
     },
     "res": {
         "model": "sky130_fd_pr__res_xhigh_po_0p69",
+        "pins": 3,
         "generator": "sky130_fd_pr__res_xhigh_po_0p69",
         "sizes": ("l",),
         "options": {"nx": 1, "guard": 0, "full_metal": 1},
@@ -34,6 +40,7 @@ DEVICES = {
     },
     "cap": {
         "model": "sky130_fd_pr__cap_mim_m3_1",
+        "pins": 2,
         "generator": "sky130_fd_pr__cap_mim_m3_1",
         "sizes": ("w", "l"),
         "options": {"nx": 1, "ny": 1},

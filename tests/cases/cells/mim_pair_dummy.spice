@@ -1,0 +1,8 @@
+* mim_pair with a dummy unit XD1, which the primitive does not draw
+.subckt mim_pair ta ba tb bb
+XC1 ta ba sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XC2 ta ba sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XC3 tb bb sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XC4 tb bb sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XD1 ta ta sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+.ends

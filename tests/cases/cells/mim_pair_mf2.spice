@@ -1,0 +1,7 @@
+* mim_pair whose XC2 has MF=2
+.subckt mim_pair ta ba tb bb
+XC1 ta ba sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XC2 ta ba sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=2 m=1
+XC3 tb bb sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XC4 tb bb sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+.ends
