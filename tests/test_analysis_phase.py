@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dacprims import DacprimsError
 from dacprims.analysis import AnalysisError, wrdata
 from dacprims.analysis.phase import main, measure
 
@@ -152,10 +151,85 @@ def test_refused(case, words, tmp_path, capsys):
     with pytest.raises(AnalysisError) as caught:
         read = wrdata.read(paths[case])
         measure(read.scale("frequency"), read.complex("h"))
-    assert isinstance(caught.value, DacprimsError)
+    for word in words:
+        assert word in str(caught.value)
 
     status, values, error = printed(capsys, paths[case], "--column", "h")
     assert status == 2
     assert not values
+    assert str(caught.value) in error
+
+
+def start_for_span(span_db, pole):
+    """The start frequency at which one pole's gain falls span_db over the first decade."""
+    ratio = 10 ** (span_db / 10)
+    return pole * math.sqrt((ratio - 1) / (100 - ratio))
+
+
+# the low end must be flat to 0.1 dB over its first decade
+@pytest.mark.parametrize("span_db, accepted", [(0.099, True), (0.101, False)])
+def test_flat_low_end(span_db, accepted, tmp_path, capsys):
+    start = start_for_span(span_db, 2e4)
+    frequency = start * 10 ** (np.arange(math.ceil(100 * math.log10(1e9 / start)) + 1) / 100)
+    path = table(tmp_path / "ac.txt", frequency, integrator(frequency, extra_pole=5e8))
+    status, values, error = printed(capsys, path, "--column", "h")
+    if accepted:
+        assert status == 0, error
+        assert values["dc_gain_db"] == pytest.approx(45, abs=2e-3)
+        assert values["f1deg_mhz"] == pytest.approx(500 * TAN_1DEG, rel=1e-4)
+    else:
+        assert status == 2
+        assert not values
+        assert f"the gain changes 0.101 dB over the decade from {start:.4g} Hz, more than the 0.1 dB" in error
+
+
+def test_table_from_above_the_pole(tmp_path, capsys):
+    frequency = np.logspace(6, 9, 301)
+    path = table(tmp_path / "ac.txt", frequency, integrator(frequency, extra_pole=5e8))
+    status, values, error = printed(capsys, path, "--column", "h")
+    assert status == 2
+    assert not values
+    assert "the gain changes 20 dB over the decade from 1e+06 Hz, more than the 0.1 dB" in error
+
+
+# the bench's DC feedback lifts the gain over the first decade, and a rise is judged as a fall is
+@pytest.mark.parametrize("span_db, accepted", [(0.099, True), (0.101, False)])
+def test_rise_at_the_low_end(span_db, accepted):
+    ratio = 10 ** (span_db / 10)
+    corner = math.sqrt((ratio - 1) / (1 - ratio / 100))
+    frequency = np.logspace(0, 9, 901)
+    fed_back = integrator(frequency, extra_pole=5e8) * (1j * frequency / corner) / (1 + 1j * frequency / corner)
+    if accepted:
+        assert measure(frequency, fed_back).dc_gain_db == pytest.approx(45, abs=1e-3)
+    else:
+        with pytest.raises(AnalysisError, match="the gain changes 0.101 dB over the decade from 1 Hz"):
+            measure(frequency, fed_back)
+
+
+@pytest.mark.parametrize("frequency, response, words", [
+    ([1e3], [1], ["frequency is not positive and increasing"]),
+    ([0, 1e3, 1e4], [1, 1, 1], ["frequency is not positive and increasing"]),
+    ([1e3, 1e3, 1e4], [1, 1, 1], ["frequency is not positive and increasing"]),
+    ([1e4, 1e3, 1e5], [1, 1, 1], ["frequency is not positive and increasing"]),
+    ([1e3, math.nan, 1e5], [1, 1, 1], ["frequency holds a value that is not a finite number"]),
+    ([1e3, 1e4, math.inf], [1, 1, 1], ["frequency holds a value that is not a finite number"]),
+    ([1e3, 1e4, 1e5], [1, math.nan, 1], ["the response holds a value that is not a finite number"]),
+    ([1e3, 1e4, 1e5], [1, 1], ["frequency has 3 points and the response 2"]),
+    ([1e3, 1e4, 1e5], [1, 0, 1], ["the response is zero at some frequency"]),
+    ([5e5, 1e6, 4.99e6], [1, 1, 1], ["the table spans less than a decade, from 5e+05 to 4.99e+06 Hz"]),
+])
+def test_refused_arguments(frequency, response, words):
+    with pytest.raises(AnalysisError) as caught:
+        measure(frequency, response)
     for word in words:
-        assert word in error
+        assert word in str(caught.value)
+
+
+def test_zero_from_the_command_line(tmp_path, capsys):
+    response = integrator(extra_pole=5e8)
+    response[400] = 0
+    path = table(tmp_path / "ac.txt", FREQUENCY, response)
+    status, values, error = printed(capsys, path, "--column", "h")
+    assert status == 2
+    assert not values
+    assert f"phase: {path}: the response is zero at some frequency" in error

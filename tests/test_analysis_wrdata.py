@@ -60,3 +60,35 @@ def test_refused(text, words, tmp_path):
         wrdata.read(path)
     for word in words:
         assert word in str(caught.value)
+
+
+@pytest.mark.parametrize("names, method, column, words", [
+    (["time", "a", "b", "a"], "real", "a", ["column a appears 2 times"]),
+    (["frequency", "a", "b", "a", "a"], "complex", "a", ["column a appears 3 times"]),
+    (["frequency", "a", "a", "b"], "complex", "g", ["no column g among a, b"]),
+    (["frequency", "a", "a", "b"], "scale", "time", ["the scale is frequency, not time"]),
+])
+def test_refused_column(names, method, column, words, tmp_path):
+    path = tmp_path / "table.txt"
+    wrdata.write(path, names, [[1e3, 1e4]] * len(names))
+    with pytest.raises(AnalysisError) as caught:
+        getattr(wrdata.read(path), method)(column)
+    assert str(caught.value).startswith(f"{path}: ")
+    for word in words:
+        assert word in str(caught.value)
+
+
+@pytest.mark.parametrize("content, words", [
+    (None, ["no such file"]),
+    (b"\x00\x9f\x92\x96 binary\n", ["unreadable", "codec can't decode"]),
+    (b" time           \n 0.00000000e+00 \n", ["no vector beside the scale time"]),
+])
+def test_refused_file(content, words, tmp_path):
+    path = tmp_path / "table.txt"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(AnalysisError) as caught:
+        wrdata.read(path)
+    assert str(caught.value).startswith(f"{path}: ")
+    for word in words:
+        assert word in str(caught.value)

@@ -10,6 +10,7 @@ from dacprims.analysis import wrdata
 from dacprims.errors import DacprimsError
 
 START = 1e6
+FLAT_DB = 0.1
 STOP = 1e9
 LIMIT_DEG = 1.0
 NONE_MHZ = 1000
@@ -20,6 +21,24 @@ class Phase:
     dc_gain_db: float
     pole_hz: float
     f1deg_hz: float | None
+
+
+def flat(frequency, response):
+    """Refuses a table whose gain is not flat to FLAT_DB over its first decade.
+
+    For a single pole, 0.1 dB over the first decade puts the table's start below fp1 / 65,
+    where the gain lies within 0.001 dB of its DC value.
+    """
+    # one part in 1e6 either way lets a log-spaced decade end on a point
+    if frequency[-1] < 10 * frequency[0] * (1 - 1e-6):
+        raise AnalysisError(f"the table spans less than a decade, from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                            f"so its low-frequency end cannot be judged flat")
+    gain = 20 * np.log10(np.abs(response[frequency <= 10 * frequency[0] * (1 + 1e-6)]))
+    span = gain.max() - gain.min()
+    if span > FLAT_DB:
+        raise AnalysisError(f"the gain changes {span:.3g} dB over the decade from {frequency[0]:.4g} Hz, "
+                            f"more than the {FLAT_DB:g} dB of a flat low-frequency end, so the table does "
+                            f"not start on its plateau")
 
 
 def plateau(frequency, response):
@@ -79,12 +98,19 @@ def measure(frequency, response):
     """DC gain, dominant pole and the frequency of 1 degree excess phase of a complex AC response."""
     frequency = np.asarray(frequency, float)
     response = np.asarray(response, complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise AnalysisError(f"frequency has {frequency.size} points and the response {response.size}")
+    if not np.all(np.isfinite(frequency)):
+        raise AnalysisError("frequency holds a value that is not a finite number")
+    if not np.all(np.isfinite(response)):
+        raise AnalysisError("the response holds a value that is not a finite number")
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise AnalysisError("frequency is not positive and increasing")
     if frequency[0] > START:
         raise AnalysisError(f"the table starts at {frequency[0]:.4g} Hz, above {START:.4g} Hz")
     if np.any(response == 0):
         raise AnalysisError("the response is zero at some frequency")
+    flat(frequency, response)
 
     peak, gain, dominant = plateau(frequency, response)
     found = crossing(frequency, excess_phase(frequency, response, peak, dominant))

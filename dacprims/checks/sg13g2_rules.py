@@ -32,6 +32,12 @@ from dacprims.errors import DacprimsError
 # square to the edges, and the two straight edges project onto each other over
 # more than the run limit.
 # The wide part of TopMetal2 leaves out IND, which the kit's rule also exempts.
+#
+# A rule is measured only on a layout that holds its layer. LU.b needs N+
+# Activ over p-well, and a space rule needs its metal. A cell may lack some of
+# them (a MiM pair has no Activ), and such a rule is reported as not measured.
+# A layout that holds none of them, or an empty top cell, is refused, because
+# nothing on it could be checked.
 
 LAYERS = {
     "activ": (1, 0),
@@ -51,6 +57,15 @@ LAYERS = {
 
 LATCHUP_RULE = "LU.b"
 LATCHUP_DISTANCE = 20000
+
+NAMES = {
+    "metal1": "Metal1",
+    "metal2": "Metal2",
+    "metal3": "Metal3",
+    "metal4": "Metal4",
+    "metal5": "Metal5",
+    "topmetal2": "TopMetal2",
+}
 
 
 @dataclass(frozen=True)
@@ -104,6 +119,15 @@ class Violation:
         return f"{self.rule} {self.file} ({self.x:.3f}, {self.y:.3f}) {self.measure()}"
 
 
+@dataclass(frozen=True)
+class Report:
+    """The violations of one layout, the rules measured on it and why the others were not."""
+    path: str
+    violations: list
+    measured: list
+    unmeasured: dict
+
+
 def _order(violation):
     return RULES.index(violation.rule), -violation.excess, violation.x, violation.y
 
@@ -133,6 +157,8 @@ def read(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LayoutError(f"{path}: {len(tops)} top cells where one is expected")
+    if tops[0].bbox().empty():
+        raise LayoutError(f"{path}: the top cell {tops[0].name} is empty")
 
     # hierarchical regions give the flat result many times faster on arrays
     store = db.DeepShapeStore()
@@ -142,24 +168,52 @@ def read(path):
     for name, (layer, datatype) in LAYERS.items():
         index = layout.find_layer(layer, datatype)
         shapes[name] = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index), store, scale)
-    return shapes, store
+    return shapes, store, tops[0].name
 
 
 def flat(region):
     return db.Region(list(region.each_merged()))
 
 
-def check(path):
-    shapes, store = read(path)
+def examine(path):
+    """Every violation of a layout, with the rules that it holds the layers to measure.
+
+    A rule whose layer is absent is not measured, and a layout on which no rule can be
+    measured is refused.
+    """
+    shapes, store, top = read(path)
     found = []
-    for x, y, value, limit in latchup(shapes):
-        found.append(Violation(LATCHUP_RULE, str(path), x / 1000, y / 1000, value / 1000, limit / 1000))
+    measured = []
+    unmeasured = {}
+
+    # latch-up
+    pwells = wells(shapes)
+    if any(not devices.is_empty() for devices, _ in pwells):
+        measured.append(LATCHUP_RULE)
+        for x, y, value, limit in latchup(pwells):
+            found.append(Violation(LATCHUP_RULE, str(path), x / 1000, y / 1000, value / 1000, limit / 1000))
+    else:
+        unmeasured[LATCHUP_RULE] = "N+ Activ over p-well"
+
+    # wide metal space
     for rule in SPACE_RULES:
         metal = shapes[rule.layer]
+        if metal.is_empty():
+            unmeasured[rule.name] = NAMES[rule.layer]
+            continue
+        measured.append(rule.name)
         source = metal - shapes["ind"] if rule.layer == "topmetal2" else metal
         for x, y, space, run in spacing(metal, source, rule):
             found.append(Violation(rule.name, str(path), x / 1000, y / 1000, space / 1000, rule.space / 1000, run / 1000))
-    return sorted(found, key=_order)
+
+    if not measured:
+        raise LayoutError(f"{path}: no rule can be measured, because the top cell {top} holds no N+ Activ over "
+                          f"p-well and none of Metal1 to Metal5 and TopMetal2")
+    return Report(str(path), sorted(found, key=_order), measured, unmeasured)
+
+
+def check(path):
+    return examine(path).violations
 
 
 # latch-up
@@ -294,7 +348,8 @@ def farthest(piece, edges, limit):
     return best, place
 
 
-def latchup(shapes):
+def wells(shapes):
+    """The N+ Activ and p-taps of each isolated p-well, then of the substrate."""
     # the 20 um reach spans many cells, which is faster flat
     outside = shapes["nwell"] + shapes["pwell_block"]
     nplus = flat(shapes["activ"] - shapes["psd"] - shapes["nsd_block"] - outside)
@@ -303,17 +358,20 @@ def latchup(shapes):
     # isolated p-wells one by one, then the substrate
     nwell = flat(shapes["nwell"])
     isolated = (nwell.holes() - nwell).inside(flat(shapes["nbulay"]))
-    wells = []
+    result = []
     if not isolated.is_empty():
         inner_devices, inner_taps = nplus & isolated, taps & isolated
         for polygon in isolated.each():
             well = db.Region(polygon)
-            wells.append((inner_devices & well, inner_taps & well))
+            result.append((inner_devices & well, inner_taps & well))
         nplus, taps = nplus - isolated, taps - isolated
-    wells.append((nplus, taps))
+    result.append((nplus, taps))
+    return result
 
+
+def latchup(pwells):
     found = []
-    for devices, ties in wells:
+    for devices, ties in pwells:
         if devices.is_empty():
             continue
         if ties.is_empty():
@@ -387,6 +445,17 @@ def middle(piece, facing):
 
 # command line
 
+def coverage(report):
+    """Lines that name the rules measured on a layout and the layer each other rule lacks."""
+    lines = [f"{report.path}: measured {', '.join(report.measured)}"]
+    lacking = {}
+    for rule, layer in report.unmeasured.items():
+        lacking.setdefault(layer, []).append(rule)
+    for layer, rules in lacking.items():
+        lines.append(f"{report.path}: {', '.join(rules)} not measured, as the layout holds no {layer}")
+    return lines
+
+
 def summary(path, violations):
     if not violations:
         return f"{path}: clean"
@@ -408,15 +477,17 @@ def main(argv=None):
     status = 0
     for path in paths:
         try:
-            violations = check(path)
+            report = examine(path)
         except LayoutError as error:
             print(error, file=sys.stderr)
             status = 2
             continue
-        for violation in violations:
+        for violation in report.violations:
             print(violation)
-        print(summary(path, violations))
-        if violations and status == 0:
+        for line in coverage(report):
+            print(line)
+        print(summary(path, report.violations))
+        if report.violations and status == 0:
             status = 1
     return status
 

@@ -109,6 +109,62 @@ def hierarchy():
     return drawing
 
 
+# the N+ Activ of lu_20_01 between two p-taps, the second one 20.5 um right of
+# it, drawn in either order and, if asked, mirrored so that the nearer tap is
+# on the right
+def two_taps(reach, near_first, mirrored=False):
+    drawing = Drawing()
+    places = [0, 1 + reach + 20.5]
+    for x in places if near_first else places[::-1]:
+        ptap(drawing, x, 0)
+    drawing.box(ACTIV, 16, 0, 1 + reach, 1)
+    if mirrored:
+        drawing.top.transform(db.DTrans(db.DTrans.M90))
+    return drawing
+
+
+# two LU.b violations, 20.5 and 20.01 um, 100 um apart, the larger drawn
+# first or last
+def two_latchup(larger_first):
+    drawing = Drawing()
+    reaches = [20.5, 20.01] if larger_first else [20.01, 20.5]
+    for y, reach in zip((0, 100), reaches):
+        ptap(drawing, 0, y)
+        drawing.box(ACTIV, 16, y, 1 + reach, y + 1)
+    return drawing
+
+
+# layouts that hold none of the layers measured
+def sky130_only():
+    drawing = Drawing()
+    for layer, box in (
+        ((64, 20), (0, 0, 5, 5)),
+        ((65, 20), (1, 1, 4, 2)),
+        ((65, 44), (1, 3, 4, 4)),
+        ((66, 20), (2, 0.5, 2.15, 2.5)),
+        ((67, 20), (1, 1, 4, 4)),
+        ((68, 20), (0, 0, 0.5, 5)),
+        ((69, 20), (0, 0, 5, 0.5)),
+    ):
+        drawing.box(layer, *box)
+    return drawing
+
+
+def labels_only():
+    drawing = Drawing()
+    drawing.top.shapes(drawing.layout.layer(*METAL1)).insert(db.DText("vdd", db.DTrans(db.DVector(1, 1))))
+    return drawing
+
+
+# a p-tap and an N+ Activ in NWell, so no N+ Activ over p-well
+def taps_only():
+    drawing = Drawing()
+    ptap(drawing, 0, 0)
+    drawing.box(NWELL, 5, 0, 10, 5)
+    drawing.box(ACTIV, 6, 1, 9, 4)
+    return drawing
+
+
 def several_tops():
     drawing = spaced(METAL1, 0.31, 0.22, 2)
     drawing.layout.create_cell("other")
@@ -153,7 +209,19 @@ CASES = {
     "two_larger_first": lambda: two(True),
     "two_smaller_first": lambda: two(False),
     "hierarchy": hierarchy,
+    "lu_two_taps_near_first": lambda: two_taps(20.01, True),
+    "lu_two_taps_far_first": lambda: two_taps(20.01, False),
+    "lu_two_taps_mirrored_near_first": lambda: two_taps(20.01, True, mirrored=True),
+    "lu_two_taps_mirrored_far_first": lambda: two_taps(20.01, False, mirrored=True),
+    "lu_two_taps_clean": lambda: two_taps(19.99, True),
+    "lu_two_taps_clean_mirrored": lambda: two_taps(19.99, True, mirrored=True),
+    "lu_two_larger_first": lambda: two_latchup(True),
+    "lu_two_smaller_first": lambda: two_latchup(False),
     "several_tops": several_tops,
+    "empty_top": Drawing,
+    "sky130_only": sky130_only,
+    "labels_only": labels_only,
+    "taps_only": taps_only,
 }
 
 
