@@ -12,7 +12,7 @@ SCHEMATIC_CELLS := plain_pair
 
 NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS),build/netlist/$(kit)/$(cell).spice))
 
-.PHONY: all netlists layouts rules signoff $(addprefix signoff-,$(KITS)) test clean
+.PHONY: all netlists layouts rules signoff $(addprefix signoff-,$(KITS)) test doc clean
 
 all: layouts
 
@@ -20,6 +20,10 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(VENV)/doc-ready: $(VENV)/ready
+	$(VENV)/bin/pip install --quiet -e '.[test,doc]'
 	touch $@
 
 netlists: $(NETLISTS)
@@ -47,6 +51,10 @@ signoff: rules $(addprefix signoff-,$(KITS))
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
+
+# the plots of doc/theory.rst, which need the doc extra (matplotlib)
+doc: $(VENV)/doc-ready
+	$(PYTHON) doc/theory_plots.py
 
 clean:
 	rm -rf build

@@ -1,17 +1,21 @@
 Design review findings
 ======================
 
-The table below holds the findings of the review of the plan, as reported in
+The tables below hold the findings of the reviews of the plan, as reported in
 "Design review of the architecture", together with the test or run that covers
-each finding and the state of that test now. So far the device batch and all
-five primitives (diff_pair, current_mirror, guard_ring, resistor_string and
-mim_pair) are built on sky130 and sg13g2. Their eight test cells on each kit
-pass DRC (the kit's KLayout deck, and Magic's full rules on sky130) and LVS in
-``signoff run signoff/KIT.toml``, which CI runs. Each part not built yet is a
-row in ``signoff/pending``, which CI prints. The analysis code and the six
-benches are built and run on the plain_pair schematic on both kits. Not built
-yet are feedforward_ota, the layout of plain_pair, the faults and the vcm
-window of the OTA.
+each finding and the state of that test now. The device batch and all five
+primitives (diff_pair, current_mirror, guard_ring, resistor_string and mim_pair)
+are built on sky130 and sg13g2. Their eight test cells on each kit pass DRC (the
+kit's KLayout deck, and Magic's full rules on sky130) and LVS in
+``signoff run signoff/KIT.toml``, which CI runs. The analysis code and the six
+benches (gm, supply, psrr, integrator, thd and startup) are built and run on the
+plain_pair schematic at every corner of both kits, with 20 mismatch samples at
+every corner for the gm, psrr and thd benches (``doc/plain_pair.rst``). The
+studies of the vcm window, the crossing corners and the resistor corners are run
+(``studies/``). Not built yet are feedforward_ota with its constant-gm bias, the
+layout of plain_pair, the faults and the output swing bench, so every finding
+whose test needs the OTA is still waiting for it. Each part not built yet is a
+row in ``signoff/pending``, which CI prints.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -37,9 +41,11 @@ window of the OTA.
      - integrator bench (``benches/integrator.sp``) at every corner, on
        the schematic and after extraction.
      - The bench and ``dacprims.analysis.phase`` are built. On the
-       cascoded plain_pair schematic it reads 52 to 60 dB of DC gain on
-       sky130 and 72 dB on sg13g2 at every corner (``doc/plain_pair.rst``).
-       The OTA is not built yet, listed in ``signoff/pending``.
+       cascoded plain_pair schematic the bench reads 52.93 to 60.16 dB of DC
+       gain on sky130 and 71.77 to 72.18 dB on sg13g2 over the five corners
+       (``doc/plain_pair.rst``). The run on feedforward_ota and after
+       extraction waits for the OTA and its layout, listed in
+       ``signoff/pending``.
    * - R2
      - Nothing set the DC level of the replica drains, so the error pairs
        could sit far from balance.
@@ -50,7 +56,10 @@ window of the OTA.
        pair on inp takes the drain of the replica device driven by inn.
      - Replica drain distance from vcm printed by every bench,
        ``thd_margin_db``.
-     - Not yet built. Listed in ``signoff/pending``.
+     - Not built yet. plain_pair has no replica, so the benches print no
+       replica drain distance, and ``thd_margin_db`` needs the OTA in the
+       thd bench. Both wait for feedforward_ota, listed in
+       ``signoff/pending``.
    * - R3
      - The constant-gm bias draws its highest current at fast_hot, which the
        budget did not allow for.
@@ -62,8 +71,13 @@ window of the OTA.
        bias and the core runs near 5 uA.
      - supply bench at all five corners, crossing run of ss with low R at
        85 degC.
-     - Not yet built. The supply bench and the crossing study
-       (``dacprims:study:crossings``) are listed in ``signoff/pending``.
+     - The supply bench is built and reads 46.71 to 48.41 uA on sky130 and
+       50.71 to 52.32 uA on sg13g2 for plain_pair, whose bias comes from the
+       bench. ``studies/crossings`` runs it at sf and fs at both
+       temperatures and both supply ends. The constant-gm bias and the
+       crossing of ss with low R, which needs a block with resistors, wait
+       for feedforward_ota (``dacprims:study:crossings`` in
+       ``signoff/pending``).
    * - R4
      - On sky130 the input common-mode window closes at slow_hot and
        fast_hot.
@@ -76,8 +90,13 @@ window of the OTA.
        body-to-source fallback is dropped, as it needs one deep n-well island
        a pair, 6.3 um apart.
      - vcm window sweep before layout, recorded in the block's datasheet.
-     - The sweep has not been run and is listed in ``signoff/pending``
-       (``dacprims:study:vcm_window``). The guard_ring primitive is built and
+     - ``studies/vcm_window`` sweeps plain_pair at the five corners. The
+       window that serves every corner is 0.96 to 1.14 V on sky130 and 1.50
+       to 1.94 V on sg13g2, and vcm is 1.06 V and 1.7 V, which leave every
+       transistor at least 61 mV and 167 mV (``doc/plain_pair.rst``). The
+       sweep of feedforward_ota waits for the OTA
+       (``dacprims:study:vcm_window`` in ``signoff/pending``), with the
+       changes of D4 and P3 below. The guard_ring primitive is built and
        gives one isolated p-well per group, which takes the place of the
        dropped fallback. Its test cells pass DRC and LVS on both kits.
    * - R5
@@ -90,9 +109,11 @@ window of the OTA.
        sky130 gm is listed as a known risk.
      - gm bench at all corners. The datasheet gives gm for the generic and
        the fixed-width resistor models.
-     - Not yet built. Listed in ``signoff/pending``. The resistor corner
-       study finds that signoff's models give res_xhigh_po no temperature
-       coefficient (second review, case 2a).
+     - The gm bench is built and runs on plain_pair, which has no R, so its
+       58.29 to 83.50 uA/V on sky130 does not bear on the band. The gm of
+       the OTA waits for it, listed in ``signoff/pending``. The resistor
+       corner study finds that signoff's models give res_xhigh_po no
+       temperature coefficient (second review, case 2a, and D5 below).
    * - R6
      - No bench started the circuit from zero, so a bias that never starts
        would pass every row.
@@ -104,10 +125,11 @@ window of the OTA.
        device.
      - startup bench (``benches/startup.sp``) at every corner with 1 us and
        100 us ramps, fault start-up removed.
-     - The bench is built and runs on plain_pair, whose bias comes from the
-       bench, so its supply current stands in for the bias current. The
-       constant-gm bias, its start-up and the fault are not built yet,
-       listed in ``signoff/pending``.
+     - The bench is built and runs on plain_pair at every corner with both
+       ramps. The bias of plain_pair comes from the bench, so its supply
+       current stands in for the bias current, and bias_ratio lies within
+       1e-4 of 1 on both kits. The constant-gm bias, its start-up and the
+       fault are not built yet, listed in ``signoff/pending``.
    * - R7
      - C*c only adds lead in this topology, and a single sky130 MiM unit
        already fails the 10 MHz row.
@@ -119,7 +141,9 @@ window of the OTA.
        replica node carries 15 fF in all, and values below one unit use two
        MiM units in series.
      - integrator bench on the extracted netlist, swept over C*c.
-     - Not yet built. Listed in ``signoff/pending``.
+     - Not built yet. It needs feedforward_ota and its layout, listed in
+       ``signoff/pending``. D3 below changes how a value below one unit is
+       made.
    * - R8
      - The locked margin row barely reacts to a mis-sized error pair, and in
        moderate inversion it does not react at all.
@@ -141,12 +165,15 @@ window of the OTA.
      - sky130 tt, 1.3/1 um pairs, offset difference of 7.4 mV (1 sigma),
        1 % THD near 2.5 sigma, 17 to 32 % chance that all 20 samples pass.
      - medium
-     - Main and replica pairs get four times the gate area at the same W/L
-       (2.6/2 um). The error pairs stay small.
+     - Main and replica pairs get four times the gate area of the first
+       estimate, at the W/L that D1 sets. The error pairs match the replica
+       (D2).
      - ``thd_mismatch_pct`` with 20 fixed seeds.
-     - ``thd_mismatch_pct`` has not been run, and the thd bench is listed in
-       ``signoff/pending``. The diff_pair test cell is drawn at 2.6/2 um with
-       4 units a side and passes DRC and LVS on both kits.
+     - The thd bench draws 20 mismatch samples with signoff's fixed seeds at
+       every corner on plain_pair (``doc/plain_pair.rst``). The row
+       ``thd_mismatch_pct`` binds feedforward_ota and waits for it, listed
+       in ``signoff/pending``. The diff_pair test cell is drawn at 2.6/2 um
+       with 4 units a side and passes DRC and LVS on both kits.
    * - R10
      - A single series resistor string cannot hold both the replica R and
        the bias resistor.
@@ -165,14 +192,14 @@ window of the OTA.
      - fast_hot and slow_cold, R from 0.658 to 1.451 of its tt value, gm
        from 27.6 to 60.8 uA/V.
      - high
-     - None in this release. The row stays binding and is listed with its
-       best figure and three recorded attempts. The switched tuning resistor
-       of the next release is meant to close it.
-     - gm bench at all corners on sg13g2, pending row with the attempts.
-     - Not yet built, as the OTA and the gm bench do not exist. Listed in
+     - Superseded. R and the bias resistor on sg13g2 are rppd, whose corner
+       spread is 1.246 (``studies/resistor_corners``). rhigh stays a
+       primitive with its own test cells.
+     - gm bench at all corners on sg13g2.
+     - The gm bench is built and runs on plain_pair, which has no R. The gm
+       row on sg13g2 waits for feedforward_ota with rppd for R, listed in
        ``signoff/pending``. The resistor corner study finds rppd within the
-       band's 1.67 (second review, case 3), so the row is no longer
-       expected out of reach.
+       band's 1.67 (second review, case 3).
 
 Second review of the plan
 -------------------------
@@ -204,9 +231,10 @@ A second review of the plan raised the cases below.
        and output common-mode deviation at every corner after extraction.
      - Transient bench with unclamped outputs, as the project row
        ``dacprims:row:output_swing``.
-     - Not yet built, as no OTA and no bench exist. Listed in
-       ``signoff/pending`` as a project row. Nothing has been simulated for
-       it yet.
+     - Not built yet, as feedforward_ota and the swing bench do not exist.
+       Listed in ``signoff/pending`` as the project row
+       ``dacprims:row:output_swing``. Nothing has been simulated for it
+       yet.
    * - 2
      - The sky130 gm row could pass on a resistor model that has no sheet
        corner, because the plan does not say which res_xhigh_po model the
@@ -237,8 +265,9 @@ A second review of the plan raised the cases below.
        kit's other ngspice library must stand beside the signed-off row.
      - ``studies/resistor_corners/run``, its tempco deck.
      - Open. Listed in ``signoff/pending`` as a row whose reason starts
-       with ``tool:``. The own run is not written yet, as the gm bench does
-       not exist.
+       with ``tool:``. The gm bench exists, but plain_pair holds no
+       resistor, so the own run waits for feedforward_ota, the first block
+       with R (D5 below).
    * - 3
      - The sg13g2 gm row was given up because the plan forces rhigh, whose
        spread cannot fit the band, while rppd may.
@@ -254,5 +283,170 @@ A second review of the plan raised the cases below.
        unit at 1 um takes 50 squares and a 1.40 x 51.12 um cell. R and the
        bias resistor on sg13g2 are to be rppd. resistor_string draws rppd,
        and its sg13g2 test cell passes DRC and LVS. The OTA is not built
-       yet. Listed in
-       ``signoff/pending``.
+       yet. Listed in ``signoff/pending``.
+
+Review before the core block
+----------------------------
+
+Before feedforward_ota was designed, the plan was reviewed again against the
+plain_pair figures at every corner, and a feasibility probe of the core was run on
+sky130 with ideal sources around kit devices. The findings are reported in
+"Design review of the architecture", section "Second review, before the core
+block", as D1 to D5 for the review and P1 to P4 for the probe. Every one of them
+is tested on feedforward_ota or its bias, so all of them wait for the OTA.
+
+.. list-table:: Findings before the core block
+   :header-rows: 1
+   :widths: 5 18 20 7 20 15 15
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - State
+   * - D1
+     - The sky130 pair is sized for 1.8 times the g that the gm target
+       allows.
+     - tt, the input device of plain_pair (4 x 2.6/2 um at 9 uA) has a g of
+       140.6 uA/V against the 77.4 uA/V that gm = 38.7 uA/V needs with
+       g R = 1, so g R is 1.82 and gm falls near 13 uA/V.
+     - high
+     - The main, replica and error devices are sized for g near 77 uA/V at
+       about 9.5 uA and 0.2 V of overdrive (probe point C, plain THD 3.1 %),
+       with the same gate area. plain_pair is resized with them, as it is
+       the margin reference.
+     - gm bench and the g R design figure at every corner.
+     - Open. The run of ``studies/vcm_window`` of 2026-12-24 gives
+       140.61 uA/V for the input device M1a at tt (``doc/plain_pair.rst``).
+       The input devices of plain_pair are still 10.4/2 um, the gate area
+       of four 2.6/2 um units. The new sizes and the g R figure wait for
+       feedforward_ota.
+   * - D2
+     - THD follows g3 R of the error pairs, which the plan made small and
+       did not print.
+     - The output is f(v)(1 - g3 R) + g3 v. With g2 R printed as 1.000 and
+       gm at 38.7 uA/V, g3 = 0.9 g2 gives 1.84 % THD.
+     - medium
+     - The error pairs take the replica's W/L and current density from the
+       same constant-gm mirror, and every bench prints g2 R and g3 R as
+       design figures.
+     - thd bench at every corner and under mismatch.
+     - The thd bench runs on plain_pair at every corner, with 20 mismatch
+       samples at each. The error pairs and the g2 R and g3 R figures wait
+       for feedforward_ota.
+   * - D3
+     - Series C*c units are shorted by the resistor that holds their middle
+       node.
+     - Two 9.52 fF units in series whose middle is held by one 12.9 kOhm
+       unit couple 0.15 % of the intended 4.76 fF at 1 MHz, while each end
+       still loads its node with 9.52 fF.
+     - medium
+     - No hold resistor. A value below one unit is made by tying the unit
+       to the midpoint tap of R drawn as two series units, which halves its
+       effect on the replica node.
+     - integrator bench on the extracted netlist.
+     - Waits for feedforward_ota and its layout. resistor_string draws a
+       tap at every joint, and its test cells pass DRC and LVS on both
+       kits.
+   * - D4
+     - The vcm sweep leaves out the error pairs' input swing.
+     - The two gates of each error pair move together by 0.1 V, so its tail
+       node falls 0.1 V at each trough. With the window's lower bound at
+       0.96 V (slow_hot, slow_cold), an error tail built like the main one
+       has no margin at vcm 1.06 V, and with the larger Vgs of D1 the window
+       closes.
+     - high
+     - The vcm sweep runs with the 0.1 V common-mode swing on the error
+       pairs. The error tails are low-Vdsat devices, and the replica CMFB
+       and the cascode-gate feed are given room at 1.62 V.
+     - vcm window study of feedforward_ota at the four extreme corners.
+     - ``studies/vcm_window`` sweeps plain_pair, which has no error pair.
+       The sweep of feedforward_ota waits for it
+       (``dacprims:study:vcm_window`` in ``signoff/pending``).
+   * - D5
+     - No simulation shows the full res_xhigh_po spread.
+     - Magic emits res_xhigh_po_0p69, whose model in the kit's
+       libs.tech/ngspice library is the __base model (spread 1.294, 5 % low
+       at tt), and the combined library that signoff loads drops the
+       temperature coefficient (spread 1.353). The generic model's 1.624 is
+       simulated nowhere, so gm centred at 38.7 uA/V reads 35.4 to
+       45.9 uA/V where the generic model gives 30.4 to 49.3 uA/V.
+     - medium
+     - The project's own gm check maps every res_xhigh_po instance to the
+       generic model of libs.tech/ngspice at its drawn w and l, and is
+       checked on one unit against 1.275 and 0.785 of tt.
+     - Own gm check at the five corners, on the schematic and extracted.
+     - Not written yet. plain_pair holds no resistor, so the check waits for
+       feedforward_ota (``dacprims:tool:res_xhigh_po_tempco`` in
+       ``signoff/pending``).
+   * - P1
+     - g R must track to a few percent over the corners, which a fixed or
+       1/R^2 bias does not give.
+     - A probe at 0.2 V of overdrive gives 0.038 % THD at tt, with the null
+       at g R near 1.01 to 1.02, and plain THD times abs(1 - g R) within
+       +10 and -31 % beyond 5 % of error. At ss and -40 degC, g R moves to
+       1.19 with fixed tails (0.81 % THD) and to 1.16 with tails scaled as
+       1/R^2 (1.04 %).
+     - high
+     - The constant-gm core runs its devices at the pairs' current density
+       and inversion level, with its resistor of the same device and unit
+       as R, so that g R is set by a resistor ratio. g R and g3 R stay
+       within 5 % of their tt values at every corner and crossing.
+     - g R design figures at every corner and crossing, ``thd_pct``.
+     - Waits for feedforward_ota and its constant-gm bias. plain_pair takes
+       its bias from the bench.
+   * - P2
+     - The tail nodes sit at 0.2 to 0.27 V at 1.1 V of input common mode.
+     - A probe at 0.2 V of overdrive, with nfet_01v8 thresholds of 0.65 to
+       0.73 V under body effect.
+     - medium
+     - The tails are low-Vdsat devices, and the vcm study prints their
+       saturation margin.
+     - vcm window study.
+     - ``studies/vcm_window`` prints the margin of every transistor of
+       plain_pair, its tails included, and names those that bound the
+       window. On sky130 the common-mode part of the tail (Mt2) bounds it
+       below at slow_hot and slow_cold. The tails of the OTA wait for
+       feedforward_ota.
+   * - P3
+     - At 1.62 V the stack leaves a window of about 100 mV, and the replica
+       loop cannot drive its PMOS source from an NMOS sense pair directly.
+     - A probe with 2.8/2 um input, replica and error devices at 9.5 uA
+       (g of 77.6 uA/V), 40/1 and 20/1 tails, 20/1 cascodes and 40/2 PMOS
+       sources keeps 50 mV on every device for vcm from 1.10 to 1.20 V at
+       all five corners. The window is bounded below by the error tail at
+       its trough and above by the PMOS source at vcm + 0.1 V and the
+       replica source, so a vcm of 1.06 V lies below it at slow_hot and
+       slow_cold. The gate of the replica source sits 121 to 177 mV below
+       what an NMOS sense pair can reach at the 1.62 V corners.
+     - high
+     - vcm is taken near 1.14 to 1.16 V from the OTA's own window study.
+       The replica loop drives the PMOS gate through a folded output or an
+       NMOS mirror. A lower input overdrive (0.13 V) widens the window to
+       about 320 mV at the cost of plain-pair THD, and is the fallback.
+     - vcm window study of feedforward_ota, startup and swing benches at
+       the 1.62 V corners.
+     - Waits for feedforward_ota. plain_pair keeps vcm at 1.06 V on sky130,
+       inside its own window. The swing bench is not built yet
+       (``dacprims:row:output_swing`` in ``signoff/pending``).
+   * - P4
+     - A beta-multiplier core does not hold g R within 5 % on sky130.
+     - A probe with the core at the input device's current density and the
+       generic res_xhigh_po with its temperature coefficient gives g R of
+       0.93 to 1.05 of tt for K = 4 (0.928 to 1.035 for K = 2), low at
+       fast_hot, where the core current rises 1.8 times. A larger K, long
+       mirrors or a lifted core source made it worse. On sg13g2 K = 4 holds
+       0.971 to 1.032 and a cascoded core 0.987 to 1.011. A
+       replica-transconductor loop held 0.2 % on both kits with an ideal
+       error amplifier.
+     - medium
+     - On sky130 either a replica loop that sets g R directly, with its
+       error amplifier's offset well below the replica's DC input, or a
+       beta multiplier with its spread printed, where THD stays near plain
+       THD times 0.07 (about 0.3 % at 0.2 V of overdrive). On sg13g2 the
+       beta multiplier, cascoded where room allows.
+     - g2 R and g3 R design figures at every corner, ``thd_pct`` and
+       ``thd_mismatch_pct``.
+     - Waits for feedforward_ota and its bias.

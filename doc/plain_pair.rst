@@ -33,14 +33,17 @@ ibias       in        bias current of 5 uA, sunk from vdd
 Operating point
 ---------------
 
-vcm was chosen from ``studies/vcm_window/run`` of 2026-12-24, which sweeps it in
-20 mV steps at the five locked corners with the outputs held at vcm and at +-0.1 V
-differential, and reports where every transistor keeps the magnitude of vds above its saturation
-voltage. The window that serves every corner is 0.96 to 1.14 V on sky130 and 1.50
+vcm was chosen from ``studies/vcm_window/run``, which sweeps it in 20 mV steps at the
+five locked corners with the outputs held at vcm and at +-0.1 V differential, and
+reports where every transistor keeps the magnitude of vds above its saturation
+voltage. At each end of a corner's window it names the transistors that leave
+saturation at the next step outside. The figures below are those of its run of
+2026-12-24. The window that serves every corner is 0.96 to 1.14 V on sky130 and 1.50
 to 1.94 V on sg13g2. On sky130 it is bounded below at slow_hot and slow_cold by the
-common-mode part of the tail (Mt2) and the sense-pair tails, and above at slow_hot
-by the PMOS that feeds the cascode-gate diode (Mpc). 1.06 V, near the middle of the sky130 window, leaves at least
-50 mV at every corner. On sg13g2, 1.7 V leaves at least 160 mV.
+common-mode part of the tail (Mt2), joined at slow_hot by the sense-pair tails (Mct1
+and Mct2), and above at slow_hot by the PMOS that feeds the cascode-gate diode (Mpc).
+On sg13g2 it is bounded below at slow_hot by Mt2 and above at fast_hot by the sense
+devices on vcm (Mca2 and Mcb2).
 
 ========== ========================== ==========================
 corner     sky130 window (V)          sg13g2 window (V)
@@ -51,6 +54,21 @@ fast_cold  0.92 to 1.50               1.38 to 2.06
 slow_cold  0.96 to 1.22               1.46 to 2.26
 fast_hot   0.92 to 1.18               1.38 to 1.94
 ========== ========================== ==========================
+
+The same run sets vcm to the value of ``benches/KIT.param`` and prints the least
+margin of every transistor over the three output states of the sweep. 1.06 V, near
+the middle of the sky130 window, leaves at least 61 mV at every corner, and 1.7 V
+leaves at least 167 mV on sg13g2.
+
+========== ============================== ==============================
+corner     sky130 at 1.06 V, least margin sg13g2 at 1.7 V, least margin
+========== ============================== ==============================
+tt         85.2 mV (M1a)                  223.6 mV (Mt2)
+slow_hot   79.6 mV (Mpc)                  167.8 mV (Mt2)
+fast_cold  82.0 mV (M1a)                  227.1 mV (M3a)
+slow_cold  96.6 mV (Mt2)                  204.8 mV (M1a)
+fast_hot   61.1 mV (M1a)                  191.9 mV (M2a)
+========== ============================== ==============================
 
 The window holds only at the bench's 5 uA of bias. The constant-gm bias of the OTA
 raises its current at fast_hot, so the window is to be swept again once that bias
@@ -74,11 +92,27 @@ sky130  1.06 V  5 uA
 sg13g2  1.7 V   5 uA
 ======= ======= ======
 
-Each vcm comes from the window study below. signoff
-places the ``[spice]`` include ahead of the deck, and the last ``.param`` wins, so no
-deck may define vcm or ibias itself. The assembled deck of each run
-(``build/signoff/KIT.sim.BENCH/spec/BENCH/CORNER/run.sp``) shows the include, and
-the operating point reads vcm at 1.06 V on sky130 and 1.7 V on sg13g2.
+Each vcm comes from the window study above. signoff places the ``[spice]`` include
+ahead of the deck, and the last ``.param`` wins, so no deck may define vcm or ibias
+itself. The assembled deck of each run (``spec/BENCH/CORNER/run.sp`` in the run's
+folder) shows the include, and the operating point reads vcm at 1.06 V on sky130 and
+1.7 V on sg13g2.
+
+``signoff sim`` empties its run folder on every call. The folder is
+``build/signoff/KIT.sim.BENCH`` by default, with the names joined by ``+`` when
+several benches are given, so a bench run corner by corner keeps only the decks of
+the last corner. Every corner is therefore run in one call, with the corners listed
+in ``--corner``::
+
+    signoff sim -j 1 signoff/KIT.toml gm supply psrr integrator thd startup --schematic \
+        --corner tt,slow_hot,fast_cold,slow_cold,fast_hot
+
+The call keeps the deck and log of every corner in ``spec/BENCH/CORNER/`` and of
+every mismatch sample in ``spec/BENCH/CORNER_sample_N/``. The list in ``--corner``
+takes the place of each row's corners, so the mismatch rows draw their 20 samples at
+every corner. Without ``--corner`` the five corners run as well, but the samples are
+drawn at tt alone. A run that must not replace an earlier one is given its own folder
+with ``--out``.
 
 The benches follow the architecture's table, with these differences.
 
@@ -94,8 +128,8 @@ psrr
     so the supply reaches the differential output only by rounding, at 3e-16 of gm
     or less, and the nominal figure means nothing. The deck holds the figure at a
     ceiling of 160 dB whenever the ratio is below 1e-8, and says so in its log. The
-    mismatch samples, which lie between 69 and 118 dB on both kits, are the real
-    measure.
+    mismatch samples, which lie between 69 and 121 dB on sky130 and between 76 and
+    108 dB on sg13g2, are the real measure.
 
 integrator
     Each output is free with 1 pF to ground. A bench-only loop feeds v_od back to
@@ -124,16 +158,20 @@ plain_pair has no replica, so the benches print no replica drain distance.
 
 The gm figure was compared at tt with half the transconductance of one input
 transistor at the operating point, which ngspice gives as @m[gm]. For a plain pair
-the two should nearly agree. sky130 gives 140.6 uA/V, so 70.3 against the bench's
-69.18 uA/V, and sg13g2 gives 85.46 uA/V, so 42.7 against 42.50 uA/V.
+the two should nearly agree. The run of ``studies/vcm_window/run`` of 2026-12-24
+prints @m[gm] of M1a and M1b at each corner, with vcm and ibias from
+``benches/KIT.param``, inputs and outputs at vcm and the model sections that signoff
+loads for the transistors, which is the operating point of the gm bench. At tt
+sky130 gives 140.61 uA/V, so 70.3 against the bench's 69.18 uA/V, and sg13g2 gives
+85.46 uA/V, so 42.7 against 42.50 uA/V.
 
 sky130
 ------
 
-The figures were made on 2026-12-24 by
-``signoff sim -j 1 signoff/sky130.toml BENCH --schematic --corner CORNER`` for every
-bench and corner, on the netlist that ``xschem/netlist sky130 plain_pair
-build/netlist/sky130/plain_pair.spice`` wrote from the schematic, with vcm at 1.06 V. The locked rows
+The figures were made on 2026-12-24 by the one call above on
+``signoff/sky130.toml``, which ran the six benches at the five corners, on the
+netlist that ``xschem/netlist sky130 plain_pair build/netlist/sky130/plain_pair.spice``
+wrote from the schematic, with vcm at 1.06 V. The locked rows
 bind feedforward_ota, so signoff judges none of them on plain_pair, and these
 figures are for comparison only.
 
@@ -148,9 +186,9 @@ fast_hot   9.45          58.29  46.71  160     52.93      4.43      1.000      2
 ========== ============= ====== ====== ======= ========== ========= ========== ============
 
 psrr_db is the ceiling at every corner. bias_ratio lies within 1e-4 of 1 for both
-ramps at every corner, and vcm_error_mv is the same for both ramps to within 1 nV.
+ramps at every corner, and vcm_error_mv is the same for both ramps to within 2 nV.
 
-The same runs drew 20 mismatch samples at every corner with signoff's fixed seeds.
+The same call drew 20 mismatch samples at every corner with signoff's fixed seeds.
 
 ========== ============== ============== ==============
 corner     thd_plain_pct  gm_uav         psrr_db
@@ -165,10 +203,10 @@ fast_hot   9.19 to 9.66   56.23 to 60.18 70.4 to 108.7
 sg13g2
 ------
 
-The figures were made on 2026-12-24 by
-``signoff sim -j 1 signoff/sg13g2.toml BENCH --schematic --corner CORNER`` for every
-bench and corner, on the netlist that ``xschem/netlist sg13g2 plain_pair
-build/netlist/sg13g2/plain_pair.spice`` wrote from the schematic, with vcm at 1.7 V.
+The figures were made on 2026-12-24 by the one call above on
+``signoff/sg13g2.toml``, which ran the six benches at the five corners, on the
+netlist that ``xschem/netlist sg13g2 plain_pair build/netlist/sg13g2/plain_pair.spice``
+wrote from the schematic, with vcm at 1.7 V.
 
 ========== ============= ====== ====== ======= ========== ========= ========== ============
 corner     thd_plain_pct gm_uav idd_ua psrr_db dc_gain_db f1deg_mhz bias_ratio vcm_error_mv
@@ -182,7 +220,7 @@ fast_hot   3.17          39.34  51.24  160     71.91      6.61      1.000      1
 
 psrr_db is the ceiling at every corner. bias_ratio lies within 5e-6 of 1 for both
 ramps at every corner, and vcm_error_mv is the same for both ramps to within 1 nV.
-The same runs drew 20 mismatch samples at every corner.
+The same call drew 20 mismatch samples at every corner.
 
 ========== ============== ============== ==============
 corner     thd_plain_pct  gm_uav         psrr_db

@@ -63,7 +63,7 @@ mim_pair            390.46     cap_mim_m3_1, 4 x 4 um   34.45 fF
 mim_pair_series     390.46     cap_mim_m3_1, 4 x 4 um   34.45 fF
 =================== ========== ======================== ===============
 
-The MiM unit agrees with a hand calculation from the model's own coefficients,
+The MiM unit agrees with a calculation from the model's own coefficients,
 2 fF/um2 over 16 um2 and 0.19 fF/um over the 16 um perimeter, 35.04 fF, within 2 %.
 
 sg13g2

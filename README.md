@@ -23,9 +23,24 @@ The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
+## Requirements
+
+The project runs on Linux with python3 (3.10 or later), make and these tools on the PATH.
+
+| tool | used for |
+|---|---|
+| xschem | the netlists of the schematics under `xschem/KIT/` |
+| magic | the sky130 devices from the kit's generators, and in signoff the sky130 DRC with Magic's full rules and the extraction for LVS |
+| klayout | the sg13g2 devices from the SG13_dev PCells, and in signoff each kit's KLayout DRC deck |
+| netgen | LVS in signoff |
+| ngspice | the benches and the studies |
+| signoff | judges what the project builds against the specification in `signoff/KIT.limits.toml` |
+
+`PDK_ROOT` must name the folder that holds both kits, `sky130A` (SKY130) and `ihp-sg13g2` (IHP SG13G2). The Python packages (klayout, numpy and pytest) are installed by `make` into `.venv`.
+
 ## Use
 
-The project needs the `signoff` command on the machine. It judges what the project builds against the specification in `signoff/KIT.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+Only a run of signoff whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do all the set-up themselves:
 
@@ -33,6 +48,19 @@ On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do 
     make test       # the library's tests
 
 `make` alone builds the netlists under `build/netlist/KIT/` and the layouts under `build/gds/KIT/`. Device layouts from the kit's generators are cached under `build/devices/KIT/`. `make -j2 -O signoff` runs the two kits side by side. `make rules` measures LU.b and the wide-metal spacing rules again on every sg13g2 layout with the project's own KLayout script, beside the kit's whole deck that signoff runs.
+
+The benches of `doc/plain_pair.rst` run with `signoff sim`, and the studies with `studies/NAME/run`, each on the netlists that `make netlists` writes.
+
+`make doc` installs the `doc` extra of `pyproject.toml` (matplotlib) into `.venv` and draws the plots of `doc/theory.rst` again with `doc/theory_plots.py`.
+
+### One kit
+
+With only one kit under `PDK_ROOT`, the make variable `KITS` limits the build and signoff to it:
+
+    make KITS=sky130 signoff-sky130
+    make KITS=sg13g2 signoff-sg13g2 rules
+
+The benches of that kit run with `signoff sim` on the netlists of `make KITS=KIT netlists`. The studies run both kits in one call, so they need both, as does `make test`, because the tests build every cell of both kits before the first test runs. Plain `make` and `make signoff` stop at the first netlist of the missing kit.
 
 ## Layout
 
