@@ -8,9 +8,10 @@ CELLS_sky130 := $(TEST_CELLS)
 CELLS_sg13g2 := $(TEST_CELLS)
 
 # cells simulated from their schematics only, with no layout yet
-SCHEMATIC_CELLS := plain_pair
+SCHEMATIC_CELLS_sky130 := plain_pair feedforward_ota
+SCHEMATIC_CELLS_sg13g2 := plain_pair
 
-NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS),build/netlist/$(kit)/$(cell).spice))
+NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
 
 .PHONY: all netlists layouts rules signoff $(addprefix signoff-,$(KITS)) test doc clean
 
