@@ -13,7 +13,7 @@ SCHEMATIC_CELLS_sg13g2 := plain_pair
 
 NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
 
-.PHONY: all netlists layouts rules signoff $(addprefix signoff-,$(KITS)) test doc clean
+.PHONY: all netlists layouts rules gm-generic signoff $(addprefix signoff-,$(KITS)) test doc clean
 
 all: layouts
 
@@ -43,6 +43,11 @@ build/gds/drawn: $(VENV)/ready $(NETLISTS) $(SOURCES)
 # own measurement of four kit rules on every sg13g2 layout, beside the kit's deck in signoff
 rules: layouts
 	$(PYTHON) -m dacprims.checks.sg13g2_rules $(foreach cell,$(CELLS_sg13g2),build/gds/sg13g2/$(cell).gds)
+
+# own gm run of feedforward_ota on the kit's libs.tech/ngspice models, with every
+# res_xhigh_po as the generic model, beside signoff's gm row on sky130
+gm-generic: $(VENV)/ready build/netlist/sky130/feedforward_ota.spice
+	$(PYTHON) -m dacprims.checks.gm_generic build/netlist/sky130/feedforward_ota.spice --cell feedforward_ota
 
 $(addprefix signoff-,$(KITS)): signoff-%: layouts
 	signoff run signoff/$*.toml

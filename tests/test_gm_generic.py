@@ -1,0 +1,328 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from dacprims.checks import gm_generic
+from dacprims.checks.gm_generic import (CORNERS, GM_BENCH, UNIT_RATIOS, UNIT_TOLERANCE, WIDTHS, CheckError, Resistor,
+                                        cell_resistors, corner_models, gm_deck, judge_gm, judge_unit, main,
+                                        map_resistors, parameter_lines, read_figure, read_log, resistor, simulate,
+                                        unit_resistances)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "gm_generic"
+CORNER = {corner.name: corner for corner in CORNERS}
+
+
+# the check's own tests need no layout, so the session's build is left out
+@pytest.fixture(scope="session")
+def all_built():
+    return {}
+
+
+# judging gm
+
+@pytest.mark.parametrize("value, passed", [(29.99, False), (30.0, True), (50.0, True), (50.01, False)])
+def test_gm_limits(value, passed):
+    verdict = judge_gm({"tt": 40.0, "fast_hot": value})
+    assert verdict.passed is passed
+    assert verdict.worst == "fast_hot"
+    assert verdict.value == value
+
+
+@pytest.mark.parametrize("figures, worst", [
+    ({"tt": 40.0, "fast_hot": 49.0}, "fast_hot"),
+    ({"tt": 49.0, "fast_hot": 40.0}, "tt"),
+    ({"slow_cold": 30.5, "fast_hot": 49.0}, "slow_cold"),
+    ({"slow_cold": 31.0, "fast_hot": 49.5}, "fast_hot"),
+])
+def test_gm_worst_in_both_orders(figures, worst):
+    verdict = judge_gm(figures)
+    assert verdict.passed
+    assert verdict.worst == worst
+    assert verdict.margin == pytest.approx(min(min(value - 30, 50 - value) for value in figures.values()))
+
+
+@pytest.mark.parametrize("figures", [{"tt": 40.0, "slow_cold": 29.0, "fast_hot": 51.5},
+                                     {"tt": 40.0, "slow_cold": 28.5, "fast_hot": 51.0}])
+def test_gm_worst_failure_is_the_farthest_out(figures):
+    verdict = judge_gm(figures)
+    assert not verdict.passed
+    assert verdict.worst == min(figures, key=lambda corner: min(figures[corner] - 30, 50 - figures[corner]))
+    assert verdict.margin == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("figures", [{}, {"tt": math.nan}, {"tt": 40.0, "fast_hot": None}, {"tt": math.inf}])
+def test_gm_without_a_number_cannot_be_judged(figures):
+    with pytest.raises(CheckError):
+        judge_gm(figures)
+
+
+# judging the unit
+
+def unit(slow_cold, fast_hot, typical=4209.0):
+    return {"tt": typical, "slow_cold": slow_cold * typical, "fast_hot": fast_hot * typical}
+
+
+def test_unit_generic_model_passes():
+    verdict = judge_unit(unit(1.270, 0.785))
+    assert verdict.passed
+    assert verdict.worst == "slow_cold"
+    assert verdict.margin == pytest.approx(UNIT_TOLERANCE - 0.005)
+
+
+@pytest.mark.parametrize("slow_cold, fast_hot, passed", [
+    (UNIT_RATIOS["slow_cold"] + 0.0199, 0.785, True),
+    (UNIT_RATIOS["slow_cold"] + 0.0201, 0.785, False),
+    (UNIT_RATIOS["slow_cold"] - 0.0201, 0.785, False),
+    (1.275, UNIT_RATIOS["fast_hot"] - 0.0199, True),
+    (1.275, UNIT_RATIOS["fast_hot"] - 0.0201, False),
+    (1.275, UNIT_RATIOS["fast_hot"] + 0.0201, False),
+])
+def test_unit_just_past_the_tolerance(slow_cold, fast_hot, passed):
+    assert judge_unit(unit(slow_cold, fast_hot)).passed is passed
+
+
+# signoff's combined library, the fixed-width model of libs.tech/ngspice, and the corners swapped
+@pytest.mark.parametrize("slow_cold, fast_hot", [(1.149, 0.849), (1.150, 0.888), (0.785, 1.275)])
+def test_unit_catches_a_narrow_spread_and_a_swap(slow_cold, fast_hot):
+    assert not judge_unit(unit(slow_cold, fast_hot)).passed
+
+
+@pytest.mark.parametrize("slow_cold, fast_hot, worst", [(1.265, 0.770, "fast_hot"), (1.260, 0.780, "slow_cold")])
+def test_unit_worst_in_both_orders(slow_cold, fast_hot, worst):
+    verdict = judge_unit(unit(slow_cold, fast_hot))
+    assert verdict.passed
+    assert verdict.worst == worst
+    assert verdict.margin == pytest.approx(UNIT_TOLERANCE - 0.015)
+
+
+@pytest.mark.parametrize("resistances", [
+    {"slow_cold": 5346.0, "fast_hot": 3305.0},
+    {"tt": 4209.0, "fast_hot": 3305.0},
+    {"tt": 0.0, "slow_cold": 5346.0, "fast_hot": 3305.0},
+    {"tt": 4209.0, "slow_cold": math.nan, "fast_hot": 3305.0},
+])
+def test_unit_without_a_number_cannot_be_judged(resistances):
+    with pytest.raises(CheckError):
+        judge_unit(resistances)
+
+
+# mapping to the generic model
+
+@pytest.mark.parametrize("suffix, width", sorted(WIDTHS.items()))
+def test_fixed_width_maps_to_its_width(suffix, width):
+    card = f"XR7 a b sub sky130_fd_pr__res_xhigh_po_{suffix} L=4.1 mult=1 m=1"
+    mapped, found = map_resistors(card)
+    assert mapped == f"XR7 a b sub sky130_fd_pr__res_xhigh_po w={width:g} l=4.1 mult=1 m=1"
+    assert found[0].width == width
+    assert found[0].length == 4.1
+
+
+def test_widths_are_the_kit_generators():
+    assert WIDTHS == {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+
+
+def test_netlist_maps_every_instance_and_nothing_else():
+    text = (CASES / "every_width.spice").read_text()
+    mapped, found = map_resistors(text)
+    assert [(unit.name, unit.width, unit.length) for unit in found] == [
+        ("XRU1", 5.73, 2.0), ("XR1", 0.35, 4.1), ("XR2", 0.69, 4.1), ("XR3", 1.41, 4.1), ("XR4", 2.85, 4.1),
+        ("XR5", 5.73, 4.1), ("XR6", 1.0, 3.0)]
+    assert not re.search(r"res_xhigh_po_\dp\d\d", mapped)
+    assert "XR5 n4 n5 vss sky130_fd_pr__res_xhigh_po w=5.73 l=4.1 mult=1 m=1" in mapped.split("\n")
+    assert "XR6 n5 outn vss sky130_fd_pr__res_xhigh_po w=1 l=3 mult=1 m=1" in mapped.split("\n")
+    transistor = [line for line in text.split("\n") if line.startswith(("XM1", "+ ps"))]
+    assert transistor == [line for line in mapped.split("\n") if line.startswith(("XM1", "+ ps"))]
+
+
+def test_cell_resistors_follow_the_hierarchy():
+    ports, found = cell_resistors((CASES / "every_width.spice").read_text(), "every_width")
+    assert ports == ["inp", "inn", "outp", "outn", "vcm", "vdd", "vss", "vsub"]
+    assert sorted(unit.name for unit in found) == ["XR1", "XR2", "XR3", "XR4", "XR5", "XR6", "XRU1"]
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("no_resistor", "no_resistor", "holds no res_xhigh_po"),
+    ("every_width", "nokit_cell", "no .subckt nokit_cell"),
+    ("garbled_length", "garbled_length", "no length"),
+    ("missing_length", "missing_length", "no length"),
+    ("wrong_width", "wrong_width", "gives w=1"),
+])
+def test_netlist_that_cannot_be_checked(case, cell, message):
+    with pytest.raises(CheckError, match=re.escape(message)):
+        cell_resistors((CASES / f"{case}.spice").read_text(), cell)
+
+
+@pytest.mark.parametrize("card", ["XR1 a b sky130_fd_pr__res_xhigh_po_0p69 L=4.1",
+                                  "XR1 a b c sky130_fd_pr__res_xhigh_po W=abc L=4.1",
+                                  "XR1 a b c sky130_fd_pr__res_xhigh_po_0p69 L=4.1 stray"])
+def test_garbled_instance_is_refused(card):
+    with pytest.raises(CheckError):
+        resistor(card)
+
+
+# bench and inputs
+
+def test_bench_matches_the_project_gm_bench():
+    configuration = (ROOT / "signoff" / "sky130.toml").read_text()
+    deck = re.search(r'^name = "gm"\s*\ndeck = "([^"]+)"', configuration, re.M)[1]
+    lines = [line.strip() for line in (ROOT / deck).read_text().split("\n")]
+    wanted = [line for line in lines if line.split()[:1] and line.split()[0].lower() in
+              ("vdd", "vvcm", "vinp", "vinn", "voutp", "voutn", "ac")]
+    wanted += [line for line in lines if re.match(r"(let|print) gm_uav\b", line)]
+    assert len(wanted) == 9
+    for line in wanted:
+        assert line in GM_BENCH.split("\n")
+
+
+def test_deck_ties_the_ports_to_the_bench():
+    ports, _ = cell_resistors((CASES / "every_width.spice").read_text(), "every_width")
+    deck = gm_deck("every_width", ports, "", "* models", CORNER["slow_cold"], ".param vcm=1.12")
+    assert "xdut inp inn outp outn vcm vdd 0 0 every_width" in deck.split("\n")
+    assert ".option noopiter gminsteps=0" in deck.split("\n")
+    assert ".temp -40" in deck.split("\n")
+    assert ".param vdd=1.62" in deck.split("\n")
+
+
+def test_port_without_a_bench_net_is_refused():
+    ports, _ = cell_resistors((CASES / "bias_pin.spice").read_text(), "bias_pin")
+    with pytest.raises(CheckError, match="port ibias"):
+        gm_deck("bias_pin", ports, "", "* models", CORNER["tt"], ".param vcm=1.12")
+
+
+def test_vcm_is_read_from_the_parameter_file():
+    cards, vcm = parameter_lines(ROOT / "benches" / "sky130.param")
+    assert cards.startswith(".param")
+    assert 0.5 < vcm < 1.5
+
+
+@pytest.mark.parametrize("case", ["no_vcm.param", "garbled_vcm.param", "nokit.param"])
+def test_parameter_file_without_vcm_is_refused(case):
+    with pytest.raises(CheckError):
+        parameter_lines(CASES / case)
+
+
+def test_resistor_corner_files_are_moved(tmp_path):
+    library = Path(gm_generic.library_path())
+    typical = corner_models(library, "ss", "typ")
+    high = corner_models(library, "ss", "high")
+    assert "res_typical__cap_typical" in typical
+    assert "res_high__cap_high" in high and "res_typical" not in high
+    with pytest.raises(CheckError, match="no section nokit"):
+        corner_models(library, "nokit", "typ")
+    empty = tmp_path / "empty.lib.spice"
+    empty.write_text(".lib ss\n.param mc_mm_switch=0\n.endl ss\n")
+    with pytest.raises(CheckError, match="no typical resistor"):
+        corner_models(empty, "ss", "high")
+
+
+# logs
+
+def test_good_log_gives_its_figure():
+    assert read_log((CASES / "good.log").read_text(), "gm_uav") == pytest.approx(38.906317207)
+
+
+@pytest.mark.parametrize("case, message", [("no_figure", "no gm_uav"), ("garbled_figure", "is no number"),
+                                           ("twice", "printed 2 times"), ("error", "unknown subckt"),
+                                           ("aborted", "aborted")])
+def test_bad_log_is_refused(case, message):
+    with pytest.raises(CheckError, match=re.escape(message)):
+        read_log((CASES / f"{case}.log").read_text(), "gm_uav")
+
+
+def test_figure_of_another_name_is_not_taken():
+    with pytest.raises(CheckError):
+        read_figure("gm_uav_old = 40\n", "gm_uav")
+
+
+# runs that fail
+
+def test_ngspice_error_is_refused(tmp_path):
+    with pytest.raises(CheckError, match="nokit_resistor"):
+        simulate(tmp_path / "run", (CASES / "unknown_model.sp").read_text(), "gm_uav", timeout=60)
+
+
+def test_time_out_is_refused(tmp_path):
+    with pytest.raises(CheckError, match="took over 1 s"):
+        simulate(tmp_path / "run", (CASES / "slow.sp").read_text(), "gm_uav", timeout=1)
+
+
+def test_missing_ngspice_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckError, match="ngspice is not on PATH"):
+        simulate(tmp_path / "run", (CASES / "unknown_model.sp").read_text(), "gm_uav", timeout=60)
+
+
+def stand_in_ngspice(folder, status):
+    path = folder / "bin" / "ngspice"
+    path.parent.mkdir()
+    path.write_text(f"#!/bin/sh\necho 'gm_uav = 4.0e+01'\nexit {status}\n")
+    path.chmod(0o755)
+    return path.parent
+
+
+def test_crash_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(stand_in_ngspice(tmp_path, 139)))
+    with pytest.raises(CheckError, match="exited with 139"):
+        simulate(tmp_path / "run", "crash\n.end\n", "gm_uav", timeout=60)
+
+
+def test_clean_exit_gives_the_figure(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(stand_in_ngspice(tmp_path, 0)))
+    assert simulate(tmp_path / "run", "clean\n.end\n", "gm_uav", timeout=60) == 40.0
+
+
+@pytest.mark.parametrize("arguments", [
+    [str(CASES / "nokit.spice")],
+    [str(CASES / "no_resistor.spice"), "--cell", "no_resistor"],
+    [str(CASES / "every_width.spice"), "--cell", "every_width", "--parameters", str(CASES / "no_vcm.param")],
+])
+def test_main_cannot_run(arguments, tmp_path, capsys):
+    assert main([*arguments, "--out", str(tmp_path)]) == 2
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("gm_generic: cannot run:")
+    assert "\n" not in error
+
+
+def test_main_with_an_unwritable_output(tmp_path, capsys):
+    blocked = tmp_path / "blocked"
+    blocked.write_text("")
+    assert main([str(CASES / "every_width.spice"), "--cell", "every_width", "--out", str(blocked)]) == 2
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("gm_generic: cannot run:")
+    assert "\n" not in error
+
+
+def test_main_without_the_kit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert main([str(CASES / "every_width.spice"), "--cell", "every_width", "--out", str(tmp_path)]) == 2
+    assert "model library" in capsys.readouterr().err
+
+
+def result(figures, resistances):
+    units = [Resistor("XR1", ("a", "b", "c"), "sky130_fd_pr__res_xhigh_po_0p69", 0.69, 1.335, ())]
+    return {"cell": "feedforward_ota", "library": "libs.tech/ngspice", "vcm": 1.12, "units": units,
+            "figures": figures, "resistances": resistances, "gm": judge_gm(figures), "unit": judge_unit(resistances)}
+
+
+@pytest.mark.parametrize("low, slow_cold, status", [(30.19, 1.270, 0), (29.99, 1.270, 1), (30.19, 1.149, 1)])
+def test_main_exit_status(low, slow_cold, status, monkeypatch, capsys):
+    figures = {"tt": 38.9, "slow_hot": 36.7, "fast_cold": 40.5, "slow_cold": low, "fast_hot": 49.5}
+    monkeypatch.setattr(gm_generic, "check", lambda *arguments: result(figures, unit(slow_cold, 0.785)))
+    assert main(["draft.spice"]) == status
+    table = capsys.readouterr().out
+    assert re.search(rf"^slow_cold +ss +1\.62 +-40 +high +{low:.2f} +{'pass' if low >= 30 else 'fail'}$", table, re.M)
+    assert ("FAIL" in table) is (status == 1)
+
+
+# one real unit run at two corners
+
+def test_unit_run_on_the_kit(tmp_path):
+    text = (CASES / "every_width.spice").read_text()
+    _, found = map_resistors(text)
+    unit = next(unit for unit in found if unit.name == "XR2")
+    values = unit_resistances(unit, [CORNER["tt"], CORNER["slow_cold"]], tmp_path, timeout=120)
+    assert values["tt"] == pytest.approx(12931, rel=0.002)
+    assert abs(values["slow_cold"] / values["tt"] - UNIT_RATIOS["slow_cold"]) <= UNIT_TOLERANCE
