@@ -6,8 +6,8 @@ scheme for feedforward linearized CMOS operational transconductance amplifier".
 ``dacprims.analysis.theory`` recomputes it: the transfer characteristic, transconductance
 and THD of a plain differential pair and of the three-block feedforward circuit of the
 reference's Figure 3, and the poles and zeros of the integrator of its Figure 8. The
-curves are compared with the reference here and with the simulated OTA once it is
-built, and are never gated on. Two measurements that ngspice does not print directly,
+curves are compared with the reference and with the simulated cells on sky130, and are
+never gated on. Two measurements that ngspice does not print directly,
 ``dacprims.analysis.thd`` and ``dacprims.analysis.phase``, are described at the end.
 
 Transfer characteristic
@@ -82,6 +82,44 @@ THD at x = 1.0, plain and linearized                   20.2 % and 2.48 %
 Transconductance is normalised to g1, the slope of the pair's output current in the
 reference's single-ended form. The block's gm, (i_outp - i_outn) / (2 v_id), is g1/2 for
 a plain pair.
+
+Both cells were simulated on sky130 at tt by ``studies/thd_amplitude/run`` on
+2026-12-24, with the THD bench's method at differential input amplitudes from 0.05 to
+0.6 Vpp. The script writes ``doc/theory/thd_amplitude_sky130.csv``. The peak
+differential input is half the amplitude in Vpp, so x = Vpp / (4 (VGS - VT)). VGS - VT
+is taken as vgs - vth of XM1A1 at the operating point, which is 218.5 mV in plain_pair
+and 217.7 mV in feedforward_ota. The figure converts with the first, and 0.6 Vpp is
+then x = 0.69.
+
+.. figure:: theory/thd_sky130.png
+
+   THD of i_outp - i_outn against the differential input amplitude on sky130 at tt,
+   beside equation (3) for the plain pair and the linearized circuit. The top axis gives
+   x. Made by ``python3 doc/theory_plots.py`` on 2026-12-24 from the table of
+   ``studies/thd_amplitude/run``.
+
+plain_pair follows equation (3) to within 5 % at every amplitude. It lies 0.5 % below
+the curve at 0.05 Vpp, 3.6 % above it at 0.4 Vpp and 4.7 % below it at 0.6 Vpp, near
+the saturation point. feedforward_ota does not follow the x^8 law of the linearized
+circuit. Its THD is set by the third harmonic and grows as the square of the
+amplitude, 36.3 dB below plain_pair up to 0.2 Vpp and 34.7 dB below it at 0.6 Vpp, so
+the cell leaves about 1/65 of the main pair's third-order term where the theory, with
+g R = 1 and square-law devices, cancels all of it. The cell therefore lies far above
+the theory curve at small amplitude (0.011 % against 1.8e-5 % at 0.2 Vpp) and meets
+it near 0.6 Vpp (0.155 % against 0.17 %). The theory columns below are equation (3)
+for the plain pair and for the linearized circuit at the same x.
+
+=========== ======= ================ ============ ===================== ============
+input (Vpp) x       plain_pair (%)   theory (%)   feedforward_ota (%)   theory (%)
+=========== ======= ================ ============ ===================== ============
+0.05        0.057   0.0408           0.0410       0.000622              2.6e-10
+0.1         0.114   0.165            0.165        0.00252               6.7e-8
+0.2         0.229   0.685            0.679        0.0106                1.8e-5
+0.3         0.343   1.64             1.60         0.0255                4.7e-4
+0.4         0.458   3.17             3.06         0.0499                0.0051
+0.5         0.572   5.43             5.31         0.0886                0.034
+0.6         0.686   8.42             8.83         0.155                 0.17
+=========== ======= ================ ============ ===================== ============
 
 Integrator
 ----------

@@ -18,6 +18,14 @@ CIRCUITS = [("pair", "(1) simple differential pair"), ("feedforward", "(2) linea
 SATURATION = {"pair": math.sqrt(0.5), "feedforward": 0.5 + math.sqrt(0.5)}
 STATED = {"pair": 0.7, "feedforward": 1.2}
 
+# Simulated on sky130 at tt by studies/thd_amplitude/run. OVERDRIVE is the vgs - vth of XM1A1 in
+# plain_pair that the same run prints, and must be copied again whenever the table is remade.
+SIMULATED = ROOT / "doc" / "theory" / "thd_amplitude_sky130.csv"
+COLUMNS = ("amplitude_vpp", "thd_plain_pct", "thd_ota_pct")
+CELLS = [("pair", "plain pair", "plain_pair", "thd_plain_pct"),
+         ("feedforward", "linearized circuit", "feedforward_ota", "thd_ota_pct")]
+OVERDRIVE = 0.2185
+
 
 def figure(title, ylabel):
     fig, axes = plt.subplots(figsize=(6.4, 4.4))
@@ -73,7 +81,22 @@ def main():
     stated(axes, lambda circuit, value: theory.transconductance(value, circuit))
     save(fig, axes, "transconductance.png")
 
-    for name in ("thd.png", "transfer.png", "transconductance.png"):
+    # thd simulated on sky130, with x = (Vpp / 2) / (2 (VGS - VT))
+    table = np.genfromtxt(SIMULATED, delimiter=",", names=True)
+    if table.dtype.names != COLUMNS or not all(np.all(np.isfinite(table[column])) for column in COLUMNS):
+        sys.exit(f"{SIMULATED} is not a table of {', '.join(COLUMNS)}")
+    peak = np.logspace(math.log10(0.04), math.log10(1.0), 200)
+    fig, axes = figure("THD against amplitude, sky130 tt, harmonics 2 to 9", "THD (%)")
+    for (circuit, name, cell, column), color in zip(CELLS, ["C0", "C1"]):
+        axes.loglog(peak, theory.thd(peak / (4 * OVERDRIVE), circuit), color=color, label=f"equation (3), {name}")
+        axes.loglog(table["amplitude_vpp"], table[column], "o--", color=color, markersize=5, label=f"simulated, {cell}")
+    axes.set_xlabel(f"differential input amplitude (Vpp), VGS - VT = {1000 * OVERDRIVE:.1f} mV")
+    axes.set_ylim(1e-5, 30)
+    top = axes.secondary_xaxis("top", functions=(lambda vpp: vpp / (4 * OVERDRIVE), lambda x: 4 * OVERDRIVE * x))
+    top.set_xlabel("peak amplitude x")
+    save(fig, axes, "thd_sky130.png")
+
+    for name in ("thd.png", "transfer.png", "transconductance.png", "thd_sky130.png"):
         print(OUTPUT / name)
 
 
