@@ -181,7 +181,7 @@ def test_deck_ties_the_ports_to_the_bench():
     ports, _ = cell_resistors((CASES / "every_width.spice").read_text(), "every_width")
     deck = gm_deck("every_width", ports, "", "* models", CORNER["slow_cold"], ".param vcm=1.12")
     assert "xdut inp inn outp outn vcm vdd 0 0 every_width" in deck.split("\n")
-    assert ".option noopiter gminsteps=0" in deck.split("\n")
+    assert ".nodeset v(xdut.rc)={vcm + 0.13}" in deck.split("\n")
     assert ".temp -40" in deck.split("\n")
     assert ".param vdd=1.62" in deck.split("\n")
 

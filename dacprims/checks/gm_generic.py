@@ -67,6 +67,9 @@ vinn inn vcm dc 0 ac 0.5 180
 voutp outp vcm 0
 voutn outn vcm 0
 
+* the replica common node starts near its working level, as in the bench
+.nodeset v(xdut.rc)={vcm + 0.13}
+
 .control
 set num_threads=1
 ac lin 1 10k 10k
@@ -293,7 +296,7 @@ def gm_deck(cell, ports, netlist, models, corner, parameters):
     if missing:
         raise CheckError(f"{cell} lacks the ports {' '.join(missing)}")
     lines = [f"gm of {cell} at 10 kHz with the generic res_xhigh_po, {corner.name}", models,
-             ".option noopiter gminsteps=0", f".temp {corner.temp}", f".param vdd={corner.vdd}", parameters,
+             f".temp {corner.temp}", f".param vdd={corner.vdd}", parameters,
              "", netlist.strip(), "", f"xdut {' '.join(nets)} {cell}", ""]
     return "\n".join(lines) + GM_BENCH
 

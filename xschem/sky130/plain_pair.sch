@@ -471,14 +471,35 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1220 780 1220 800 {lab=vcasc}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l92 lab=vcasc}
+N 1220 780 1220 800 {lab=ncm}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l92 lab=ncm}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l93 lab=n2}
 N 1220 720 1220 700 {lab=vdd}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l94 lab=vdd}
 N 1220 750 1340 750 {lab=vdd}
 C {devices/lab_pin.sym} 1340 750 0 1 {name=l95 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=MP5
+C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=MP4_3
+W=32
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1220 930 1220 950 {lab=vcasc}
+C {devices/lab_pin.sym} 1220 950 0 1 {name=l96 lab=vcasc}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l97 lab=n2}
+N 1220 870 1220 850 {lab=vdd}
+C {devices/lab_pin.sym} 1220 850 0 1 {name=l98 lab=vdd}
+N 1220 900 1340 900 {lab=vdd}
+C {devices/lab_pin.sym} 1340 900 0 1 {name=l99 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP5
 W=32
 L=4
 nf=1
@@ -494,12 +515,12 @@ spiceprefix=X
 }
 T {output sources (current_mirror)} 1460 -150 0 0 0.3 0.3 {}
 N 1520 30 1520 50 {lab=outn}
-C {devices/lab_pin.sym} 1520 50 0 1 {name=l96 lab=outn}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l97 lab=n2}
+C {devices/lab_pin.sym} 1520 50 0 1 {name=l100 lab=outn}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l101 lab=n2}
 N 1520 -30 1520 -50 {lab=vdd}
-C {devices/lab_pin.sym} 1520 -50 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1520 -50 0 1 {name=l102 lab=vdd}
 N 1520 0 1640 0 {lab=vdd}
-C {devices/lab_pin.sym} 1640 0 0 1 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 1640 0 0 1 {name=l103 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MO1A1
 W=62.5
 L=4
@@ -515,12 +536,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 1520 180 1520 200 {lab=outp}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l100 lab=outp}
-C {devices/lab_pin.sym} 1480 150 0 0 {name=l101 lab=n2}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l104 lab=outp}
+C {devices/lab_pin.sym} 1480 150 0 0 {name=l105 lab=n2}
 N 1520 120 1520 100 {lab=vdd}
-C {devices/lab_pin.sym} 1520 100 0 1 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 1520 100 0 1 {name=l106 lab=vdd}
 N 1520 150 1640 150 {lab=vdd}
-C {devices/lab_pin.sym} 1640 150 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 1640 150 0 1 {name=l107 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 150 0 0 {name=MO1B1
 W=62.5
 L=4
@@ -537,12 +558,12 @@ spiceprefix=X
 }
 T {nmos bias mirror (current_mirror)} 1760 -150 0 0 0.3 0.3 {}
 N 1820 -30 1820 -50 {lab=nb}
-C {devices/lab_pin.sym} 1820 -50 0 1 {name=l104 lab=nb}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l105 lab=nb}
+C {devices/lab_pin.sym} 1820 -50 0 1 {name=l108 lab=nb}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l109 lab=nb}
 N 1820 30 1820 50 {lab=vss}
-C {devices/lab_pin.sym} 1820 50 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 1820 50 0 1 {name=l110 lab=vss}
 N 1820 0 1940 0 {lab=vss}
-C {devices/lab_pin.sym} 1940 0 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 1940 0 0 1 {name=l111 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN1
 W=8
 L=2
@@ -558,12 +579,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1820 120 1820 100 {lab=tail}
-C {devices/lab_pin.sym} 1820 100 0 1 {name=l108 lab=tail}
-C {devices/lab_pin.sym} 1780 150 0 0 {name=l109 lab=nb}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l112 lab=tail}
+C {devices/lab_pin.sym} 1780 150 0 0 {name=l113 lab=nb}
 N 1820 180 1820 200 {lab=vss}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l114 lab=vss}
 N 1820 150 1940 150 {lab=vss}
-C {devices/lab_pin.sym} 1940 150 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 1940 150 0 1 {name=l115 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MN2_1
 W=8
 L=2
@@ -579,12 +600,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1820 270 1820 250 {lab=tail}
-C {devices/lab_pin.sym} 1820 250 0 1 {name=l112 lab=tail}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l113 lab=nb}
+C {devices/lab_pin.sym} 1820 250 0 1 {name=l116 lab=tail}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l117 lab=nb}
 N 1820 330 1820 350 {lab=vss}
-C {devices/lab_pin.sym} 1820 350 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 1820 350 0 1 {name=l118 lab=vss}
 N 1820 300 1940 300 {lab=vss}
-C {devices/lab_pin.sym} 1940 300 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1940 300 0 1 {name=l119 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MN2_2
 W=8
 L=2
@@ -600,13 +621,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1820 420 1820 400 {lab=ct1}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l116 lab=ct1}
-C {devices/lab_pin.sym} 1780 450 0 0 {name=l117 lab=nb}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l120 lab=ct1}
+C {devices/lab_pin.sym} 1780 450 0 0 {name=l121 lab=nb}
 N 1820 480 1820 500 {lab=vss}
-C {devices/lab_pin.sym} 1820 500 0 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1820 500 0 1 {name=l122 lab=vss}
 N 1820 450 1940 450 {lab=vss}
-C {devices/lab_pin.sym} 1940 450 0 1 {name=l119 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MN3A
+C {devices/lab_pin.sym} 1940 450 0 1 {name=l123 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MN3A1
 W=8
 L=2
 nf=1
@@ -620,14 +641,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1820 570 1820 550 {lab=ct2}
-C {devices/lab_pin.sym} 1820 550 0 1 {name=l120 lab=ct2}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l121 lab=nb}
+N 1820 570 1820 550 {lab=ct1}
+C {devices/lab_pin.sym} 1820 550 0 1 {name=l124 lab=ct1}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l125 lab=nb}
 N 1820 630 1820 650 {lab=vss}
-C {devices/lab_pin.sym} 1820 650 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l126 lab=vss}
 N 1820 600 1940 600 {lab=vss}
-C {devices/lab_pin.sym} 1940 600 0 1 {name=l123 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MN3B
+C {devices/lab_pin.sym} 1940 600 0 1 {name=l127 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MN3A2
 W=8
 L=2
 nf=1
@@ -641,14 +662,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1820 720 1820 700 {lab=tr}
-C {devices/lab_pin.sym} 1820 700 0 1 {name=l124 lab=tr}
-C {devices/lab_pin.sym} 1780 750 0 0 {name=l125 lab=nb}
+N 1820 720 1820 700 {lab=ct2}
+C {devices/lab_pin.sym} 1820 700 0 1 {name=l128 lab=ct2}
+C {devices/lab_pin.sym} 1780 750 0 0 {name=l129 lab=nb}
 N 1820 780 1820 800 {lab=vss}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=l130 lab=vss}
 N 1820 750 1940 750 {lab=vss}
-C {devices/lab_pin.sym} 1940 750 0 1 {name=l127 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=MN4_1
+C {devices/lab_pin.sym} 1940 750 0 1 {name=l131 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=MN3B1
 W=8
 L=2
 nf=1
@@ -662,14 +683,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1820 870 1820 850 {lab=tr}
-C {devices/lab_pin.sym} 1820 850 0 1 {name=l128 lab=tr}
-C {devices/lab_pin.sym} 1780 900 0 0 {name=l129 lab=nb}
+N 1820 870 1820 850 {lab=ct2}
+C {devices/lab_pin.sym} 1820 850 0 1 {name=l132 lab=ct2}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l133 lab=nb}
 N 1820 930 1820 950 {lab=vss}
-C {devices/lab_pin.sym} 1820 950 0 1 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 1820 950 0 1 {name=l134 lab=vss}
 N 1820 900 1940 900 {lab=vss}
-C {devices/lab_pin.sym} 1940 900 0 1 {name=l131 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MN4_2
+C {devices/lab_pin.sym} 1940 900 0 1 {name=l135 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MN3B2
 W=8
 L=2
 nf=1
@@ -683,15 +704,35 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {output cmfb mirror (current_mirror)} 2060 -150 0 0 0.3 0.3 {}
-N 2120 -30 2120 -50 {lab=ncm}
-C {devices/lab_pin.sym} 2120 -50 0 1 {name=l132 lab=ncm}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l133 lab=ncm}
+N 1820 1020 1820 1000 {lab=tr}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=l136 lab=tr}
+C {devices/lab_pin.sym} 1780 1050 0 0 {name=l137 lab=nb}
+N 1820 1080 1820 1100 {lab=vss}
+C {devices/lab_pin.sym} 1820 1100 0 1 {name=l138 lab=vss}
+N 1820 1050 1940 1050 {lab=vss}
+C {devices/lab_pin.sym} 1940 1050 0 1 {name=l139 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1050 0 0 {name=MN4_1
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2120 -30 2120 -50 {lab=tr}
+C {devices/lab_pin.sym} 2120 -50 0 1 {name=l140 lab=tr}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l141 lab=nb}
 N 2120 30 2120 50 {lab=vss}
-C {devices/lab_pin.sym} 2120 50 0 1 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 2120 50 0 1 {name=l142 lab=vss}
 N 2120 0 2240 0 {lab=vss}
-C {devices/lab_pin.sym} 2240 0 0 1 {name=l135 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MC1
+C {devices/lab_pin.sym} 2240 0 0 1 {name=l143 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN4_2
 W=8
 L=2
 nf=1
@@ -705,59 +746,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2120 120 2120 100 {lab=tail}
-C {devices/lab_pin.sym} 2120 100 0 1 {name=l136 lab=tail}
-C {devices/lab_pin.sym} 2080 150 0 0 {name=l137 lab=ncm}
-N 2120 180 2120 200 {lab=vss}
-C {devices/lab_pin.sym} 2120 200 0 1 {name=l138 lab=vss}
-N 2120 150 2240 150 {lab=vss}
-C {devices/lab_pin.sym} 2240 150 0 1 {name=l139 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 150 0 0 {name=MC2_1
-W=8
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2120 270 2120 250 {lab=tail}
-C {devices/lab_pin.sym} 2120 250 0 1 {name=l140 lab=tail}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l141 lab=ncm}
-N 2120 330 2120 350 {lab=vss}
-C {devices/lab_pin.sym} 2120 350 0 1 {name=l142 lab=vss}
-N 2120 300 2240 300 {lab=vss}
-C {devices/lab_pin.sym} 2240 300 0 1 {name=l143 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MC2_2
-W=8
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {main pair (diff_pair)} 2360 -150 0 0 0.3 0.3 {}
-N 2420 -30 2420 -50 {lab=da}
-C {devices/lab_pin.sym} 2420 -50 0 1 {name=l144 lab=da}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l145 lab=inp}
-N 2420 30 2420 50 {lab=tail}
-C {devices/lab_pin.sym} 2420 50 0 1 {name=l146 lab=tail}
+T {output cmfb mirror (current_mirror)} 2360 -150 0 0 0.3 0.3 {}
+N 2420 -30 2420 -50 {lab=ncm}
+C {devices/lab_pin.sym} 2420 -50 0 1 {name=l144 lab=ncm}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l145 lab=ncm}
+N 2420 30 2420 50 {lab=vss}
+C {devices/lab_pin.sym} 2420 50 0 1 {name=l146 lab=vss}
 N 2420 0 2540 0 {lab=vss}
 C {devices/lab_pin.sym} 2540 0 0 1 {name=l147 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M1A1
-W=1.5
-L=3.5
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MC1
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -769,16 +768,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2420 120 2420 100 {lab=da}
-C {devices/lab_pin.sym} 2420 100 0 1 {name=l148 lab=da}
-C {devices/lab_pin.sym} 2380 150 0 0 {name=l149 lab=inp}
-N 2420 180 2420 200 {lab=tail}
-C {devices/lab_pin.sym} 2420 200 0 1 {name=l150 lab=tail}
+N 2420 120 2420 100 {lab=tail}
+C {devices/lab_pin.sym} 2420 100 0 1 {name=l148 lab=tail}
+C {devices/lab_pin.sym} 2380 150 0 0 {name=l149 lab=ncm}
+N 2420 180 2420 200 {lab=vss}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=l150 lab=vss}
 N 2420 150 2540 150 {lab=vss}
 C {devices/lab_pin.sym} 2540 150 0 1 {name=l151 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M1A2
-W=1.5
-L=3.5
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=MC2_1
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -790,16 +789,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2420 270 2420 250 {lab=da}
-C {devices/lab_pin.sym} 2420 250 0 1 {name=l152 lab=da}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l153 lab=inp}
-N 2420 330 2420 350 {lab=tail}
-C {devices/lab_pin.sym} 2420 350 0 1 {name=l154 lab=tail}
+N 2420 270 2420 250 {lab=tail}
+C {devices/lab_pin.sym} 2420 250 0 1 {name=l152 lab=tail}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l153 lab=ncm}
+N 2420 330 2420 350 {lab=vss}
+C {devices/lab_pin.sym} 2420 350 0 1 {name=l154 lab=vss}
 N 2420 300 2540 300 {lab=vss}
 C {devices/lab_pin.sym} 2540 300 0 1 {name=l155 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M1A3
-W=1.5
-L=3.5
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MC2_2
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -811,122 +810,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2420 420 2420 400 {lab=da}
-C {devices/lab_pin.sym} 2420 400 0 1 {name=l156 lab=da}
-C {devices/lab_pin.sym} 2380 450 0 0 {name=l157 lab=inp}
-N 2420 480 2420 500 {lab=tail}
-C {devices/lab_pin.sym} 2420 500 0 1 {name=l158 lab=tail}
-N 2420 450 2540 450 {lab=vss}
-C {devices/lab_pin.sym} 2540 450 0 1 {name=l159 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 450 0 0 {name=M1A4
-W=1.5
-L=3.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2420 570 2420 550 {lab=db}
-C {devices/lab_pin.sym} 2420 550 0 1 {name=l160 lab=db}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l161 lab=inn}
-N 2420 630 2420 650 {lab=tail}
-C {devices/lab_pin.sym} 2420 650 0 1 {name=l162 lab=tail}
-N 2420 600 2540 600 {lab=vss}
-C {devices/lab_pin.sym} 2540 600 0 1 {name=l163 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M1B1
-W=1.5
-L=3.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2420 720 2420 700 {lab=db}
-C {devices/lab_pin.sym} 2420 700 0 1 {name=l164 lab=db}
-C {devices/lab_pin.sym} 2380 750 0 0 {name=l165 lab=inn}
-N 2420 780 2420 800 {lab=tail}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l166 lab=tail}
-N 2420 750 2540 750 {lab=vss}
-C {devices/lab_pin.sym} 2540 750 0 1 {name=l167 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=M1B2
-W=1.5
-L=3.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2420 870 2420 850 {lab=db}
-C {devices/lab_pin.sym} 2420 850 0 1 {name=l168 lab=db}
-C {devices/lab_pin.sym} 2380 900 0 0 {name=l169 lab=inn}
-N 2420 930 2420 950 {lab=tail}
-C {devices/lab_pin.sym} 2420 950 0 1 {name=l170 lab=tail}
-N 2420 900 2540 900 {lab=vss}
-C {devices/lab_pin.sym} 2540 900 0 1 {name=l171 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=M1B3
-W=1.5
-L=3.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2420 1020 2420 1000 {lab=db}
-C {devices/lab_pin.sym} 2420 1000 0 1 {name=l172 lab=db}
-C {devices/lab_pin.sym} 2380 1050 0 0 {name=l173 lab=inn}
-N 2420 1080 2420 1100 {lab=tail}
-C {devices/lab_pin.sym} 2420 1100 0 1 {name=l174 lab=tail}
-N 2420 1050 2540 1050 {lab=vss}
-C {devices/lab_pin.sym} 2540 1050 0 1 {name=l175 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1050 0 0 {name=M1B4
-W=1.5
-L=3.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {output cascodes (current_mirror)} 2660 -150 0 0 0.3 0.3 {}
-N 2720 -30 2720 -50 {lab=outn}
-C {devices/lab_pin.sym} 2720 -50 0 1 {name=l176 lab=outn}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l177 lab=vcasc}
-N 2720 30 2720 50 {lab=da}
-C {devices/lab_pin.sym} 2720 50 0 1 {name=l178 lab=da}
+T {main pair (diff_pair)} 2660 -150 0 0 0.3 0.3 {}
+N 2720 -30 2720 -50 {lab=da}
+C {devices/lab_pin.sym} 2720 -50 0 1 {name=l156 lab=da}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l157 lab=inp}
+N 2720 30 2720 50 {lab=tail}
+C {devices/lab_pin.sym} 2720 50 0 1 {name=l158 lab=tail}
 N 2720 0 2840 0 {lab=vss}
-C {devices/lab_pin.sym} 2840 0 0 1 {name=l179 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MX1A
-W=20
-L=0.5
+C {devices/lab_pin.sym} 2840 0 0 1 {name=l159 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M1A1
+W=1.5
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -938,14 +832,162 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2720 120 2720 100 {lab=outp}
-C {devices/lab_pin.sym} 2720 100 0 1 {name=l180 lab=outp}
-C {devices/lab_pin.sym} 2680 150 0 0 {name=l181 lab=vcasc}
-N 2720 180 2720 200 {lab=db}
-C {devices/lab_pin.sym} 2720 200 0 1 {name=l182 lab=db}
+N 2720 120 2720 100 {lab=da}
+C {devices/lab_pin.sym} 2720 100 0 1 {name=l160 lab=da}
+C {devices/lab_pin.sym} 2680 150 0 0 {name=l161 lab=inp}
+N 2720 180 2720 200 {lab=tail}
+C {devices/lab_pin.sym} 2720 200 0 1 {name=l162 lab=tail}
 N 2720 150 2840 150 {lab=vss}
-C {devices/lab_pin.sym} 2840 150 0 1 {name=l183 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 150 0 0 {name=MX1B
+C {devices/lab_pin.sym} 2840 150 0 1 {name=l163 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 150 0 0 {name=M1A2
+W=1.5
+L=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2720 270 2720 250 {lab=da}
+C {devices/lab_pin.sym} 2720 250 0 1 {name=l164 lab=da}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l165 lab=inp}
+N 2720 330 2720 350 {lab=tail}
+C {devices/lab_pin.sym} 2720 350 0 1 {name=l166 lab=tail}
+N 2720 300 2840 300 {lab=vss}
+C {devices/lab_pin.sym} 2840 300 0 1 {name=l167 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M1A3
+W=1.5
+L=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2720 420 2720 400 {lab=da}
+C {devices/lab_pin.sym} 2720 400 0 1 {name=l168 lab=da}
+C {devices/lab_pin.sym} 2680 450 0 0 {name=l169 lab=inp}
+N 2720 480 2720 500 {lab=tail}
+C {devices/lab_pin.sym} 2720 500 0 1 {name=l170 lab=tail}
+N 2720 450 2840 450 {lab=vss}
+C {devices/lab_pin.sym} 2840 450 0 1 {name=l171 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 450 0 0 {name=M1A4
+W=1.5
+L=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2720 570 2720 550 {lab=db}
+C {devices/lab_pin.sym} 2720 550 0 1 {name=l172 lab=db}
+C {devices/lab_pin.sym} 2680 600 0 0 {name=l173 lab=inn}
+N 2720 630 2720 650 {lab=tail}
+C {devices/lab_pin.sym} 2720 650 0 1 {name=l174 lab=tail}
+N 2720 600 2840 600 {lab=vss}
+C {devices/lab_pin.sym} 2840 600 0 1 {name=l175 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=M1B1
+W=1.5
+L=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2720 720 2720 700 {lab=db}
+C {devices/lab_pin.sym} 2720 700 0 1 {name=l176 lab=db}
+C {devices/lab_pin.sym} 2680 750 0 0 {name=l177 lab=inn}
+N 2720 780 2720 800 {lab=tail}
+C {devices/lab_pin.sym} 2720 800 0 1 {name=l178 lab=tail}
+N 2720 750 2840 750 {lab=vss}
+C {devices/lab_pin.sym} 2840 750 0 1 {name=l179 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 750 0 0 {name=M1B2
+W=1.5
+L=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2720 870 2720 850 {lab=db}
+C {devices/lab_pin.sym} 2720 850 0 1 {name=l180 lab=db}
+C {devices/lab_pin.sym} 2680 900 0 0 {name=l181 lab=inn}
+N 2720 930 2720 950 {lab=tail}
+C {devices/lab_pin.sym} 2720 950 0 1 {name=l182 lab=tail}
+N 2720 900 2840 900 {lab=vss}
+C {devices/lab_pin.sym} 2840 900 0 1 {name=l183 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 900 0 0 {name=M1B3
+W=1.5
+L=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2720 1020 2720 1000 {lab=db}
+C {devices/lab_pin.sym} 2720 1000 0 1 {name=l184 lab=db}
+C {devices/lab_pin.sym} 2680 1050 0 0 {name=l185 lab=inn}
+N 2720 1080 2720 1100 {lab=tail}
+C {devices/lab_pin.sym} 2720 1100 0 1 {name=l186 lab=tail}
+N 2720 1050 2840 1050 {lab=vss}
+C {devices/lab_pin.sym} 2840 1050 0 1 {name=l187 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1050 0 0 {name=M1B4
+W=1.5
+L=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {output cascodes (current_mirror)} 2960 -150 0 0 0.3 0.3 {}
+N 3020 -30 3020 -50 {lab=outn}
+C {devices/lab_pin.sym} 3020 -50 0 1 {name=l188 lab=outn}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l189 lab=vcasc}
+N 3020 30 3020 50 {lab=da}
+C {devices/lab_pin.sym} 3020 50 0 1 {name=l190 lab=da}
+N 3020 0 3140 0 {lab=vss}
+C {devices/lab_pin.sym} 3140 0 0 1 {name=l191 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MX1A
 W=20
 L=0.5
 nf=1
@@ -959,15 +1001,36 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {cascode bias (current_mirror)} 2960 -150 0 0 0.3 0.3 {}
-N 3020 -30 3020 -50 {lab=vdd}
-C {devices/lab_pin.sym} 3020 -50 0 1 {name=l184 lab=vdd}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l185 lab=vcm}
-N 3020 30 3020 50 {lab=tr}
-C {devices/lab_pin.sym} 3020 50 0 1 {name=l186 lab=tr}
-N 3020 0 3140 0 {lab=vss}
-C {devices/lab_pin.sym} 3140 0 0 1 {name=l187 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MX2
+N 3020 120 3020 100 {lab=outp}
+C {devices/lab_pin.sym} 3020 100 0 1 {name=l192 lab=outp}
+C {devices/lab_pin.sym} 2980 150 0 0 {name=l193 lab=vcasc}
+N 3020 180 3020 200 {lab=db}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=l194 lab=db}
+N 3020 150 3140 150 {lab=vss}
+C {devices/lab_pin.sym} 3140 150 0 1 {name=l195 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 150 0 0 {name=MX1B
+W=20
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {cascode bias (current_mirror)} 3260 -150 0 0 0.3 0.3 {}
+N 3320 -30 3320 -50 {lab=vdd}
+C {devices/lab_pin.sym} 3320 -50 0 1 {name=l196 lab=vdd}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l197 lab=vcm}
+N 3320 30 3320 50 {lab=tr}
+C {devices/lab_pin.sym} 3320 50 0 1 {name=l198 lab=tr}
+N 3320 0 3440 0 {lab=vss}
+C {devices/lab_pin.sym} 3440 0 0 1 {name=l199 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=MX2
 W=2.6
 L=2
 nf=1
@@ -981,14 +1044,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 3020 120 3020 100 {lab=vcasc}
-C {devices/lab_pin.sym} 3020 100 0 1 {name=l188 lab=vcasc}
-C {devices/lab_pin.sym} 2980 150 0 0 {name=l189 lab=vcasc}
-N 3020 180 3020 200 {lab=tr}
-C {devices/lab_pin.sym} 3020 200 0 1 {name=l190 lab=tr}
-N 3020 150 3140 150 {lab=vss}
-C {devices/lab_pin.sym} 3140 150 0 1 {name=l191 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 150 0 0 {name=MX3
+N 3320 120 3320 100 {lab=vcasc}
+C {devices/lab_pin.sym} 3320 100 0 1 {name=l200 lab=vcasc}
+C {devices/lab_pin.sym} 3280 150 0 0 {name=l201 lab=vcasc}
+N 3320 180 3320 200 {lab=tr}
+C {devices/lab_pin.sym} 3320 200 0 1 {name=l202 lab=tr}
+N 3320 150 3440 150 {lab=vss}
+C {devices/lab_pin.sym} 3440 150 0 1 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 150 0 0 {name=MX3
 W=0.6
 L=4
 nf=1
@@ -1002,17 +1065,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {output cmfb (diff_pair)} 3260 -150 0 0 0.3 0.3 {}
-N 3320 -30 3320 -50 {lab=vdd}
-C {devices/lab_pin.sym} 3320 -50 0 1 {name=l192 lab=vdd}
-C {devices/lab_pin.sym} 3280 0 0 0 {name=l193 lab=outp}
-N 3320 30 3320 50 {lab=ct1}
-C {devices/lab_pin.sym} 3320 50 0 1 {name=l194 lab=ct1}
-N 3320 0 3440 0 {lab=vss}
-C {devices/lab_pin.sym} 3440 0 0 1 {name=l195 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=MS1A
-W=4
-L=1
+T {output cmfb (diff_pair)} 3560 -150 0 0 0.3 0.3 {}
+N 3620 -30 3620 -50 {lab=vdd}
+C {devices/lab_pin.sym} 3620 -50 0 1 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l205 lab=outp}
+N 3620 30 3620 50 {lab=ct1}
+C {devices/lab_pin.sym} 3620 50 0 1 {name=l206 lab=ct1}
+N 3620 0 3740 0 {lab=vss}
+C {devices/lab_pin.sym} 3740 0 0 1 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MS1A
+W=2
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1024,16 +1087,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 3320 120 3320 100 {lab=ncm}
-C {devices/lab_pin.sym} 3320 100 0 1 {name=l196 lab=ncm}
-C {devices/lab_pin.sym} 3280 150 0 0 {name=l197 lab=vcm}
-N 3320 180 3320 200 {lab=ct1}
-C {devices/lab_pin.sym} 3320 200 0 1 {name=l198 lab=ct1}
-N 3320 150 3440 150 {lab=vss}
-C {devices/lab_pin.sym} 3440 150 0 1 {name=l199 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 150 0 0 {name=MS1B
-W=4
-L=1
+N 3620 120 3620 100 {lab=ncm}
+C {devices/lab_pin.sym} 3620 100 0 1 {name=l208 lab=ncm}
+C {devices/lab_pin.sym} 3580 150 0 0 {name=l209 lab=vcm}
+N 3620 180 3620 200 {lab=ct1}
+C {devices/lab_pin.sym} 3620 200 0 1 {name=l210 lab=ct1}
+N 3620 150 3740 150 {lab=vss}
+C {devices/lab_pin.sym} 3740 150 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 150 0 0 {name=MS1B
+W=2
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1045,16 +1108,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 3320 270 3320 250 {lab=vdd}
-C {devices/lab_pin.sym} 3320 250 0 1 {name=l200 lab=vdd}
-C {devices/lab_pin.sym} 3280 300 0 0 {name=l201 lab=outn}
-N 3320 330 3320 350 {lab=ct2}
-C {devices/lab_pin.sym} 3320 350 0 1 {name=l202 lab=ct2}
-N 3320 300 3440 300 {lab=vss}
-C {devices/lab_pin.sym} 3440 300 0 1 {name=l203 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 300 0 0 {name=MS2A
-W=4
-L=1
+N 3620 270 3620 250 {lab=vdd}
+C {devices/lab_pin.sym} 3620 250 0 1 {name=l212 lab=vdd}
+C {devices/lab_pin.sym} 3580 300 0 0 {name=l213 lab=outn}
+N 3620 330 3620 350 {lab=ct2}
+C {devices/lab_pin.sym} 3620 350 0 1 {name=l214 lab=ct2}
+N 3620 300 3740 300 {lab=vss}
+C {devices/lab_pin.sym} 3740 300 0 1 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MS2A
+W=2
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1066,16 +1129,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 3320 420 3320 400 {lab=ncm}
-C {devices/lab_pin.sym} 3320 400 0 1 {name=l204 lab=ncm}
-C {devices/lab_pin.sym} 3280 450 0 0 {name=l205 lab=vcm}
-N 3320 480 3320 500 {lab=ct2}
-C {devices/lab_pin.sym} 3320 500 0 1 {name=l206 lab=ct2}
-N 3320 450 3440 450 {lab=vss}
-C {devices/lab_pin.sym} 3440 450 0 1 {name=l207 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 450 0 0 {name=MS2B
-W=4
-L=1
+N 3620 420 3620 400 {lab=ncm}
+C {devices/lab_pin.sym} 3620 400 0 1 {name=l216 lab=ncm}
+C {devices/lab_pin.sym} 3580 450 0 0 {name=l217 lab=vcm}
+N 3620 480 3620 500 {lab=ct2}
+C {devices/lab_pin.sym} 3620 500 0 1 {name=l218 lab=ct2}
+N 3620 450 3740 450 {lab=vss}
+C {devices/lab_pin.sym} 3740 450 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 450 0 0 {name=MS2B
+W=2
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

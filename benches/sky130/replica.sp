@@ -1,0 +1,37 @@
+replica figures of feedforward_ota at its operating point, inputs and outputs at vcm
+xdut inp inn outp outn vcm vdd 0 0 feedforward_ota
+
+* supply and references
+vdd vdd 0 {vdd}
+vvcm vcm 0 {vcm}
+
+* inputs at vcm, driven in ac only
+vinp inp vcm dc 0 ac 0.5
+vinn inn vcm dc 0 ac 0.5 180
+
+* outputs held at vcm
+voutp outp vcm 0
+voutn outn vcm 0
+
+* res_xhigh_po's voltage coefficient lets the first Newton steps settle with the replica
+* common node hundreds of volts off, so the operating point starts it near its working level
+.nodeset v(xdut.rc)={vcm + 0.13}
+
+.control
+* device figures of the schematic, four units a side
+* the extracted netlist renumbers the devices, so this deck runs on the schematic only
+op
+let replica_cm_mv = 1000 * ((v(xdut.ra) + v(xdut.rb)) / 2 - v(vcm))
+let r_kohm = 1e-3 * (v(xdut.rc) - v(xdut.ra)) / (4 * @m.xdut.xm2a1.msky130_fd_pr__nfet_01v8[id])
+let g2r_op = 4e3 * @m.xdut.xm2a1.msky130_fd_pr__nfet_01v8[gm] * r_kohm
+let g3r = 4e3 * @m.xdut.xm3a1.msky130_fd_pr__nfet_01v8[gm] * r_kohm
+print replica_cm_mv
+print r_kohm
+print g2r_op
+print g3r
+
+ac lin 1 10k 10k
+let g2r = real((v(xdut.rb) - v(xdut.ra)) / (v(inp) - v(inn)))
+print g2r
+.endc
+.end
