@@ -293,7 +293,7 @@ plain_pair figures at every corner, and a feasibility probe of the core was run 
 sky130 with ideal sources around kit devices. The findings are reported in
 "Design review of the architecture", section "Second review, before the core
 block", as D1 to D5 for the review and P1 to P4 for the probe. Every one of them
-is tested on feedforward_ota or its bias, so all of them wait for the OTA.
+is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
 
 .. list-table:: Findings before the core block
    :header-rows: 1
@@ -318,11 +318,11 @@ is tested on feedforward_ota or its bias, so all of them wait for the OTA.
        with the same gate area. plain_pair is resized with them, as it is
        the margin reference.
      - gm bench and the g R design figure at every corner.
-     - Open. The run of ``studies/vcm_window`` of 2026-12-24 gives
-       140.61 uA/V for the input device M1a at tt (``doc/plain_pair.rst``).
-       The input devices of plain_pair are still 10.4/2 um, the gate area
-       of four 2.6/2 um units. The new sizes and the g R figure wait for
-       feedforward_ota.
+     - Done on sky130. The main, replica and error devices run at 9.5 uA and
+       a g R near 1 at tt (4 units of 1.5/3.5 um a side, about the old gate
+       area), and plain_pair was resized with them. g2 R reads 1.017 to
+       1.115 and gm 33.5 to 45.8 uA/V over the corners in the run of
+       ``doc/feedforward_ota.rst``.
    * - D2
      - THD follows g3 R of the error pairs, which the plan made small and
        did not print.
@@ -333,9 +333,11 @@ is tested on feedforward_ota or its bias, so all of them wait for the OTA.
        same constant-gm mirror, and every bench prints g2 R and g3 R as
        design figures.
      - thd bench at every corner and under mismatch.
-     - The thd bench runs on plain_pair at every corner, with 20 mismatch
-       samples at each. The error pairs and the g2 R and g3 R figures wait
-       for feedforward_ota.
+     - Done on sky130. The error devices have the replica's W/L at its
+       current density from the same core, and every sky130 bench prints g2 R
+       and the replica drains' distance from vcm. g3 R needs @m and is
+       printed by the replica bench on the schematic, 0.979 to 1.023 over the
+       corners (``doc/feedforward_ota.rst``).
    * - D3
      - Series C*c units are shorted by the resistor that holds their middle
        node.
@@ -347,9 +349,8 @@ is tested on feedforward_ota or its bias, so all of them wait for the OTA.
        to the midpoint tap of R drawn as two series units, which halves its
        effect on the replica node.
      - integrator bench on the extracted netlist.
-     - Waits for feedforward_ota and its layout. resistor_string draws a
-       tap at every joint, and its test cells pass DRC and LVS on both
-       kits.
+     - Waits for the layout. The schematic needs no C*c (the 1 degree point
+       lies at 48.7 MHz or above), so the midpoint tap is not used yet.
    * - D4
      - The vcm sweep leaves out the error pairs' input swing.
      - The two gates of each error pair move together by 0.1 V, so its tail
@@ -378,9 +379,9 @@ is tested on feedforward_ota or its bias, so all of them wait for the OTA.
        generic model of libs.tech/ngspice at its drawn w and l, and is
        checked on one unit against 1.275 and 0.785 of tt.
      - Own gm check at the five corners, on the schematic and extracted.
-     - Not written yet. plain_pair holds no resistor, so the check waits for
-       feedforward_ota (``dacprims:tool:res_xhigh_po_tempco`` in
-       ``signoff/pending``).
+     - Done. ``dacprims.checks.gm_generic`` runs in CI and reads 30.20 to
+       49.55 uA/V on the schematic, with one unit at 1.270 and 0.785 of tt
+       (``doc/feedforward_ota.rst``). The extracted run waits for the layout.
    * - P1
      - g R must track to a few percent over the corners, which a fixed or
        1/R^2 bias does not give.
@@ -395,8 +396,11 @@ is tested on feedforward_ota or its bias, so all of them wait for the OTA.
        as R, so that g R is set by a resistor ratio. g R and g3 R stay
        within 5 % of their tt values at every corner and crossing.
      - g R design figures at every corner and crossing, ``thd_pct``.
-     - Waits for feedforward_ota and its constant-gm bias. plain_pair takes
-       its bias from the bench.
+     - Done on sky130 at the locked corners. The core runs at the pairs'
+       current density and its resistor is five units of R's unit, so g3 R
+       stays within -2.1 and +2.4 % of tt. ``studies/thd_null`` finds the
+       null near g3 R of 1.009, and the schematic sits at 0.999. The
+       crossings are in ``studies/crossings``.
    * - P2
      - The tail nodes sit at 0.2 to 0.27 V at 1.1 V of input common mode.
      - A probe at 0.2 V of overdrive, with nfet_01v8 thresholds of 0.65 to
@@ -449,4 +453,8 @@ is tested on feedforward_ota or its bias, so all of them wait for the OTA.
        beta multiplier, cascoded where room allows.
      - g2 R and g3 R design figures at every corner, ``thd_pct`` and
        ``thd_mismatch_pct``.
-     - Waits for feedforward_ota and its bias.
+     - sky130 uses a beta multiplier (K of 4.5) with its spread printed. g3 R
+       holds -2.1 to +2.4 % and g2 R -5.4 to +3.7 % of tt at the locked
+       corners, and THD stays at 0.11 % or less, 21 dB or more below
+       plain_pair. The replica loop was not needed. sg13g2 waits for its
+       schematic.

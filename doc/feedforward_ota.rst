@@ -1,0 +1,239 @@
+feedforward_ota
+===============
+
+feedforward_ota is the two-output transconductor of "Phase compensation scheme for
+feedforward linearized CMOS operational transconductance amplifier" (Section 4),
+drawn for Gm-C filters. A main pair drives both outputs. A replica pair on the same
+inputs and the same tail is loaded by a resistor R a side, so its drains carry a
+scaled copy of the main pair's output current, distortion included. Two error pairs
+compare each input with the replica drain that moves with it and add their
+correcting current to the main pair's drains. With g3 the transconductance of an
+error device, the output is f(v)(1 - g3 R) + g3 v, so the third-order term of the
+main pair cancels where g3 R = 1 and gm follows 1/(2R).
+
+Only the sky130 schematic exists so far (``xschem/sky130/feedforward_ota.sch``). It
+holds no ideal element and has no bias input. The layout and the sg13g2 version
+are still to come, so every figure below is of the schematic.
+
+Ports
+-----
+
+=========== ========= ======================================================
+port        direction description
+=========== ========= ======================================================
+inp, inn    in        differential input, common mode at vcm
+outp, outn  out       differential output current, common mode held at vcm
+vcm         in        common-mode reference, 1.12 V on sky130
+vdd         supply    1.8 V
+vss         supply    ground of the isolated p-well
+vsub        supply    substrate tie of the outer guard ring
+=========== ========= ======================================================
+
+Circuit
+-------
+
+The main pair (M1) drains into da and db, which are the sources of the NMOS output
+cascodes. The replica pair (M2) shares the main pair's tail and drains into ra and
+rb, each through three res_xhigh_po units from the replica common node rc. The
+error pair on inp (M3) takes inp and rb as its gates, the one on inn (M4) takes inn
+and ra, because rb moves with inp. Both drain into da and db.
+
+The bias is a constant-gm (beta multiplier) core with start-up. Its diode (MK1) is
+two units of the pair device and its source-degenerated side (MK2) is nine units
+over five resistor units of the same size as R. The pairs therefore run at the
+core's current density, and g R is set by the resistor ratio 3/5 and the unit
+ratio 9/2. A weak PMOS (MU1) charges a node that turns on MU3, which pulls the PMOS
+gate of the core low until the core's diode turns MU2 on and MU3 off.
+
+Each output is fed by a PMOS source that carries twice the main device's current.
+The error pairs' remaining current comes from PMOS sources on da and db, so the
+cascodes carry only part of the total and the output sources stay small enough for
+40 dB of DC gain at 1.62 V.
+
+The output common-mode loop senses each output against vcm with its own pair and
+acts on half of the main and replica tail (MC2). The replica common-mode loop
+senses ra and rb against vcm, folds that current into an NMOS diode, and mirrors it
+into the diode of the PMOS source on rc (MR2). An NMOS sense pair cannot pull the
+PMOS gate low enough at 1.62 V, which is why the current is folded. A MiM capacitor
+of 12 by 12 um from rc to that PMOS gate splits the loop's poles around the PMOS
+source. rc is common to both replica drains, so the capacitor carries no
+differential signal.
+
+The cascode gate comes from vcm through a follower (MX2) and a weak diode (MX3), as
+in plain_pair.
+
+C*c is zero. The schematic shows a net lead, since the replica node's pole gives
+a lead and the cascode node's pole a lag, and the 1 degree point lies at 48 MHz or
+above. Its value and connection are to be chosen from the extracted excess phase.
+
+Device groups
+-------------
+
+Every group uses whole units of one size. The instance names begin with the group's
+prefix, and the title of each group in the schematic names the primitive that will
+draw it.
+
+=========================== =============== ======================== ==========================
+group                       primitive       unit (W/L in um)         units
+=========================== =============== ======================== ==========================
+main pair (M1)              diff_pair       nfet 1.5/3.5             4 a side
+replica pair (M2)           diff_pair       nfet 1.5/3.5             4 a side
+error pairs (M3, M4)        diff_pair       nfet 0.75/1.75           4 a side, each pair
+bias core (MK)              current_mirror  nfet 1.5/3.5             2 and 9
+bias resistor (RK)          resistor_string res_xhigh_po_0p69 1.335  5 in series
+replica R (RA, RB)          resistor_string res_xhigh_po_0p69 1.335  3 in series a side
+start-up (MU)               current_mirror  pfet 0.42/8, nfet 2/1    1 each
+pmos bias mirror (MP)       current_mirror  pfet 32/4                13
+output sources (MO)         current_mirror  pfet 62.5/4              2 a side
+nmos bias mirror (MN)       current_mirror  nfet 8/2                 23
+output cmfb mirror (MC)     current_mirror  nfet 8/2                 1 and 4
+output cascodes (MX1)       current_mirror  nfet 20/0.5              1 a side
+cascode bias (MX2, MX3)     current_mirror  nfet 2.6/2, 0.6/4        1 each
+output cmfb (MS1, MS2)      diff_pair       nfet 2/2                 1 a side, each pair
+replica cmfb (MS3, MS4)     diff_pair       nfet 2/1                 1 a side, each pair
+replica cmfb fold (MF)      current_mirror  nfet 8/2                 1 and 1
+replica source (MR)         current_mirror  pfet 4/1                 1 and 4
+replica loop capacitor (C1) mim_pair        cap_mim_m3_1 12/12       1
+=========================== =============== ======================== ==========================
+
+The error devices have the replica's W/L at a quarter of its gate area. Their gates
+on ra and rb are part of the replica node's capacitance, whose lead sets much of the
+integrator's excess phase, so they are kept small.
+
+The output source unit is 62.5 um wide rather than twice the bias unit, so that the
+PMOS and NMOS currents on the outputs balance at tt. The common-mode loop then
+corrects only what the corners move.
+
+Operating point
+---------------
+
+The figures are from ``signoff sim signoff/sky130.toml gm supply psrr integrator thd
+startup swing replica --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot
+--samples 0 -j 4 --out build/sim_all`` of 2026-12-24. g2 R is measured from the
+replica drains' AC response, so it survives extraction. g3 R and g2 R (op) use
+@m[gm] of one error and one replica unit and R from the operating point (replica
+bench, schematic only).
+
+========== ====== ====== ========== ====== ====== ===========
+corner     idd    R      g2 R (ac)  g2 R   g3 R   replica cm
+           (uA)   (kOhm)            (op)          (mV)
+========== ====== ====== ========== ====== ====== ===========
+tt         144.3  12.62  1.076      1.083  0.999  4.1
+slow_hot   139.3  14.45  1.066      1.073  0.987  0.4
+fast_cold  146.5  10.73  1.105      1.114  1.023  6.1
+slow_cold  91.2   14.48  1.115      1.123  1.016  -1.5
+fast_hot   223.9  10.70  1.017      1.025  0.979  -1.3
+========== ====== ====== ========== ====== ====== ===========
+
+Over the locked corners g3 R stays within -2.1 and +2.4 % of its tt value and g2 R
+within -5.4 and +3.7 %. The beta multiplier moves between moderate and strong
+inversion as mobility and R change, which is what remains of the spread.
+``studies/thd_null`` sweeps the replica R at tt and finds the THD null near g3 R of
+1.009. The schematic sits at 0.999, within 0.001 percentage points of the least THD
+of that sweep.
+
+The replica cm column is the distance of the replica drains' mean from vcm, with
+the outputs held at vcm.
+
+Figures at the corners
+----------------------
+
+Same run as above.
+
+========== ======= ======= ======== ======= ======== ====== ======= ========== ======= ======== ========
+corner     thd     plain   margin   gm      psrr     gain   f1deg   bias       vcm     swing    swing cm
+           (%)     (%)     (dB)     (uA/V)  (dB)     (dB)   (MHz)   ratio      error   thd (%)  (mV)
+                                                                               (mV)
+========== ======= ======= ======== ======= ======== ====== ======= ========== ======= ======== ========
+tt         0.0472  3.074   36.3     38.91   160      51.2   107.9   1.000      3.8     0.040    4.2
+slow_hot   0.0999  2.409   27.6     34.01   160      46.7   82.1    1.000      4.6     0.028    5.2
+fast_cold  0.0936  4.686   34.0     45.23   160      54.1   48.7    1.000      1.3     0.039    1.6
+slow_cold  0.1076  7.444   36.8     33.48   160      50.9   83.0    1.000      2.8     0.062    5.2
+fast_hot   0.1100  1.255   21.1     45.83   160      44.5   110.3   1.000      5.3     0.032    5.8
+========== ======= ======= ======== ======= ======== ====== ======= ========== ======= ======== ========
+
+plain is thd_plain_pct, the THD of plain_pair in the same bench run. bias ratio
+and vcm error are the same for the 1 us and the 100 us ramp. The schematic is
+exactly symmetric, so psrr_db sits at the bench's 160 dB ceiling.
+
+Under mismatch
+--------------
+
+``signoff sim signoff/sky130.toml gm psrr thd --schematic --corner tt --samples 20
+-j 4 --out build/sim_mm`` of 2026-12-24 drew 20 samples at tt with signoff's fixed
+seeds.
+
+================ ================= ======== ==========
+figure           range             limit    worst at
+================ ================= ======== ==========
+thd_pct          0.038 to 0.299 %  1 %      sample 16
+margin_db        19.9 to 38.7 dB   10 dB
+gm_uav           37.10 to 40.85    30 to 50 sample 19
+psrr_db          56.2 to 75.2 dB   40 dB    sample 12
+replica cm       -10.1 to 14.5 mV
+================ ================= ======== ==========
+
+The worst sample reaches six times the THD of the tt corner, which has no
+mismatch, and still keeps 19.9 dB of margin.
+
+gm with the generic resistor model
+----------------------------------
+
+The library that signoff loads gives res_xhigh_po no temperature coefficient, so R
+spreads 1.353 over the corners there, against 1.62 in the kit's libs.tech/ngspice
+library. The own check ``dacprims.checks.gm_generic`` (``make gm-generic``, run by
+CI) runs the gm bench on libs.tech/ngspice with every res_xhigh_po mapped to the
+generic model at its drawn size. Its run of 2026-12-24 on the schematic gives these
+figures.
+
+========== ======= ========
+corner     gm      limit
+           (uA/V)
+========== ======= ========
+tt         38.90   30 to 50
+slow_hot   36.70
+fast_cold  40.58
+slow_cold  30.20
+fast_hot   49.55
+========== ======= ========
+
+gm is centred for this check, so slow_cold keeps 0.2 uA/V and fast_hot 0.45 uA/V.
+That is the margin that the sky130 gm row has once the resistor's temperature
+coefficient is counted. It is the architecture's known risk and is watched again
+after extraction. One unit of the bias resistor reads 1.270 and 0.785 of its tt
+value at slow_cold and fast_hot in the same run.
+
+Second methods
+--------------
+
+``tests/test_analysis_benches.py`` checks the figures that signoff does not
+simulate again against a second method at tt.
+
+- gm against 1/(2R), with R from a copy of the three replica units at their
+  simulated voltages. gm 2R is 0.982, and the test accepts 0.97 to 1.03.
+- psrr against two transients with 10 mV steps on the supply and the input, with
+  one output source narrowed so that the supply reaches the output. The two agree
+  within 0.01 dB.
+- bias_ratio against the core current read from the operating point, with the
+  start-up device present and removed.
+- swing_cm_mv against a linear stand-in cell whose common mode crosses vcm.
+
+Faults
+------
+
+Both faults run in CI on the schematic with ``signoff run signoff/sky130.toml``.
+
+================= ============================================= ===================== =================================
+fault             patch                                         caught by             figure seen
+================= ============================================= ===================== =================================
+R doubled         tests/faults/sky130_r_doubled.patch           spec:gm_uav           -7.1 to 0.6 uA/V at the corners
+start-up removed  tests/faults/sky130_startup_removed.patch     spec:startup_ratio    1.7e-4 at most
+================= ============================================= ===================== =================================
+
+Not measured yet
+----------------
+
+- Every figure after extraction, and the area row, since the cell has no layout.
+- C*c, which is chosen from the extracted excess phase.
+- The faults that need a layout (error pair mis-sized, guard ring deleted).
+- The sg13g2 version.

@@ -19,7 +19,9 @@ All five primitives are built on both kits, each with test cells that signoff ju
 
 The devices come from Magic's generators on sky130 (nfet_01v8, pfet_01v8, res_xhigh_po_0p69, cap_mim_m3_1) and from the SG13_dev PCells on sg13g2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The isolation is deep n-well on sky130 and nBuLay on sg13g2. On sg13g2 the array draws a poly contact above each gate, because the PCells bring none.
 
-The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes, sources and common-mode loop, is drawn in xschem for both kits and measured by the six benches of the specification at every corner (`doc/plain_pair.rst`). It has no layout yet. `dacprims.analysis` recomputes the reference paper's theory (`doc/theory.rst`) and measures THD and excess phase for the benches. The OTA itself is not built yet.
+The OTA, feedforward_ota, exists as a sky130 schematic with its own constant-gm bias, start-up and both common-mode loops (`doc/feedforward_ota.rst`). It meets every row of the specification and the project's swing rows at the five corners and under 20 mismatch samples on the schematic, and signoff holds those rows open until the layout exists. The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes, sources, common-mode loop and bias, is drawn in xschem for both kits (`doc/plain_pair.rst`). On sky130 it was resized with the OTA and takes its bias from the same core, and on sg13g2 it keeps the old sizes and a bench current. Neither cell has a layout yet, and the sg13g2 OTA is not built. `dacprims.analysis` recomputes the reference paper's theory (`doc/theory.rst`) and measures THD and excess phase for the benches.
+
+On sky130 the library that signoff loads gives res_xhigh_po no temperature coefficient, so the project's own check `make gm-generic` runs the gm bench on the kit's libs.tech/ngspice models beside signoff's gm rows. CI runs it.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -49,7 +51,7 @@ On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do 
 
 `make` alone builds the netlists under `build/netlist/KIT/` and the layouts under `build/gds/KIT/`. Device layouts from the kit's generators are cached under `build/devices/KIT/`. `make -j2 -O signoff` runs the two kits side by side. `make rules` measures LU.b and the wide-metal spacing rules again on every sg13g2 layout with the project's own KLayout script, beside the kit's whole deck that signoff runs.
 
-The benches of `doc/plain_pair.rst` run with `signoff sim`, and the studies with `studies/NAME/run`, each on the netlists that `make netlists` writes.
+The benches of `doc/feedforward_ota.rst` and `doc/plain_pair.rst` run with `signoff sim`, and the studies with `studies/NAME/run`, each on the netlists that `make netlists` writes.
 
 `make doc` installs the `doc` extra of `pyproject.toml` (matplotlib) into `.venv` and draws the plots of `doc/theory.rst` again with `doc/theory_plots.py`.
 
@@ -71,11 +73,11 @@ The benches of that kit run with `signoff sim` on the netlists of `make KITS=KIT
 | dacprims/route.py | rectangles, via stacks, pins and labels |
 | dacprims/primitives | diff_pair, current_mirror, guard_ring, resistor_string, mim_pair, and the shared unit array, tracks, straps and tap ring |
 | dacprims/build.py | the test cells, with sizes read from the schematic netlists |
-| dacprims/checks | the own check of four sg13g2 rules |
+| dacprims/checks | the own check of four sg13g2 rules and the own sky130 gm check on the generic resistor model |
 | dacprims/analysis | theory of the reference paper, THD and excess-phase measurements |
-| benches | ngspice decks shared by both kits, and each kit's vcm and bias current |
-| xschem/KIT | schematics of the test cells, and `xschem/netlist` that netlists them |
+| benches | ngspice decks of sg13g2, the sky130 decks of feedforward_ota in benches/sky130, and each kit's vcm |
+| xschem/KIT | schematics of the test cells and blocks, `xschem/netlist` that netlists them, and `xschem/from_spice`, which placed the sky130 block schematics from a SPICE draft |
 | signoff | the signoff configuration of each kit, the copied limits and the pending list |
-| tests | pytest tests, with inputs written by the project in tests/cases |
-| doc | datasheets of the primitives and plain_pair, the theory comparison and the project's design review table |
+| tests | pytest tests, with inputs written by the project in tests/cases and the fault patches in tests/faults |
+| doc | datasheets of the primitives, feedforward_ota and plain_pair, the theory comparison and the project's design review table |
 | studies | short simulation studies, each with its script and report |
