@@ -363,9 +363,12 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        pairs. The error tails are low-Vdsat devices, and the replica CMFB
        and the cascode-gate feed are given room at 1.62 V.
      - vcm window study of feedforward_ota at the four extreme corners.
-     - ``studies/vcm_window`` sweeps plain_pair, which has no error pair.
-       The sweep of feedforward_ota waits for it
-       (``dacprims:study:vcm_window`` in ``signoff/pending``).
+     - Run on sky130. ``studies/vcm_window`` sweeps feedforward_ota with the
+       error pairs' common-mode swing. The error tails bound the window below
+       and keep 46 mV at fast_hot at vcm 1.12 V. Above, MP5, which feeds the
+       cascode-gate diode, leaves saturation at slow_hot and fast_hot, so no
+       vcm keeps every transistor saturated at fast_hot. Listed in
+       ``signoff/pending``.
    * - D5
      - No simulation shows the full res_xhigh_po spread.
      - Magic emits res_xhigh_po_0p69, whose model in the kit's
@@ -409,11 +412,9 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
      - The tails are low-Vdsat devices, and the vcm study prints their
        saturation margin.
      - vcm window study.
-     - ``studies/vcm_window`` prints the margin of every transistor of
-       plain_pair, its tails included, and names those that bound the
-       window. On sky130 the common-mode part of the tail (Mt2) bounds it
-       below at slow_hot and slow_cold. The tails of the OTA wait for
-       feedforward_ota.
+     - The error tails are 4 units of 8/2 um each. At vcm 1.12 V they keep
+       46 mV at their common-mode trough at fast_hot and 73.5 mV or more
+       elsewhere (``studies/vcm_window``).
    * - P3
      - At 1.62 V the stack leaves a window of about 100 mV, and the replica
        loop cannot drive its PMOS source from an NMOS sense pair directly.
@@ -432,9 +433,10 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        about 320 mV at the cost of plain-pair THD, and is the fallback.
      - vcm window study of feedforward_ota, startup and swing benches at
        the 1.62 V corners.
-     - Waits for feedforward_ota. plain_pair keeps vcm at 1.06 V on sky130,
-       inside its own window. The swing bench is not built yet
-       (``dacprims:row:output_swing`` in ``signoff/pending``).
+     - vcm is 1.12 V on sky130. The replica loop folds its sense current into
+       an NMOS diode and mirrors it into the PMOS source's diode, and the
+       startup and swing benches pass at every corner. MP5 leaves saturation
+       at 1.62 V and 85 degC, as listed under D4.
    * - P4
      - A beta-multiplier core does not hold g R within 5 % on sky130.
      - A probe with the core at the input device's current density and the

@@ -230,6 +230,24 @@ R doubled         tests/faults/sky130_r_doubled.patch           spec:gm_uav     
 start-up removed  tests/faults/sky130_startup_removed.patch     spec:startup_ratio    1.7e-4 at most
 ================= ============================================= ===================== =================================
 
+Window and crossings
+--------------------
+
+``studies/vcm_window`` sweeps vcm with the error pairs' 0.1 V of common-mode swing and
+0.1 V of output swing. At 1.12 V every transistor but MP5 keeps at least 46 mV at
+every corner, the error tails at fast_hot being the least. MP5, the PMOS that feeds
+the cascode-gate diode, lacks 39 mV at slow_hot and 70 mV at fast_hot, because the
+cascode gate sits near 1.52 V there. Lowering the cascode gate took the main pair's
+margin and raised THD several times, so MP5 is left in triode at those corners,
+where it only sets the cascode gate's voltage.
+
+``studies/crossings`` runs the operating point and THD at the skewed processes and
+at two crossings of passives against transistors. THD stays at or below 0.374 % with
+at least 17.3 dB of margin. The supply current reaches 244.9 uA with ss transistors
+and low R at 85 degC, and g3 R moves by -7.7 and +6.1 % at the two crossings of
+passives against transistors. Both studies give their tables and runs in their own
+README, and every finding is listed in ``signoff/pending``.
+
 Not measured yet
 ----------------
 
