@@ -237,9 +237,12 @@ Window and crossings
 0.1 V of output swing. At 1.12 V every transistor but MP5 keeps at least 46 mV at
 every corner, the error tails at fast_hot being the least. MP5, the PMOS that feeds
 the cascode-gate diode, lacks 39 mV at slow_hot and 70 mV at fast_hot, because the
-cascode gate sits near 1.52 V there. Lowering the cascode gate took the main pair's
-margin and raised THD several times, so MP5 is left in triode at those corners,
-where it only sets the cascode gate's voltage.
+cascode gate sits near 1.52 V there. A trial schematic with MX3 widened from 0.6 to
+1 um lowered the cascode gate and kept MP5 saturated at every corner, but the benches
+of ``signoff sim`` at the five corners (2026-12-24) then read thd_pct of 0.26 to
+0.81 %, against 0.05 to 0.11 %, because the main pair lost its margin. The trial was
+not kept, so MP5 runs in triode at those corners, where it only sets the cascode
+gate's voltage.
 
 ``studies/crossings`` runs the operating point and THD at the skewed processes and
 at two crossings of passives against transistors. THD stays at or below 0.374 % with
