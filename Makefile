@@ -9,7 +9,7 @@ CELLS_sg13g2 := $(TEST_CELLS)
 
 # cells simulated from their schematics only, with no layout yet
 SCHEMATIC_CELLS_sky130 := plain_pair feedforward_ota
-SCHEMATIC_CELLS_sg13g2 := plain_pair
+SCHEMATIC_CELLS_sg13g2 := plain_pair feedforward_ota
 
 NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
 

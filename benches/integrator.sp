@@ -1,10 +1,9 @@
-open-loop integrator response of the transconductor into 1 pF a side
-xdut inp inn outp outn vcm vdd 0 0 ibias plain_pair
+open-loop integrator response of feedforward_ota into 1 pF a side
+xdut inp inn outp outn vcm vdd 0 0 feedforward_ota
 
 * supply and references
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
-iref vdd ibias {ibias}
 
 * load
 coutp outp 0 1p
@@ -20,9 +19,21 @@ clow slow 0 1
 binp inp 0 v = v(vcm) + (v(id) - v(slow)) / 2
 binn inn 0 v = v(vcm) - (v(id) - v(slow)) / 2
 
+* res_xhigh_po's voltage coefficient lets the first Newton steps settle with the replica
+* common node hundreds of volts off, so the operating point starts it near its working level
+.nodeset v(xdut.rc)={vcm + 0.13}
+
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let replica_cm_mv = 1000 * ((v(xdut.ra) + v(xdut.rb)) / 2 - v(vcm))
+print replica_cm_mv
+
+ac lin 1 10k 10k
+let g2r = real((v(xdut.rb) - v(xdut.ra)) / (v(inp) - v(inn)))
+print g2r
+
 ac dec 100 1 1g
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata integrator.txt h

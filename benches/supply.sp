@@ -1,20 +1,31 @@
-supply current of the transconductor, inputs and outputs at vcm
-xdut inp inn outp outn vcm vdd 0 0 ibias plain_pair
+supply current of feedforward_ota, inputs and outputs at vcm
+xdut inp inn outp outn vcm vdd 0 0 feedforward_ota
 
 * supply and references
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
-iref vdd ibias {ibias}
 
-* inputs and outputs at vcm
-vinp inp vcm 0
-vinn inn vcm 0
+* inputs at vcm, driven in ac only
+vinp inp vcm dc 0 ac 0.5
+vinn inn vcm dc 0 ac 0.5 180
+
+* outputs held at vcm
 voutp outp vcm 0
 voutn outn vcm 0
+
+* res_xhigh_po's voltage coefficient lets the first Newton steps settle with the replica
+* common node hundreds of volts off, so the operating point starts it near its working level
+.nodeset v(xdut.rc)={vcm + 0.13}
 
 .control
 op
 let idd_ua = -1e6 * i(vdd)
+let replica_cm_mv = 1000 * ((v(xdut.ra) + v(xdut.rb)) / 2 - v(vcm))
 print idd_ua
+print replica_cm_mv
+
+ac lin 1 10k 10k
+let g2r = real((v(xdut.rb) - v(xdut.ra)) / (v(inp) - v(inn)))
+print g2r
 .endc
 .end

@@ -1,32 +1,43 @@
-distortion of the output current at 1 MHz, 0.4 Vpp differential around vcm
-xplain inp inn outp outn vcm vdd 0 0 ibias plain_pair
-
-* for feedforward_ota add xota inp inn otap otan vcm vdd 0 0 feedforward_ota, hold otap
-* and otan at vcm by votap and votan, and write ota = i(votap) - i(votan) beside plain
+distortion of the output current at 1 MHz, 0.4 Vpp differential around vcm, feedforward_ota beside plain_pair
+xdut inp inn outp outn vcm vdd 0 0 feedforward_ota
+xplain inp inn plainp plainn vcm vdd 0 0 plain_pair
 
 * supply and references
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
-iref vdd ibias {ibias}
 
 * 0.1 V a side around vcm
-vinp inp vcm sin(0 0.1 1meg)
-vinn inn vcm sin(0 -0.1 1meg)
+vinp inp vcm dc 0 ac 0.5 sin(0 0.1 1meg)
+vinn inn vcm dc 0 ac 0.5 180 sin(0 -0.1 1meg)
 
 * outputs held at vcm
 voutp outp vcm 0
 voutn outn vcm 0
+vplainp plainp vcm 0
+vplainn plainn vcm 0
+
+* res_xhigh_po's voltage coefficient lets the first Newton steps settle with the replica
+* common node hundreds of volts off, so the operating point starts it near its working level
+.nodeset v(xdut.rc)={vcm + 0.13}
 
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let replica_cm_mv = 1000 * ((v(xdut.ra) + v(xdut.rb)) / 2 - v(vcm))
+print replica_cm_mv
+
+ac lin 1 10k 10k
+let g2r = real((v(xdut.rb) - v(xdut.ra)) / (v(inp) - v(inn)))
+print g2r
 
 * 3 settling periods, 2 measured, step held at 1 ns
 tran 1n 5u 0 1n
-let plain = i(voutp) - i(voutn)
-wrdata thd.txt plain
+let ota = i(voutp) - i(voutn)
+let plain = i(vplainp) - i(vplainn)
+wrdata thd.txt ota plain
 
 * ngspice's own thd of the last period, in the log only
-fourier 1meg plain
+fourier 1meg ota plain
 .endc
 .end

@@ -11,9 +11,10 @@ correcting current to the main pair's drains. With g3 the transconductance of an
 error device, the output is f(v)(1 - g3 R) + g3 v, so the third-order term of the
 main pair cancels where g3 R = 1 and gm follows 1/(2R).
 
-Only the sky130 schematic exists so far (``xschem/sky130/feedforward_ota.sch``). It
-holds no ideal element and has no bias input. The layout and the sg13g2 version
-are still to come, so every figure below is of the schematic.
+The schematics exist on both kits (``xschem/KIT/feedforward_ota.sch``). They hold no
+ideal element and have no bias input. The layouts are still to come, so every
+figure below is of a schematic. The sky130 block is described first, and the
+sg13g2 block, which keeps the topology, follows in its own section.
 
 Ports
 -----
@@ -221,7 +222,10 @@ simulate again against a second method at tt.
 Faults
 ------
 
-Both faults run in CI on the schematic with ``signoff run signoff/sky130.toml``.
+Both faults run in CI on the schematic with ``signoff run signoff/KIT.toml`` on each
+kit. The figures are those of the sky130 run, and the sg13g2 patches
+(``tests/faults/sg13g2_*.patch``) are caught the same way, gm at -9.4 to -0.5 uA/V
+and bias_ratio at 4.2e-4 at most.
 
 ================= ============================================= ===================== =================================
 fault             patch                                         caught by             figure seen
@@ -251,10 +255,80 @@ and low R at 85 degC, and g3 R moves by -7.7 and +6.1 % at the two crossings of
 passives against transistors. Both studies give their tables and runs in their own
 README, and every finding is listed in ``signoff/pending``.
 
+sg13g2
+------
+
+The sg13g2 block is the same circuit on sg13_hv_nmos, sg13_hv_pmos, rppd and
+cap_cmim at 3.3 V, with vcm at 1.7 V. R and the bias resistor are rppd units
+(w = 1 um, l = 16 um), not the rhigh that the requirements name. rhigh spreads
+2.205 over the corners against the 1.67 that the gm band allows, and rppd spreads
+1.246 (``studies/resistor_corners``). rhigh stays a primitive with its own test
+cells. These units differ from the sky130 block.
+
+============================== ========================================================
+group                          sg13g2 unit (W/L in um) and count
+============================== ========================================================
+main, replica pairs, bias core nmos 5/3.5, 4 a side; core 2 and 7
+error pairs                    nmos 2.5/1.75, 4 a side
+bias resistor, replica R       rppd 1/16, 5 in series, and 3 in series a side
+output sources                 pmos 72/4, 2 a side, under a pmos cascode of 16/1
+pmos cascode bias              pmos diode 1/4 fed by one nmos bias unit
+replica cmfb sense, fold       nmos 4/1, and a fold diode and mirror of 1/8
+output cmfb sense              nmos 2/2, with 3 tail units a pair
+start-up                       pmos 0.5/20, nmos 4/1
+C*c                            cap_cmim 9.5/9.5 from da and from db to vss
+============================== ========================================================
+
+The core's seven units against two give a K of 3.5, which puts g3 R near 1 on this
+kit. The fold diode is a long, weak device so that the replica sense pair keeps its
+drain above its source at 3.3 V. The start-up PMOS is longer and its NMOS wider than
+on sky130, because a 0.42/8 um sg13_hv_pmos under the full supply held the start-up
+node high enough to keep MU3 conducting once the core ran.
+
+The schematic shows a net lead in the integrator of about 0.2 degree at 1 MHz, so
+C*c is placed where it adds lag, as capacitors from the cascode sources da and db to
+vss. Its side was taken from integrator runs of the schematic at 6 to 12 um (2026-12-24),
+where 9.5 um kept the 1 degree point at 10 MHz or above at every corner, and it is to
+be chosen again from the extracted excess phase.
+
+The figures are from ``signoff sim signoff/sg13g2.toml gm supply psrr integrator thd
+startup swing replica --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot
+--samples 0 -j 3 --out build/sim_sg`` of 2026-12-24.
+
+========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
+corner     thd     plain   margin gm      idd    gain   f1deg   vcm     swing   swing cm
+           (%)     (%)     (dB)   (uA/V)  (uA)   (dB)   (MHz)   error   thd (%) (mV)
+                                                                (mV)
+========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
+tt         0.0895  3.736   32.4   39.19   144.3  63.9   42.5    4.8     0.210   6.3
+slow_hot   0.1158  2.977   28.2   35.51   141.3  64.5   23.0    20.1    0.173   21.7
+fast_cold  0.2455  4.561   25.4   43.34   150.6  62.7   13.9    13.2    0.223   14.7
+slow_cold  0.1486  5.953   32.1   35.57   107.7  63.3   37.2    31.7    0.370   35.2
+fast_hot   0.0717  2.306   30.1   43.73   191.7  60.3   43.8    57.7    0.087   59.6
+========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
+
+psrr_db is at the 160 dB ceiling and bias_ratio is 1.000 at every corner and ramp.
+From the replica bench of the same run, g3 R is 1.019 (slow_hot) to 1.114 (fast_hot)
+against 1.050 at tt, and g2 R (op) 1.051 to 1.179. ``signoff sim signoff/sg13g2.toml gm psrr
+thd --schematic --corner tt --samples 20 -j 3 --out build/sim_sg_mm`` drew 20
+samples: thd_pct 0.094 to 0.216 %, gm_uav 38.75 to 39.45 uA/V and psrr_db 56.1 to
+91.1 dB.
+
+Two rows are missed on this schematic. startup_vcm_error_mv reaches 57.7 mV and
+swing_cm_mv 59.6 mV at fast_hot, against 20 mV, and both exceed 20 mV at slow_hot
+and slow_cold too. The output common-mode loop must absorb the difference between
+the PMOS output and bleed sources and the NMOS tails, and on this kit that
+difference moves over the corners by more than the loop's gain can hold. A wider
+sense pair, a trimmed output source unit and a larger share of the tail under the
+loop were tried on the schematic, and the best combination is the one drawn. Both
+rows stay listed in ``signoff/pending``.
+
 Not measured yet
 ----------------
 
 - Every figure after extraction, and the area row, since the cell has no layout.
 - C*c, which is chosen from the extracted excess phase.
 - The faults that need a layout (error pair mis-sized, guard ring deleted).
-- The sg13g2 version.
+- An own gm check on sg13g2. signoff simulates sg13g2 on the kit's own
+  libs.tech/ngspice corner libraries, the ones that ``studies/resistor_corners``
+  measured rppd's spread on, so none was written.

@@ -11,7 +11,7 @@ import pytest
 from dacprims.analysis import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches" / "sky130"
+BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "analysis"
 
 # the start-up file and the option that signoff gives ngspice for sky130
@@ -161,7 +161,7 @@ def test_swing_common_mode_either_side(gain, tmp_path):
 @pytest.mark.parametrize("deck, renamed, words, figure", [
     ("gm.sp", "ra", "v(xdut.ra)", "replica_cm_mv"),
     ("supply.sp", "rb", "v(xdut.rb)", "replica_cm_mv"),
-    ("replica.sp", "XM3A1", "xm3a1", "g3r"),
+    ("sky130/replica.sp", "XM3A1", "xm3a1", "g3r"),
 ])
 def test_missing_probe_fails(netlist, tmp_path, deck, renamed, words, figure):
     # an extracted netlist without the label, or with renumbered devices, must void the run

@@ -1,4 +1,4 @@
-supply current of feedforward_ota, inputs and outputs at vcm
+replica figures of feedforward_ota at its operating point, inputs and outputs at vcm
 xdut inp inn outp outn vcm vdd 0 0 feedforward_ota
 
 * supply and references
@@ -18,11 +18,17 @@ voutn outn vcm 0
 .nodeset v(xdut.rc)={vcm + 0.13}
 
 .control
+* device figures of the schematic, four units a side
+* the extracted netlist renumbers the devices, so this deck runs on the schematic only
 op
-let idd_ua = -1e6 * i(vdd)
 let replica_cm_mv = 1000 * ((v(xdut.ra) + v(xdut.rb)) / 2 - v(vcm))
-print idd_ua
+let r_kohm = 1e-3 * (v(xdut.rc) - v(xdut.ra)) / (4 * @n.xdut.xm2a1.nsg13_hv_nmos[ids])
+let g2r_op = 4e3 * @n.xdut.xm2a1.nsg13_hv_nmos[gm] * r_kohm
+let g3r = 4e3 * @n.xdut.xm3a1.nsg13_hv_nmos[gm] * r_kohm
 print replica_cm_mv
+print r_kohm
+print g2r_op
+print g3r
 
 ac lin 1 10k 10k
 let g2r = real((v(xdut.rb) - v(xdut.ra)) / (v(inp) - v(inn)))

@@ -1,31 +1,0 @@
-gm of feedforward_ota at 10 kHz, outputs held at vcm
-xdut inp inn outp outn vcm vdd 0 0 feedforward_ota
-
-* supply and references
-vdd vdd 0 {vdd}
-vvcm vcm 0 {vcm}
-
-* 1 V differential around vcm
-vinp inp vcm dc 0 ac 0.5
-vinn inn vcm dc 0 ac 0.5 180
-
-* outputs held at vcm
-voutp outp vcm 0
-voutn outn vcm 0
-
-* res_xhigh_po's voltage coefficient lets the first Newton steps settle with the replica
-* common node hundreds of volts off, so the operating point starts it near its working level
-.nodeset v(xdut.rc)={vcm + 0.13}
-
-.control
-op
-let replica_cm_mv = 1000 * ((v(xdut.ra) + v(xdut.rb)) / 2 - v(vcm))
-print replica_cm_mv
-
-ac lin 1 10k 10k
-let gm_uav = 1e6 * real(i(voutp) - i(voutn)) / 2
-let g2r = real((v(xdut.rb) - v(xdut.ra)) / (v(inp) - v(inn)))
-print gm_uav
-print g2r
-.endc
-.end
