@@ -459,6 +459,6 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        holds -2.1 to +2.4 % and g2 R -5.4 to +3.7 % of tt at the locked
        corners, and THD stays at 0.11 % or less, 21 dB or more below
        plain_pair. The replica loop was not needed. sg13g2 uses a beta
-       multiplier with K of 3.5, uncascoded, where g3 R reads 1.019 to 1.114
-       against 1.050 at tt and THD stays at 0.25 % or less
+       multiplier with K of 3.5, uncascoded, where g3 R reads 0.971 to 1.017
+       against 0.989 at tt and THD stays at 0.21 % or less
        (``doc/feedforward_ota.rst``).

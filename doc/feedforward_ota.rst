@@ -24,8 +24,8 @@ port        direction description
 =========== ========= ======================================================
 inp, inn    in        differential input, common mode at vcm
 outp, outn  out       differential output current, common mode held at vcm
-vcm         in        common-mode reference, 1.12 V on sky130
-vdd         supply    1.8 V
+vcm         in        common-mode reference, 1.12 V on sky130, 1.5 V on sg13g2
+vdd         supply    1.8 V (sky130) or 3.3 V (sg13g2)
 vss         supply    ground of the isolated p-well
 vsub        supply    substrate tie of the outer guard ring
 =========== ========= ======================================================
@@ -259,7 +259,7 @@ sg13g2
 ------
 
 The sg13g2 block is the same circuit on sg13_hv_nmos, sg13_hv_pmos, rppd and
-cap_cmim at 3.3 V, with vcm at 1.7 V. R and the bias resistor are rppd units
+cap_cmim at 3.3 V, with vcm at 1.5 V. R and the bias resistor are rppd units
 (w = 1 um, l = 16 um), not the rhigh that the requirements name. rhigh spreads
 2.205 over the corners against the 1.67 that the gm band allows, and rppd spreads
 1.246 (``studies/resistor_corners``). rhigh stays a primitive with its own test
@@ -271,7 +271,7 @@ group                          sg13g2 unit (W/L in um) and count
 main, replica pairs, bias core nmos 5/3.5, 4 a side; core 2 and 7
 error pairs                    nmos 2.5/1.75, 4 a side
 bias resistor, replica R       rppd 1/16, 5 in series, and 3 in series a side
-output sources                 pmos 72/4, 2 a side, under a pmos cascode of 16/1
+output sources                 pmos 68/4, 2 a side, under a pmos cascode of 16/1
 pmos cascode bias              pmos diode 1/4 fed by one nmos bias unit
 replica cmfb sense, fold       nmos 4/1, and a fold diode and mirror of 1/8
 output cmfb sense              nmos 2/2, with 3 tail units a pair
@@ -281,15 +281,20 @@ C*c                            cap_cmim 9.5/9.5 from da and from db to vss
 
 The core's seven units against two give a K of 3.5, which puts g3 R near 1 on this
 kit. The fold diode is a long, weak device so that the replica sense pair keeps its
-drain above its source at 3.3 V. The start-up PMOS is longer and its NMOS wider than
-on sky130, because a 0.42/8 um sg13_hv_pmos under the full supply held the start-up
+drain above its source. The start-up PMOS is longer and its NMOS wider than on
+sky130, because a 0.42/8 um sg13_hv_pmos under the full supply held the start-up
 node high enough to keep MU3 conducting once the core ran.
+
+vcm is 1.5 V. The output common-mode sense devices drain into the diode of the
+loop's mirror near 0.76 V, so at 1.7 V they left saturation and the loop lost its
+gain (``studies/plain_pair``). At 1.5 V they keep their drain above their source,
+and the output source unit of 68 um balances the NMOS tails at that level.
 
 The schematic shows a net lead in the integrator of about 0.2 degree at 1 MHz, so
 C*c is placed where it adds lag, as capacitors from the cascode sources da and db to
-vss. Its side was taken from integrator runs of the schematic at 6 to 12 um (2026-12-24),
-where 9.5 um kept the 1 degree point at 10 MHz or above at every corner, and it is to
-be chosen again from the extracted excess phase.
+vss. Its side was taken from integrator runs of the schematic at 6 to 12 um
+(2026-12-24), where 9.5 um kept the 1 degree point at 10 MHz or above at every
+corner, and it is to be chosen again from the extracted excess phase.
 
 The figures are from ``signoff sim signoff/sg13g2.toml gm supply psrr integrator thd
 startup swing replica --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot
@@ -300,28 +305,19 @@ corner     thd     plain   margin gm      idd    gain   f1deg   vcm     swing   
            (%)     (%)     (dB)   (uA/V)  (uA)   (dB)   (MHz)   error   thd (%) (mV)
                                                                 (mV)
 ========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
-tt         0.0895  3.736   32.4   39.19   144.3  63.9   42.5    4.8     0.210   6.3
-slow_hot   0.1158  2.977   28.2   35.51   141.3  64.5   23.0    20.1    0.173   21.7
-fast_cold  0.2455  4.561   25.4   43.34   150.6  62.7   13.9    13.2    0.223   14.7
-slow_cold  0.1486  5.953   32.1   35.57   107.7  63.3   37.2    31.7    0.370   35.2
-fast_hot   0.0717  2.306   30.1   43.73   191.7  60.3   43.8    57.7    0.087   59.6
+tt         0.0884  4.089   33.3   39.20   138.1  64.2   30.0    8.9     0.243   10.6
+slow_hot   0.1304  3.192   27.8   35.46   136.0  64.7   14.5    14.1    0.190   15.6
+fast_cold  0.2111  5.142   27.7   43.53   142.8  63.1   53.8    3.5     0.282   5.5
+slow_cold  0.1367  6.039   32.9   35.62   105.3  63.6   25.8    15.4    0.372   17.9
+fast_hot   0.0747  2.693   31.1   43.47   179.6  61.3   30.9    13.6    0.129   14.8
 ========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
 
 psrr_db is at the 160 dB ceiling and bias_ratio is 1.000 at every corner and ramp.
-From the replica bench of the same run, g3 R is 1.019 (slow_hot) to 1.114 (fast_hot)
-against 1.050 at tt, and g2 R (op) 1.051 to 1.179. ``signoff sim signoff/sg13g2.toml gm psrr
-thd --schematic --corner tt --samples 20 -j 3 --out build/sim_sg_mm`` drew 20
-samples: thd_pct 0.094 to 0.216 %, gm_uav 38.75 to 39.45 uA/V and psrr_db 56.1 to
-91.1 dB.
-
-Two rows are missed on this schematic. startup_vcm_error_mv reaches 57.7 mV and
-swing_cm_mv 59.6 mV at fast_hot, against 20 mV, and both exceed 20 mV at slow_hot
-and slow_cold too. The output common-mode loop must absorb the difference between
-the PMOS output and bleed sources and the NMOS tails, and on this kit that
-difference moves over the corners by more than the loop's gain can hold. A wider
-sense pair, a trimmed output source unit and a larger share of the tail under the
-loop were tried on the schematic, and the best combination is the one drawn. Both
-rows stay listed in ``signoff/pending``.
+From the replica bench of the same run, g3 R is 0.971 (slow_hot) to 1.017 (fast_hot)
+against 0.989 at tt, within -1.8 and +2.8 %, and g2 R (op) 1.008 to 1.082.
+``signoff sim signoff/sg13g2.toml gm psrr thd --schematic --corner tt --samples 20
+-j 3 --out build/sim_sg_mm`` drew 20 samples: thd_pct 0.088 to 0.188 %, gm_uav
+38.80 to 39.53 uA/V and psrr_db 57.3 to 91.3 dB.
 
 Not measured yet
 ----------------

@@ -392,7 +392,7 @@ N 1520 0 1640 0 {lab=vdd}
 C {devices/lab_pin.sym} 1640 0 0 1 {name=l94 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MO1A1
 l=4u
-w=72u
+w=68u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -407,7 +407,7 @@ N 1520 150 1640 150 {lab=vdd}
 C {devices/lab_pin.sym} 1640 150 0 1 {name=l98 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 150 0 0 {name=MO1B1
 l=4u
-w=72u
+w=68u
 ng=1
 m=1
 model=sg13_hv_pmos
