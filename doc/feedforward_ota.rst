@@ -238,8 +238,12 @@ Window and crossings
 --------------------
 
 ``studies/vcm_window`` sweeps vcm with the error pairs' 0.1 V of common-mode swing and
-0.1 V of output swing. At 1.12 V every transistor but MP5 keeps at least 46 mV at
-every corner, the error tails at fast_hot being the least. MP5, the PMOS that feeds
+0.1 V of output swing. At 1.12 V every transistor but MP5 keeps at least 28.3 mV at
+every corner, the replica sense device MS3A at fast_hot being the least, and the
+error tails keep 46 mV there. With MP5 left out the window of all five corners is
+1.06 to 1.14 V. The study recommends 1.10 V, its middle, which raises the least
+margin at fast_hot to 31.5 mV. The benches still run at 1.12 V, and the move is
+listed in ``signoff/pending``. MP5, the PMOS that feeds
 the cascode-gate diode, lacks 39 mV at slow_hot and 70 mV at fast_hot, because the
 cascode gate sits near 1.52 V there. A trial schematic with MX3 widened from 0.6 to
 1 um lowered the cascode gate and kept MP5 saturated at every corner, but the benches
