@@ -290,9 +290,14 @@ sky130, because a 0.42/8 um sg13_hv_pmos under the full supply held the start-up
 node high enough to keep MU3 conducting once the core ran.
 
 vcm is 1.5 V. The output common-mode sense devices drain into the diode of the
-loop's mirror near 0.76 V, so at 1.7 V they left saturation and the loop lost its
-gain (``studies/plain_pair``). At 1.5 V they keep their drain above their source,
-and the output source unit of 68 um balances the NMOS tails at that level.
+loop's mirror near 0.76 V, so at 1.7 V they left saturation at every corner and the
+loop lost its gain (``studies/vcm_window``). At 1.5 V they keep 1.5 mV at tt and
+140 mV at slow_cold and lack 6.3 mV at fast_cold and 120 mV at fast_hot, where the
+output cascodes bound the window from below, so no vcm keeps every transistor
+saturated at fast_hot. The rows hold at 1.5 V, with the output source unit of 68 um
+balancing the NMOS tails, and the headroom is listed in ``signoff/pending``.
+``studies/crossings`` finds THD at most 0.718 % with at least 18.6 dB of margin at
+the sg13g2 crossings.
 
 The schematic shows a net lead in the integrator of about 0.2 degree at 1 MHz, so
 C*c is placed where it adds lag, as capacitors from the cascode sources da and db to
