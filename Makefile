@@ -4,12 +4,13 @@ PYTHON := $(VENV)/bin/python
 
 KITS := sky130 sg13g2
 TEST_CELLS := diff_pair current_mirror_n current_mirror_p guard_ring resistor_string resistor_array mim_pair mim_pair_series
-CELLS_sky130 := $(TEST_CELLS)
+BLOCKS := feedforward_ota plain_pair
+CELLS_sky130 := $(TEST_CELLS) $(BLOCKS)
 CELLS_sg13g2 := $(TEST_CELLS)
 
 # cells simulated from their schematics only, with no layout yet
-SCHEMATIC_CELLS_sky130 := plain_pair feedforward_ota
-SCHEMATIC_CELLS_sg13g2 := plain_pair feedforward_ota
+SCHEMATIC_CELLS_sky130 :=
+SCHEMATIC_CELLS_sg13g2 := $(BLOCKS)
 
 NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
 

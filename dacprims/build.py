@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dacprims import kits
+from dacprims.blocks import feedforward_ota
 from dacprims.devices import Batch
 from dacprims.errors import DacprimsError
 from dacprims.primitives import current_mirror, diff_pair, guard_ring
@@ -115,7 +116,22 @@ TEST_CELLS = {
     "mim_pair": _mim_pair,
     "mim_pair_series": _mim_pair_series,
 }
-CELLS = {"sky130": TEST_CELLS, "sg13g2": TEST_CELLS}
+@dataclass
+class BlockPlan:
+    """A block's parts, each asking the generator for its own device."""
+    parts: list
+    draw: object
+
+
+def _block(module):
+    def plan(kit, instances, cell):
+        chosen = module.plan(kit, cell, instances)
+        return BlockPlan(chosen, lambda drawing, batch: module.draw(drawing, batch, chosen))
+    return plan
+
+
+BLOCKS = {"feedforward_ota": _block(feedforward_ota), "plain_pair": _block(feedforward_ota)}
+CELLS = {"sky130": {**TEST_CELLS, **BLOCKS}, "sg13g2": TEST_CELLS}
 
 # instance parameters that repeat a device, which the primitives never do
 MULTIPLIERS = ("m", "mult", "mf")
@@ -209,6 +225,11 @@ def build(kit_name, cells, out, netlists, batch=None):
     plans = {}
     for cell in cells:
         instances = sizes_of(kit, cell, netlists)
+        if cell in BLOCKS:
+            plans[cell] = BLOCKS[cell](kit, instances, cell)
+            for part in plans[cell].parts:
+                batch.ask(part.kind, **part.sizes)
+            continue
         plans[cell] = known[cell](kit, instances)
         batch.ask(plans[cell].kind, **plans[cell].sizes)
         check_plan(kit, cell, instances, plans[cell])

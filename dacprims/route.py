@@ -6,8 +6,10 @@ from dacprims.errors import PlacementError
 class Drawing:
     """Shapes of one cell on the kit's layers, in nm, and the pins drawn so far."""
 
-    def __init__(self, layout, cell, kit):
+    def __init__(self, layout, cell, kit, labels=True):
         self.layout = layout
+        # a part placed inside a block records its pins for the block's wiring but draws no label
+        self.labels = labels
         self.cell = cell
         self.kit = kit
         self.pins = {}
@@ -66,13 +68,15 @@ class Drawing:
             self.via(metals[index], metals[index + 1], x, y)
 
     def pin(self, metal, net, box):
+        self.pins.setdefault(net, []).append((metal, box))
+        if not self.labels:
+            return
         drawn, text = self.kit.PIN_LAYERS[metal]
         self.cell.shapes(self._index(drawn)).insert(box)
         grid = self.kit.GRID
         centre = box.center()
         label = db.Text(net, db.Trans(centre.x // grid * grid, centre.y // grid * grid))
         self.cell.shapes(self._index(text)).insert(label)
-        self.pins.setdefault(net, []).append((metal, box))
 
     def place(self, child, x, y, mirror_x=False):
         self.on_grid(x, y)

@@ -133,3 +133,6 @@ CAP = {"marker": "mim", "top": "topmetal1", "bottom": "met5", "track": 1640, "sp
 # the PCells bring no gate contact; the array draws one above each gate
 GATE_HEAD = True
 
+
+# greatest distance from a diffusion of each kind to a tap of its well, where the kit has the rule
+LATCHUP = {}

@@ -80,11 +80,12 @@ PIN_LAYERS = {
 }
 
 # metal stack from li up; each cut joins the layer below to the one above
-STACK = ["li", "met1", "met2", "met3"]
+STACK = ["li", "met1", "met2", "met3", "met4"]
 CUTS = {
     ("li", "met1"): "mcon",
     ("met1", "met2"): "via1",
     ("met2", "met3"): "via2",
+    ("met3", "met4"): "via3",
 }
 
 # all values in nm
@@ -93,14 +94,16 @@ RULES = {
     "mcon": {"size": 170, "space": 190},
     "via1": {"size": 150, "space": 170},
     "via2": {"size": 200, "space": 200},
+    "via3": {"size": 200, "space": 200},
     # enclosure of each cut by (lower, upper) metal, all round
     "enclosure": {
         "mcon": (0, 60),
         "via1": (85, 85),
         "via2": (85, 65),
+        "via3": (90, 90),
     },
-    "width": {"li": 170, "met1": 140, "met2": 140, "met3": 300},
-    "space": {"li": 170, "met1": 140, "met2": 140, "met3": 300},
+    "width": {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300},
+    "space": {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300},
     "nwell_tap_enclosure": 180,
     "diff_tap_space": 270,
     "nwell_dnwell_outside": 400,
@@ -129,3 +132,9 @@ CAP = {"marker": "capm", "top": "met4", "bottom": "met3", "track": 1000, "space"
 GATE_HEAD = False
 NETLIST_SCALE = 1
 
+
+# a block's wiring: straps of the parts rise on "strap", channel tracks run on "track"
+BLOCK = {"strap": "met3", "track": "met4"}
+
+# greatest distance from a diffusion of each kind to a tap of its well, where the kit has the rule
+LATCHUP = {"pmos": 15000}

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from dacprims.errors import PlacementError
-from dacprims.primitives.taps import contacts_along, tap_ring
+from dacprims.primitives.taps import contacts_along, tap_column, tap_ring
 from dacprims.route import Drawing
 
 TRACK = 300
@@ -164,6 +164,28 @@ def spread(low, high, count, pitch):
     return [low + i * step for i in range(count)]
 
 
+COLUMN_SPACE = 500
+
+
+def column_gaps(kit, kind, unit, width):
+    """Gaps (before unit c) that take a tap column: every second gap, mirrored about the centre,
+    when the middle of a unit's diffusion lies further than 4/5 of the latch-up distance from
+    the ring above and below it; none otherwise."""
+    distance = kit.LATCHUP.get(kind)
+    if distance is None or width < 2:
+        return []
+    reach = unit.diff.height() // 2 + RING_MARGIN
+    if reach <= distance * 4 // 5:
+        return []
+    return sorted({c for c in range(1, width) if c % 2 == 0} | {width - c for c in range(1, width) if c % 2 == 0})
+
+
+def segments(width, gaps):
+    """(first, last) units of each run between tap columns."""
+    edges = [0] + list(gaps) + [width]
+    return [(a, b - 1) for a, b in zip(edges, edges[1:])]
+
+
 def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None, ring=True):
     """Rows of unit devices, one track per net over every row, straps beside the rows.
 
@@ -215,27 +237,44 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
     track_pitch = TRACK + TRACK_SPACE
     low = max(unit.left.bottom, unit.right.bottom) + pad // 2
     high = min(unit.left.top, unit.right.top) - pad // 2
-    diffusion_y = dict(zip(diffusion_nets, spread(low, high, len(diffusion_nets), track_pitch)))
+    # over the diffusion where the unit is wide enough for a track a net, else below the unit,
+    # reached by the source and drain metal run down
+    below = (len(diffusion_nets) - 1) * track_pitch > high - low
+    if below:
+        first_low = -ceil_to(-(unit.bbox.bottom - TRACK_SPACE - TRACK // 2), 10)
+        diffusion_y = {net: first_low - i * track_pitch for i, net in enumerate(diffusion_nets)}
+    else:
+        diffusion_y = dict(zip(diffusion_nets, spread(low, high, len(diffusion_nets), track_pitch)))
+    row_bottom = min([unit.bbox.bottom] + [y - pad // 2 for y in diffusion_y.values()])
     first_gate = max(unit.bbox.top, unit.gate.top) + TRACK_SPACE + TRACK // 2
     first_gate = ceil_to(first_gate, 10)
     gate_y = {net: first_gate + i * track_pitch for i, net in enumerate(gate_nets)}
     row_top = first_gate + (len(gate_nets) - 1) * track_pitch + pad // 2
-    pitch_y = ceil_to(row_top - unit.bbox.bottom + ROW_GAP, 10)
+    pitch_y = ceil_to(row_top - row_bottom + ROW_GAP, 10)
 
     # units, top row first, centred on x = 0
-    origin_x = first_x(width, pitch_x, unit.diff.center().x)
+    # tap columns between units where a tall diffusion lies too far from the ring for latch-up
+    gaps = column_gaps(kit, kind, unit, width)
+    column_pitch = ceil_to(kit.TAP["width"] + 2 * COLUMN_SPACE, 10) if gaps else 0
+    origin_x = first_x(width, pitch_x, unit.diff.center().x) - len(gaps) * column_pitch // 2 // 10 * 10
+
+    def x_of(c):
+        return origin_x + c * pitch_x + column_pitch * sum(1 for g in gaps if g <= c)
+
     vias = {}
     row_y = []
     for r, row in enumerate(rows):
         y0 = (len(rows) - 1 - r) * pitch_y
         row_y.append(y0)
         for c, letter in enumerate(row):
-            x0 = origin_x + c * pitch_x
+            x0 = x_of(c)
             drawing.place(cell, x0, y0)
             u = meaning[letter]
             for net, strip in ((u.left, unit.left), (u.right, unit.right)):
                 x = x0 + strip.center().x
                 y = y0 + diffusion_y[net]
+                if below:
+                    drawing.rect("met1", x - pad // 2, y - pad // 2, x + pad // 2, y0 + strip.bottom + pad // 2)
                 drawing.via("met1", "met2", x, y)
                 vias.setdefault((r, net, y), []).append((x, y))
             x = x0 + unit.gate.center().x
@@ -248,13 +287,14 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
     for name in kit.ROW_COVER[kind]:
         cover = db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).bbox()
         for y0 in row_y:
-            drawing.rect(name, origin_x + cover.left, y0 + cover.bottom,
-                         origin_x + (width - 1) * pitch_x + cover.right, y0 + cover.top)
+            for first, last in segments(width, gaps):
+                drawing.rect(name, x_of(first) + cover.left, y0 + cover.bottom,
+                             x_of(last) + cover.right, y0 + cover.top)
 
     units = db.Box()
     for r in range(len(rows)):
-        units += db.Box(origin_x + unit.bbox.left, row_y[r] + unit.bbox.bottom,
-                        origin_x + (width - 1) * pitch_x + unit.bbox.right, row_y[r] + row_top)
+        units += db.Box(x_of(0) + unit.bbox.left, row_y[r] + row_bottom,
+                        x_of(width - 1) + unit.bbox.right, row_y[r] + row_top)
 
     nets = diffusion_nets + gate_nets
     strap_x = strap_positions(nets, sides, units)
@@ -267,6 +307,9 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
         enclosure = kit.RULES["nwell_tap_enclosure"]
         outer = inner.enlarged(kit.TAP["width"] + enclosure, kit.TAP["width"] + enclosure)
         drawing.rect(well, outer.left, outer.bottom, outer.right, outer.top)
+    for g in gaps:
+        x = (x_of(g - 1) + unit.diff.right + x_of(g) + unit.diff.left) // 2 // 5 * 5
+        tap_column(drawing, x, inner.bottom, inner.top, "n" if kind == "pmos" else "p")
     if ring:
         result.ring = tap_ring(drawing, inner, "n" if kind == "pmos" else "p", body)
         for x, y in ties:

@@ -42,3 +42,82 @@ def current_mirror(drawing, batch, w, l, reference=2, ratio=2, kind="nmos", body
     sides = {net_in: "left", net_out: "right", s: "axis", body: "ring"}
     well = "nwell" if kind == "pmos" else None
     return mos_array(drawing, batch, kind, w, l, [row], meaning, sides, body, well=well, ring=ring)
+
+
+def bank_row(groups):
+    """One row of units for several groups, each split evenly about the centre.
+
+    groups maps a letter to its unit count. Each group puts half its units on each side,
+    mirrored; the odd units left over stand together in the middle, in the given order.
+    """
+    half, middle = [], []
+    for letter, count in groups.items():
+        if count < 1:
+            raise PlacementError(f"group {letter} of a mirror bank has {count} units")
+        half += [letter] * (count // 2)
+        if count % 2:
+            middle.append(letter)
+    # spread each group over the half instead of keeping it in one block
+    spread = sorted(range(len(half)), key=lambda i: (half[:i + 1].count(half[i]) / half.count(half[i]), i))
+    side = [half[i] for i in spread]
+    return "".join(side + middle + side[::-1])
+
+
+def mirror_bank(drawing, batch, w, l, gate, outputs, kind="nmos", body="b", ring=True):
+    """Units of one size on one gate net, in one row with a dummy at each end.
+
+    outputs lists (drain, source, count) for each group; a group whose drain is the gate
+    net is a diode. Nets are strapped alternately left and right of the row.
+    """
+    if not outputs:
+        raise PlacementError("a mirror bank needs at least one group of units")
+    letters = "ABCEFGHIJKLMNOPQSTUVWXYZ"
+    if len(outputs) > len(letters):
+        raise PlacementError(f"a mirror bank takes at most {len(letters)} groups, not {len(outputs)}")
+    meaning = {"D": Unit(gate=body, left=body, right=body)}
+    counts = {}
+    for letter, (drain, source, count) in zip(letters, outputs):
+        meaning[letter] = Unit(gate=gate, left=source, right=drain)
+        counts[letter] = count
+    row = "D" + bank_row(counts) + "D"
+    nets = []
+    for drain, source, _ in outputs:
+        for net in (gate, source, drain):
+            if net not in nets and net != body:
+                nets.append(net)
+    sides = {body: "ring"}
+    for i, net in enumerate(nets):
+        sides[net] = ("left", "right")[i % 2]
+    well = "nwell" if kind == "pmos" else None
+    return mos_array(drawing, batch, kind, w, l, [row], meaning, sides, body, well=well, ring=ring)
+
+
+def device_row(drawing, batch, w, l, units, kind="nmos", body="b", ring=True):
+    """Units of one size in one row, in the given order, with a dummy at each end.
+
+    units lists (gate, source, drain) of each unit: the cascodes, sense pairs and start-up
+    devices of a block, whose gates differ. Nets are strapped alternately left and right.
+    """
+    if not units:
+        raise PlacementError("a device row needs at least one unit")
+    meaning = {"D": Unit(gate=body, left=body, right=body)}
+    kinds = {}
+    row = "D"
+    for gate, source, drain in units:
+        key = (gate, source, drain)
+        if key not in kinds:
+            letter = chr(ord("a") + len(kinds))
+            kinds[key] = letter
+            meaning[letter] = Unit(gate=gate, left=source, right=drain)
+        row += kinds[key]
+    row += "D"
+    nets = []
+    for gate, source, drain in units:
+        for net in (gate, source, drain):
+            if net not in nets and net != body:
+                nets.append(net)
+    sides = {body: "ring"}
+    for i, net in enumerate(nets):
+        sides[net] = ("left", "right")[i % 2]
+    well = "nwell" if kind == "pmos" else None
+    return mos_array(drawing, batch, kind, w, l, [row], meaning, sides, body, well=well, ring=ring)

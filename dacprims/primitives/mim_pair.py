@@ -126,3 +126,36 @@ def mim_pair(drawing, batch, sizes, units=2, series=False, nets=None):
                 raise PlacementError(f"the strap of {net} would touch the track of {other}")
         drawing.pin(metal, net, strap)
     return units_box
+
+
+def mim_unit(drawing, batch, sizes, top_net="top", bottom_net="bottom"):
+    """One MiM unit whose two plates leave upward on the bottom plate's metal, as two straps.
+
+    The bottom plate's strap rises from its left half; the top plate's stub rises on its own
+    metal past the bottom plate and drops by a cut to a strap of the bottom plate's metal.
+    """
+    kit = drawing.kit
+    layout = drawing.layout
+    cell = batch.cell(layout, batch.ask("cap", **sizes))
+    top_plate, bottom_plate = plates(layout, cell, kit)
+    drawing.place(cell, 0, 0)
+    track = kit.CAP["track"]
+    space = kit.CAP["space"]
+    top_metal, bottom_metal = kit.CAP["top"], kit.CAP["bottom"]
+    box = cell.bbox()
+    rise = box.top + space + track
+    # bottom plate: a strap from its top edge at its left quarter
+    x_bottom = (bottom_plate.left + track // 2 + 100) // 10 * 10
+    bottom = drawing.rect(bottom_metal, x_bottom - track // 2, bottom_plate.top - track,
+                          x_bottom + track // 2, rise)
+    drawing.pin(bottom_metal, bottom_net, bottom)
+    # top plate: its own metal up past the bottom plate, a cut, then the bottom plate's metal
+    x_top = (top_plate.right - track // 2) // 10 * 10
+    if x_top - track // 2 - (x_bottom + track // 2) < space:
+        raise PlacementError(f"capacitor {cell.name} is too narrow for two straps")
+    y_cut = box.top + space
+    drawing.rect(top_metal, x_top - track // 2, top_plate.top - track, x_top + track // 2, y_cut + track // 2)
+    drawing.via(bottom_metal, top_metal, x_top, y_cut)
+    top = drawing.rect(bottom_metal, x_top - track // 2, y_cut - track // 2, x_top + track // 2, rise)
+    drawing.pin(bottom_metal, top_net, top)
+    return db.Box(box.left, box.bottom, box.right, rise)

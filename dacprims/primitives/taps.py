@@ -71,3 +71,22 @@ def tap_ring(drawing, inner, kind, net, width=None, label=True):
         w = kit.TAP["straps"][-1][2] // 2
         drawing.pin("met1", net, db.Box(centre.left - w, centre.bottom - w, centre.right + w, centre.bottom + w))
     return Ring(inner=inner, outer=outer, centre=centre, net=net)
+
+
+def tap_column(drawing, x, y1, y2, kind, width=None):
+    """A vertical tap strip centred on x from y1 to y2, strapped up to metal1 like a ring's side.
+
+    Its ends meet a tap ring whose inside edges lie at y1 and y2, so it takes the ring's net.
+    """
+    kit = drawing.kit
+    width = width or kit.TAP["width"]
+    half = width // 2
+    for layer, enclosure in kit.TAP["layers"][kind]:
+        drawing.rect(layer, x - half - enclosure, y1 - enclosure, x + half + enclosure, y2 + enclosure)
+    for cut, metal, strap in kit.TAP["straps"]:
+        w = strap // 2
+        drawing.rect(metal, x - w, y1 - half - w, x + w, y2 + half + w)
+        size = kit.RULES[cut]["size"]
+        pitch = size + kit.RULES[cut]["space"]
+        for y in contacts_along(y1 + 200, y2 - 200, pitch, size):
+            drawing.cut(cut, x, y)

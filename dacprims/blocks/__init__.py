@@ -1,0 +1,1 @@
+"""Blocks laid out whole from the primitives: feedforward_ota and plain_pair."""

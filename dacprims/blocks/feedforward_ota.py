@@ -1,0 +1,77 @@
+"""feedforward_ota and plain_pair: their parts, tiers and wiring.
+
+The part list names every group of the schematics by instance prefix; sizes, nets and
+counts come from the schematic. plain_pair lacks the error pairs, the replica and its
+common-mode loop, and those parts are left out when none of their instances is found.
+"""
+from dacprims.blocks.layout import assemble
+from dacprims.blocks.parts import Part, prepare
+from dacprims.errors import DacprimsError
+
+PORTS = ("inp", "inn", "outp", "outn", "vcm", "vdd", "vss", "vsub")
+
+
+def parts():
+    return [
+        # bias core, start-up and the NMOS sources
+        Part("core", "bank", ("XMK1", "XMK2")),
+        Part("rbias", "string", ("XRK",)),
+        Part("startup_n", "row", ("XMU2", "XMU3")),
+        Part("nsources", "bank", ("XMN",)),
+        Part("cmfb_tail", "bank", ("XMC",)),
+        Part("fold", "bank", ("XMF",)),
+        # signal path
+        Part("error_a", "pair", ("XM3A", "XM3B")),
+        Part("main", "pair", ("XM1A", "XM1B")),
+        Part("replica", "pair", ("XM2A", "XM2B")),
+        Part("error_b", "pair", ("XM4A", "XM4B")),
+        Part("replica_r", "string", ("XRA1", "XRB1", "XRB2", "XRA2", "XRA3", "XRB3")),
+        Part("cascode", "row", ("XMX1A", "XMX1B")),
+        Part("cascode_bias", "row", ("XMX2",)),
+        Part("cascode_diode", "row", ("XMX3",)),
+        Part("sense_out", "row", ("XMS1A", "XMS1B", "XMS2B", "XMS2A")),
+        Part("sense_replica", "row", ("XMS3A", "XMS3B", "XMS4B", "XMS4A")),
+        Part("cap", "cap", ("XC1",)),
+        # PMOS
+        Part("psources", "bank", ("XMP",)),
+        Part("outputs", "bank", ("XMO",)),
+        Part("replica_top", "bank", ("XMR",)),
+        Part("startup_p", "row", ("XMU1",)),
+    ]
+
+
+TIERS = [
+    ["core", "rbias", "startup_n", "nsources", "cmfb_tail", "fold", "sense_replica"],
+    ["replica_r", "error_a", "main", "cascode", "replica", "error_b", "sense_out", "cascode_bias",
+     "cascode_diode", "cap"],
+    ["startup_p", "replica_top", "psources", "outputs"],
+]
+
+MATCHED = (("outp", "outn"), ("ra", "rb"), ("inp", "inn"), ("da", "db"))
+QUIET = ("inp", "inn", "ra", "rb")
+LOUD = ("outp", "outn", "vdd")
+
+
+def plan(kit, cell, instances):
+    """The parts of the cell that its schematic holds; every instance belongs to one part."""
+    chosen = []
+    owner = {}
+    for part in parts():
+        if prepare(kit, part, instances) is None:
+            continue
+        for name in part.claimed:
+            if name in owner:
+                raise DacprimsError(f"{cell}: {name} is claimed by parts {owner[name]} and {part.name}")
+            owner[name] = part.name
+        chosen.append(part)
+    left = sorted(set(instances) - set(owner))
+    if left:
+        raise DacprimsError(f"{cell}: no part draws {', '.join(left)}")
+    return chosen
+
+
+def draw(drawing, batch, chosen):
+    names = {part.name for part in chosen}
+    tiers = [[name for name in tier if name in names] for tier in TIERS]
+    return assemble(drawing, batch, chosen, [t for t in tiers if t], PORTS, matched=MATCHED,
+                    quiet=QUIET, loud=LOUD)

@@ -1,0 +1,140 @@
+"""Parts of a block: groups of schematic instances, each drawn by one primitive.
+
+A part names its instances by prefix and takes every net, size and count from the
+schematic, so a changed schematic gives a changed layout and nothing here repeats it.
+"""
+from dataclasses import dataclass, field
+
+from dacprims.errors import DacprimsError
+from dacprims.primitives.current_mirror import device_row, mirror_bank
+from dacprims.primitives.diff_pair import diff_pair
+from dacprims.primitives.mim_pair import mim_unit
+from dacprims.primitives.resistor_string import resistor_string
+from dacprims.schematic import units
+
+
+@dataclass
+class Part:
+    """One primitive's worth of a block.
+
+    shape is "pair" (prefixes: side A, side B), "bank" (units on one gate, grouped by drain and
+    source), "row" (units in the order of the prefixes), "string" (resistor units, alternating
+    in the order of the prefixes) or "cap" (one MiM unit).
+    """
+    name: str
+    shape: str
+    prefixes: tuple
+    claimed: list = field(default_factory=list)
+    kind: str = ""
+    sizes: dict = field(default_factory=dict)
+    draw: object = None
+
+
+def _chosen(instances, prefix):
+    return [i for name, i in sorted(instances.items()) if name.upper().startswith(prefix.upper())]
+
+
+def _single(values, what, part):
+    found = set(values)
+    if len(found) != 1:
+        raise DacprimsError(f"part {part} takes one {what}, the schematic gives {sorted(found)}")
+    return found.pop()
+
+
+def _mos(instance):
+    drain, gate, source, body = instance.nets
+    return drain, gate, source, body
+
+
+def prepare(kit, part, instances):
+    """Fill in the part's instances, kind, sizes and drawing, or return None when none is drawn.
+
+    A part whose instances are all absent is left out (plain_pair has no error pairs); one
+    that is partly present is drawn as found.
+    """
+    found = {prefix: _chosen(instances, prefix) for prefix in part.prefixes}
+    present = [p for p in part.prefixes if found[p]]
+    if not present:
+        return None
+    if part.shape == "pair" and len(present) != 2:
+        raise DacprimsError(f"part {part.name} needs both sides {part.prefixes} in the schematic")
+    kinds = []
+    for prefix in present:
+        kind, sizes, _ = units(kit, instances, prefix)
+        kinds.append((kind, tuple(sorted(sizes.items()))))
+    kind, sizes = _single(kinds, "device at one size", part.name)
+    part.kind, part.sizes = kind, dict(sizes)
+    part.claimed = [i.name for p in present for i in found[p]]
+    chosen = {p: found[p] for p in present}
+    part.draw = _DRAWERS[part.shape](part, chosen)
+    return part
+
+
+def _pair(part, chosen):
+    side_a, side_b = (chosen[p] for p in part.prefixes)
+    if len(side_a) != len(side_b):
+        raise DacprimsError(f"part {part.name} has {len(side_a)} and {len(side_b)} units a side")
+    da, ga, sa, body = _single([_mos(i) for i in side_a], "set of nets on side A", part.name)
+    db_, gb, sb, body_b = _single([_mos(i) for i in side_b], "set of nets on side B", part.name)
+    if sa != sb or body != body_b:
+        raise DacprimsError(f"part {part.name} is no pair: its sides meet at {sa} and {sb}")
+    count = len(side_a)
+
+    def draw(drawing, batch):
+        return diff_pair(drawing, batch, units=count, kind=part.kind, body=body,
+                         nets=(da, db_, ga, gb, sa), **part.sizes)
+    return draw
+
+
+def _bank(part, chosen):
+    every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
+    gate = _single([i.nets[1] for i in every], "gate net", part.name)
+    body = _single([i.nets[3] for i in every], "body net", part.name)
+    groups = {}
+    for instance in every:
+        drain, _, source, _ = _mos(instance)
+        groups[(drain, source)] = groups.get((drain, source), 0) + 1
+    # the diode first, then the outputs in schematic order
+    outputs = sorted(((d, s, n) for (d, s), n in groups.items()), key=lambda g: g[0] != gate)
+
+    def draw(drawing, batch):
+        return mirror_bank(drawing, batch, gate=gate, outputs=outputs, kind=part.kind, body=body, **part.sizes)
+    return draw
+
+
+def _row(part, chosen):
+    every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
+    body = _single([i.nets[3] for i in every], "body net", part.name)
+    row = [(i.nets[1], i.nets[2], i.nets[0]) for i in every]
+
+    def draw(drawing, batch):
+        return device_row(drawing, batch, units=row, kind=part.kind, body=body, **part.sizes)
+    return draw
+
+
+def _string(part, chosen):
+    every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
+    body = _single([i.nets[2] for i in every], "body net", part.name)
+    row = []
+    for index, instance in enumerate(every):
+        first, second = instance.nets[:2]
+        row.append((first, second) if index % 2 == 0 else (second, first))
+
+    def draw(drawing, batch):
+        return resistor_string(drawing, batch, part.sizes, row, body=body, kind=part.kind)
+    return draw
+
+
+def _cap(part, chosen):
+    every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
+    if len(every) != 1:
+        raise DacprimsError(f"part {part.name} draws one MiM unit, the schematic gives {len(every)}")
+    # the top plate is the first terminal
+    top, bottom = every[0].nets[:2]
+
+    def draw(drawing, batch):
+        return mim_unit(drawing, batch, part.sizes, top_net=top, bottom_net=bottom)
+    return draw
+
+
+_DRAWERS = {"pair": _pair, "bank": _bank, "row": _row, "string": _string, "cap": _cap}
