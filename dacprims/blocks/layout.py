@@ -223,7 +223,8 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), quiet=(), shield="
     contents = drawing.cell.bbox().enlarged(CONTENTS_MARGIN, CONTENTS_MARGIN)
     contents = db.Box(contents.left // 10 * 10, contents.bottom // 10 * 10,
                       ceil_to(contents.right, 10), ceil_to(contents.top, 10))
-    rings = guard_ring(drawing, Contents(contents), nets=guard_nets)
+    rings = []
+    rings += guard_ring(drawing, Contents(contents), nets=guard_nets)
     for ring in rings[:2]:
         net = ring.net
         if net not in spine_x:
