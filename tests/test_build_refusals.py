@@ -80,8 +80,8 @@ def test_binary_netlist_refused(tmp_path, case_netlists):
 
 @pytest.mark.parametrize("kit", ["sky130"], indirect=True)
 def test_unknown_cell_refused(tmp_path, netlists):
-    with pytest.raises(DacprimsError, match="no cell plain_pair on sky130"):
-        build("sky130", ["plain_pair"], tmp_path / "gds", netlists)
+    with pytest.raises(DacprimsError, match="no cell comparator on sky130"):
+        build("sky130", ["comparator"], tmp_path / "gds", netlists)
 
 
 # a cached device is refused once the kit's minimum rises above it

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from dacprims import kits
-from dacprims.build import CELLS
+from dacprims.build import CELLS, TEST_CELLS
 from dacprims.schematic import read_subckt
 
 GRID = 5
@@ -12,7 +12,7 @@ def region(layout, layer):
     return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
 
 
-@pytest.mark.parametrize("cell", list(CELLS["sky130"]))
+@pytest.mark.parametrize("cell", list(TEST_CELLS))
 def test_one_unit_per_schematic_device(cell, layouts, netlists):
     _, instances = read_subckt(netlists / f"{cell}.spice", cell)
     actives = [name for name in instances if not name.upper().startswith("XD")]
@@ -24,7 +24,7 @@ def test_one_unit_per_schematic_device(cell, layouts, netlists):
     assert units == len(actives) + len(dummies)
 
 
-@pytest.mark.parametrize("cell", list(CELLS["sky130"]))
+@pytest.mark.parametrize("cell", list(TEST_CELLS))
 def test_shapes_on_grid(cell, layouts):
     layout = layouts[cell]
     off = []

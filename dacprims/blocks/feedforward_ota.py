@@ -32,6 +32,8 @@ def parts():
         Part("sense_out", "row", ("XMS1A", "XMS1B", "XMS2B", "XMS2A")),
         Part("sense_replica", "row", ("XMS3A", "XMS3B", "XMS4B", "XMS4A")),
         Part("cap", "cap", ("XC1",)),
+        Part("cstar_a", "cap", ("XC2A",)),
+        Part("cstar_b", "cap", ("XC2B",)),
         # PMOS
         Part("psources", "bank", ("XMP",)),
         Part("outputs", "bank", ("XMO",)),
@@ -41,9 +43,9 @@ def parts():
 
 
 TIERS = [
-    ["core", "rbias", "startup_n", "nsources", "cmfb_tail", "fold", "sense_replica"],
-    ["replica_r", "error_a", "main", "cascode", "replica", "error_b", "sense_out", "cascode_bias",
-     "cascode_diode", "cap"],
+    ["core", "rbias", "startup_n", "nsources", "cmfb_tail", "fold"],
+    ["sense_out", "cascode", "error_a", "main", "replica_r", "replica", "error_b", "sense_replica",
+     "cascode_bias", "cascode_diode", "cap", "cstar_a", "cstar_b"],
     ["startup_p", "replica_top", "psources", "outputs"],
 ]
 

@@ -28,6 +28,7 @@ RISER_SPACE = 500
 SPINE_GAP = 2000
 CONTENTS_MARGIN = 1500
 MIN_TRACK = 1000
+QUIET_SPACE = 2000
 
 
 @dataclass
@@ -165,8 +166,12 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), quiet=(), shield="
         ys = {}
         for net in order:
             w = width_of(net)
+            # a quiet net keeps a wider space on both sides, which cuts its coupling to the next track
+            space = QUIET_SPACE if net in quiet else TRACK_SPACE
+            if net in quiet and ys:
+                y += QUIET_SPACE - TRACK_SPACE
             ys[net] = ceil_to(y + w // 2, 10)
-            y = ys[net] + w // 2 + TRACK_SPACE
+            y = ys[net] + w // 2 + space
         track_y.append(ys)
         # the next tier starts above this channel
         shift = y + TIER_GAP - (tier_boxes[i + 1].bottom if i + 1 < len(tier_boxes) else y + TIER_GAP)

@@ -168,7 +168,7 @@ COLUMN_SPACE = 500
 
 
 def column_gaps(kit, kind, unit, width):
-    """Gaps (before unit c) that take a tap column: every second gap, mirrored about the centre,
+    """Gaps (before unit c) that take a tap column: every second gap of the left half, mirrored,
     when the middle of a unit's diffusion lies further than 4/5 of the latch-up distance from
     the ring above and below it; none otherwise."""
     distance = kit.LATCHUP.get(kind)
@@ -177,7 +177,8 @@ def column_gaps(kit, kind, unit, width):
     reach = unit.diff.height() // 2 + RING_MARGIN
     if reach <= distance * 4 // 5:
         return []
-    return sorted({c for c in range(1, width) if c % 2 == 0} | {width - c for c in range(1, width) if c % 2 == 0})
+    left = [c for c in range(2, width // 2 + 1, 2)]
+    return sorted(set(left) | {width - c for c in left})
 
 
 def segments(width, gaps):
