@@ -14,7 +14,7 @@ SCHEMATIC_CELLS_sg13g2 := $(BLOCKS)
 
 NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
 
-.PHONY: all netlists layouts rules gm-generic signoff $(addprefix signoff-,$(KITS)) test doc clean
+.PHONY: all netlists layouts rules gm-generic gm-generic-extracted signoff $(addprefix signoff-,$(KITS)) test doc clean
 
 all: layouts
 
@@ -49,6 +49,12 @@ rules: layouts
 # res_xhigh_po as the generic model, beside signoff's gm row on sky130
 gm-generic: $(VENV)/ready build/netlist/sky130/feedforward_ota.spice
 	$(PYTHON) -m dacprims.checks.gm_generic build/netlist/sky130/feedforward_ota.spice --cell feedforward_ota
+
+# the same run on the netlist extracted from the layout
+gm-generic-extracted: $(VENV)/ready layouts
+	signoff extract signoff/sky130.toml feedforward_ota
+	$(PYTHON) -m dacprims.checks.gm_generic build/extracted/feedforward_ota.spice --cell feedforward_ota \
+		--out build/gm_generic/extracted
 
 $(addprefix signoff-,$(KITS)): signoff-%: layouts
 	signoff run signoff/$*.toml

@@ -163,6 +163,60 @@ def test_garbled_instance_is_refused(card):
         resistor(card)
 
 
+# the extracted form
+
+def test_extracted_netlist_maps_every_instance_and_nothing_else():
+    text = (CASES / "extracted.spice").read_text()
+    mapped, found = map_resistors(text)
+    assert [(unit.name, unit.width, unit.length) for unit in found] == [
+        ("X1", 0.69, 1.34), ("X3", 0.69, 1.34), ("X5", 1.41, 2.5), ("X7", 1.0, 3.0)]
+    assert "X3 ra net_112_5_37_17 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1.34" in mapped.split("\n")
+    assert "X5 net_112_5_37_17 rb vss sky130_fd_pr__res_xhigh_po w=1.41 l=2.5" in mapped.split("\n")
+    assert not re.search(r"res_xhigh_po_", mapped)
+    kept = [line for line in text.split("\n") if not re.search(r"res_xhigh_po", line)]
+    assert kept == [line for line in mapped.split("\n") if not re.search(r"res_xhigh_po", line)]
+
+
+def test_extracted_cell_resistors_and_ports():
+    ports, found = cell_resistors((CASES / "extracted.spice").read_text(), "extracted")
+    assert ports == ["inp", "inn", "outp", "outn", "vcm", "vdd", "vss", "vsub"]
+    assert [unit.name for unit in found] == ["X1", "X3", "X5", "X7"]
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("no_resistor", "holds no res_xhigh_po"),
+    ("r_card", "R0 names res_xhigh_po in a form that cannot be mapped"),
+    ("unknown_width", "X0 names res_xhigh_po in a form that cannot be mapped"),
+    ("missing_length", "no length"),
+    ("garbled_length", "no length"),
+    ("zero_length", "no length"),
+    ("wrong_width", "gives w=1"),
+])
+def test_extracted_netlist_that_cannot_be_checked(cell, message):
+    with pytest.raises(CheckError, match=re.escape(message)):
+        cell_resistors((CASES / "extracted_faults.spice").read_text(), cell)
+
+
+@pytest.mark.parametrize("card", ["R0 ra rb sky130_fd_pr__res_xhigh_po_0p69 l=1.34",
+                                  "X0 ra rb vss sky130_fd_pr__res_xhigh_po_0p70 l=1.34",
+                                  "XR1 ra rb vss sky130_fd_pr__res_xhigh_po_0p69_x L=1.335 mult=1 m=1"])
+def test_resistor_the_mapping_misses_is_refused(card):
+    with pytest.raises(CheckError, match="cannot be mapped"):
+        map_resistors(f"* res_xhigh_po in a comment is left alone\n{card}\n")
+
+
+@pytest.mark.parametrize("width, passed", [(0.6949, True), (0.6951, False), (0.6851, True), (0.6849, False)])
+@pytest.mark.parametrize("form", ["XR1 a b c sky130_fd_pr__res_xhigh_po_0p69 W={width} L=1.335 mult=1 m=1",
+                                  "X3 a b c sky130_fd_pr__res_xhigh_po_0p69 l=1.34 w={width}"])
+def test_drawn_width_just_past_the_tolerance(form, width, passed):
+    card = form.format(width=width)
+    if passed:
+        assert resistor(card).width == 0.69
+    else:
+        with pytest.raises(CheckError, match=f"gives w={width}"):
+            resistor(card)
+
+
 # bench and inputs
 
 def test_bench_matches_the_project_gm_bench():
@@ -315,6 +369,43 @@ def test_main_exit_status(low, slow_cold, status, monkeypatch, capsys):
     table = capsys.readouterr().out
     assert re.search(rf"^slow_cold +ss +1\.62 +-40 +high +{low:.2f} +{'pass' if low >= 30 else 'fail'}$", table, re.M)
     assert ("FAIL" in table) is (status == 1)
+
+
+def stand_in_runs(figures, resistances, decks):
+    def run_all(jobs, timeout):
+        decks.update({key: deck for key, _, deck, _ in jobs})
+        return {key: (figures if key[0] == "gm" else resistances)[key[1]] for key, *_ in jobs}
+    return run_all
+
+
+@pytest.mark.parametrize("low, slow_cold, status", [(30.01, 1.270, 0), (29.99, 1.270, 1), (30.01, 1.149, 1)])
+def test_main_on_the_extracted_form(low, slow_cold, status, tmp_path, monkeypatch, capsys):
+    figures = {"tt": 38.8, "slow_hot": 36.6, "fast_cold": 40.3, "slow_cold": low, "fast_hot": 49.4}
+    decks = {}
+    monkeypatch.setattr(gm_generic, "run_all", stand_in_runs(figures, unit(slow_cold, 0.785), decks))
+    assert main([str(CASES / "extracted.spice"), "--cell", "extracted", "--out", str(tmp_path)]) == status
+    table = capsys.readouterr().out
+    assert "4 res_xhigh_po instances mapped, w 0.69 1 1.41 um" in table
+    assert "unit X1 as sky130_fd_pr__res_xhigh_po w=0.69 l=1.34" in table
+    assert re.search(rf"^slow_cold +ss +1\.62 +-40 +high +{low:.2f} +{'pass' if low >= 30 else 'fail'}$", table, re.M)
+    assert ("FAIL" in table) is (status == 1)
+
+    deck = decks[("gm", "slow_cold")].split("\n")
+    assert "xdut inp inn outp outn vcm vdd 0 0 extracted" in deck
+    assert "X3 ra net_112_5_37_17 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1.34" in deck
+    assert "X4 da vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in deck
+    assert "Cw0 cr1 cr2 9.49056e-15" in deck
+    assert not any(re.search(r"res_xhigh_po_\dp", line) for line in deck)
+
+
+@pytest.mark.parametrize("cell, message", [("no_resistor", "holds no res_xhigh_po"), ("r_card", "cannot be mapped")])
+def test_main_cannot_run_on_an_extracted_netlist_without_a_mapped_resistor(cell, message, tmp_path, monkeypatch,
+                                                                           capsys):
+    monkeypatch.setattr(gm_generic, "run_all", stand_in_runs({}, {}, {}))
+    assert main([str(CASES / "extracted_faults.spice"), "--cell", cell, "--out", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("gm_generic: cannot run:")
+    assert message in error
 
 
 # one real unit run at two corners

@@ -157,6 +157,9 @@ def resistor(card):
     pattern = rf"^(x\S*)\s+(.*?)\s*\b({GENERIC}(?:_(?:{'|'.join(WIDTHS)}))?)(?=\s|$)(.*)$"
     match = re.match(pattern, card, re.I)
     if not match:
+        # refused because a res_xhigh_po passed through unmapped would not run as the generic model
+        if "res_xhigh_po" in card.lower() and not card.lstrip().startswith("*"):
+            raise CheckError(f"{card.split()[0]} names res_xhigh_po in a form that cannot be mapped to {GENERIC}")
         return None
     name, nodes, model, rest = match[1], tuple(match[2].split()), match[3].lower(), match[4]
     if len(nodes) != 3:
