@@ -12,9 +12,11 @@ error device, the output is f(v)(1 - g3 R) + g3 v, so the third-order term of th
 main pair cancels where g3 R = 1 and gm follows 1/(2R).
 
 The schematics exist on both kits (``xschem/KIT/feedforward_ota.sch``). They hold no
-ideal element and have no bias input. The layouts are still to come, so every
-figure below is of a schematic. The sky130 block is described first, and the
-sg13g2 block, which keeps the topology, follows in its own section.
+ideal element and have no bias input. The sky130 block is laid out from the
+primitives and signed after extraction; the sg13g2 block has no layout yet. Each
+table names its run and says whether it is of the schematic or of the extracted
+netlist. The sky130 block is described first, and the sg13g2 block, which keeps the
+topology, follows in its own section.
 
 Ports
 -----
@@ -63,9 +65,13 @@ differential signal.
 The cascode gate comes from vcm through a follower (MX2) and a weak diode (MX3), as
 in plain_pair.
 
-C*c is zero. The schematic shows a net lead, since the replica node's pole gives
-a lead and the cascode node's pole a lag, and the 1 degree point lies at 48 MHz or
-above. Its value and connection are to be chosen from the extracted excess phase.
+C*c is a MiM unit of 10 by 10 um from each of da and db to vss (C2A, C2B). The
+replica node's pole gives a lead and the cascode node's pole a lag. Without C*c the
+schematic's 1 degree point lies at 48 MHz or above, but the wiring of the layout adds
+more capacitance to ra and rb than to da and db, and the extracted block without C*c
+reaches 1 degree at 4.3 MHz. C*c was chosen from that lead with the sweep of
+``studies/cstar_sweep`` (see After extraction). The schematic figures below are of
+the schematic before C*c was added.
 
 Device groups
 -------------
@@ -95,6 +101,7 @@ replica cmfb (MS3, MS4)     diff_pair       nfet 2/1                 1 a side, e
 replica cmfb fold (MF)      current_mirror  nfet 8/2                 1 and 1
 replica source (MR)         current_mirror  pfet 4/1                 1 and 4
 replica loop capacitor (C1) mim_pair        cap_mim_m3_1 12/12       1
+C*c (C2A, C2B)              mim_pair        cap_mim_m3_1 10/10       1 a side
 =========================== =============== ======================== ==========================
 
 The error devices have the replica's W/L at a quarter of its gate area. Their gates
@@ -222,17 +229,29 @@ simulate again against a second method at tt.
 Faults
 ------
 
-Both faults run in CI on the schematic with ``signoff run signoff/KIT.toml`` on each
-kit. The figures are those of the sky130 run, and the sg13g2 patches
-(``tests/faults/sg13g2_*.patch``) are caught the same way, gm at -9.4 to -0.5 uA/V
-and bias_ratio at 4.2e-4 at most.
+The four faults run in CI with ``signoff run signoff/KIT.toml``. On sky130 each patch
+is applied to a copy of the project, the layouts are built again from the patched
+source (``make layouts``), and the row that catches it runs on the extracted
+netlist. On sg13g2 R doubled and start-up removed run on the schematic, caught the
+same way (gm at -9.4 to -0.5 uA/V, bias_ratio at 4.2e-4 at most); the other two wait
+for its layout. The figures below are of the sky130 signoff run of 2026-12-24.
 
-================= ============================================= ===================== =================================
-fault             patch                                         caught by             figure seen
-================= ============================================= ===================== =================================
-R doubled         tests/faults/sky130_r_doubled.patch           spec:gm_uav           -7.1 to 0.6 uA/V at the corners
-start-up removed  tests/faults/sky130_startup_removed.patch     spec:startup_ratio    1.7e-4 at most
-================= ============================================= ===================== =================================
+==================== ================================================ ======================== ======================================
+fault                patch                                            caught by                figure seen
+==================== ================================================ ======================== ======================================
+error pair mis-sized tests/faults/sky130_error_pair_missized.patch    thd_margin_floor_db      3.4 to 8.3 dB at the corners
+R doubled            tests/faults/sky130_r_doubled.patch              spec:gm_uav              -7.0 to 0.7 uA/V at the corners
+guard ring deleted   tests/faults/sky130_guard_ring_deleted.patch     lvs                      the port vsub has no label
+start-up removed     tests/faults/sky130_startup_removed.patch        spec:startup_ratio       3.5e-4 at most
+==================== ================================================ ======================== ======================================
+
+thd_margin_floor_db is a project row of signoff/sky130.toml. Its bound, 17.926 dB, is
+the clean extracted design's worst-corner THD margin in that run (20.926 dB at
+fast_hot) less 3 dB, and it is not lowered afterwards. The mis-sized pair is M3,
+widened from 0.75 to 3 um on both sides, which moves g3 R of that pair to about four
+times its null. The guard ring fault deletes the call that draws the ring. LVS then
+fails first on the missing vsub port, since only the outer ring carries that label;
+with the deep n-well gone the block's p-well also becomes the substrate.
 
 Window and crossings
 --------------------
@@ -258,6 +277,114 @@ at least 17.3 dB of margin. The supply current reaches 244.9 uA with ss transist
 and low R at 85 degC, and g3 R moves by -7.7 and +6.1 % at the two crossings of
 passives against transistors. Both studies give their tables and runs in their own
 README, and every finding is listed in ``signoff/pending``.
+
+Layout on sky130
+----------------
+
+``dacprims.blocks`` draws feedforward_ota and plain_pair from the primitives, with
+``make layouts`` (``python -m dacprims.build --kit sky130``). The block function
+lists its parts by instance prefix and takes every net, size and count from the
+schematic's netlist, so a patched schematic gives a patched layout. Each schematic
+instance belongs to exactly one part, and the build stops on an instance that no part
+draws or that two parts claim.
+
+============== ================================================ ======================
+part           instances                                        primitive
+============== ================================================ ======================
+main, replica  M1A/M1B, M2A/M2B                                 diff_pair
+error_a, _b    M3A/M3B, M4A/M4B                                 diff_pair
+core           MK1, MK2                                         current_mirror bank
+nsources       MN1 to MN6B                                      current_mirror bank
+cmfb_tail      MC1, MC2                                         current_mirror bank
+fold           MF1, MF2                                         current_mirror bank
+psources       MP1 to MP7B                                      current_mirror bank
+outputs        MO1A, MO1B                                       current_mirror bank
+replica_top    MR1, MR2                                         current_mirror bank
+cascode        MX1A, MX1B                                       current_mirror row
+sense_out      MS1A, MS1B, MS2B, MS2A                           current_mirror row
+sense_replica  MS3A, MS3B, MS4B, MS4A                           current_mirror row
+others         MX2, MX3, MU1, MU2/MU3                           current_mirror row
+rbias          RK1 to RK5                                       resistor_string
+replica_r      RA1, RB1, RB2, RA2, RA3, RB3                     resistor_string
+cap            C1                                               MiM unit
+cstar_a, _b    C2A, C2B                                         MiM unit
+============== ================================================ ======================
+
+A bank puts the units of one gate in one row with a dummy at each end, each group
+split evenly about the centre. A row keeps the schematic's order. The PMOS rows of
+32 and 62.5 um units have n-tap columns between every second unit, because the
+middle of such a diffusion lies further than 15 um from the ring above and below it
+(latch-up rule LU.3). Narrow units bring their source and drain tracks out below the
+diffusion, where the unit is too short to hold one track a net over it.
+
+The parts stand in three tiers, the NMOS bias and mirrors at the bottom, the signal
+path in the middle and the PMOS sources at the top. Each part brings its nets out on
+vertical metal3 straps. Above each tier runs a wiring channel, where every net of the
+tier has one horizontal metal4 track, and the straps rise into it. A net of two
+channels, and vdd and vss, also get a metal3 riser in a spine right of the tiers,
+which joins their tracks. Straps and risers cross only tracks, on another metal,
+and a cut is drawn only where a net meets itself. Each part keeps its own tap ring,
+tied up to the vdd or vss track of its channel.
+
+One guard ring surrounds the block. Its inner p-tap ring on vss is the tie of the
+isolated p-well, an n-well ring on vdd overlaps the edge of the deep n-well under the
+whole block, and the outer p-tap ring is on vsub. The PMOS parts' n-wells lie inside
+the deep n-well, which is on vdd through the n-well ring. Every port is labelled on
+its metal4 track or, for vsub, on the outer ring, all in the top cell.
+
+Matched nets. The two outputs, the two replica drains, the two inputs and the
+cascode sources da and db are drawn with equal cuts, and the build stops when a pair
+would differ. Their drawn lengths are made equal by a stub on the shorter net, below
+its riser or along its own track, and the matched nets of a part share one side of
+it, side by side. The inputs and the replica drains take the lowest tracks of their
+channel with 2 um to each neighbour, a 1 um vss track lies above them, and the
+outputs and vdd take the highest tracks. No part lies under a channel, so no track
+passes over a resistor body. ``studies/coupling/run`` reads the extracted netlist;
+its run of 2026-12-24 finds no capacitor between an input or replica drain and an
+output or vdd, and 21 to 34 fF from each of them to vss.
+
+=================== ======= =======
+cell                width   height
+                    (um)    (um)
+=================== ======= =======
+feedforward_ota     322.6   189.2
+plain_pair          188.5   163.6
+=================== ======= =======
+
+Both layouts pass the kit's KLayout deck and Magic's full rules, LVS with pins and
+sizes, and extraction in ``signoff run signoff/sky130.toml``. The area row, a
+stretch row of at most 10000 um2, is printed and missed: the bounding box of
+feedforward_ota holds 61000 um2, since the gate area of the PMOS sources alone is
+over 2600 um2 and the channels hold up to 20 tracks.
+
+The netlist that signoff simulates is extracted with wiring capacitance only
+(parasitics "c"). A one-off ``signoff sim`` of the integrator, thd and gm benches
+with ``parasitics = "rc"`` on both blocks RC_NOTE
+
+The res_xhigh_po generator draws a unit of l = 1.335 um as 1.34 um, and the extracted
+netlist carries 1.34. The own gm check on the extracted netlist (``make
+gm-generic-extracted``, run by CI) reads 30.08 to 49.37 uA/V, 0.12 to 0.18 uA/V below
+the schematic's 30.20 to 49.55, and a copy of the extracted netlist with the units set
+back to 1.335 um gives the schematic's figures.
+
+After extraction on sky130
+--------------------------
+
+The figures are from ``signoff run signoff/sky130.toml`` of 2026-12-24 on the
+extracted netlists. The table is written by ``make doc-tables`` from that run's
+``spec/values.csv``; the margin is the distance to the nearer bound in the row's
+unit.
+
+.. include:: tables/feedforward_ota_sky130_extracted.rst
+
+.. image:: figures/integrator_phase_sky130.png
+
+The plot shows the integrator's excess phase on the extracted block at the five
+corners, dashed without C*c and solid with it (``studies/cstar_sweep/plot``). Without
+C*c the lead crosses 1 degree between 4.3 and 6.9 MHz. The sweep of
+``studies/cstar_sweep`` gives the least 1 degree frequency over the corners of 4.3,
+6.9, 9.5, 12.7, 17.4, 11.3 and 7.5 MHz for sides of 0, 6, 8, 9, 10, 11 and 12 um: below
+10 um fast_cold keeps a lead, above it the slow corners turn to a lag.
 
 sg13g2
 ------

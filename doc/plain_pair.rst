@@ -27,7 +27,10 @@ output source (XMO1A1, XMO1B1, W = 72 um, L = 4 um) is cascoded by XMQ1A or XMQ1
 whose gate is held by the diode XMQ2 on a current mirrored from the tail reference.
 
 The schematic (``xschem/KIT/plain_pair.sch``) is the only source of the device sizes.
-The cell has no layout yet, so every figure below is of the schematic.
+On sky130, ``make layouts`` draws the cell from the primitives into
+``build/gds/sky130/plain_pair.gds``, and its figures after extraction have a section of
+their own. On sg13g2 the cell has no layout yet. Every other figure below is of the
+schematic.
 
 Ports
 -----
@@ -247,6 +250,92 @@ corner     gm_uav         psrr_db
 tt         40.49 to 43.89 73.2 to 108.7
 ========== ============== ==============
 
+sky130 after extraction
+-----------------------
+
+The figures after extraction were made on 2026-12-24 by ``make layouts`` followed by
+``studies/plain_pair/run sky130 --extracted``. The script made the two calls of the
+sky130 section without ``--schematic``, so signoff extracted plain_pair from
+``build/gds/sky130/plain_pair.gds`` with Magic and simulated that netlist, with vcm at
+1.12 V::
+
+    signoff sim build/studies/plain_pair/sky130-extracted/plain_pair_sky130.toml gm supply \
+        psrr integrator startup swing \
+        --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0 -j 2 \
+        --out build/studies/plain_pair/sky130-extracted/corners
+    signoff sim build/studies/plain_pair/sky130-extracted/plain_pair_sky130.toml gm psrr \
+        --corner tt --samples 20 -j 2 \
+        --out build/studies/plain_pair/sky130-extracted/samples
+
+The extracted netlist carries wiring capacitance only (180 capacitors, no wire
+resistance), which is signoff's default for a cell. Both plain_pair instances of the
+swing bench are extracted. The operating-point deck is not run, because it reads @m
+values of devices that extraction renumbers. thd_plain_pct is not given, because the
+THD bench is not among the decks of the study.
+
+========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
+corner     gm_uav idd_ua psrr_db dc_gain_db f1deg_mhz bias_ratio vcm_error_mv swing_thd_pct swing_cm_mv
+========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
+tt         42.17  66.86  60.28   58.51      2.94      1.000      15.18        0.049         16.62
+slow_hot   36.48  64.23  61.26   53.94      2.56      1.000      15.79        0.044         17.08
+fast_cold  50.74  68.26  61.80   61.80      3.36      1.000      14.65        0.057         16.62
+slow_cold  37.87  42.03  59.34   58.46      2.36      1.000      11.42        0.116         14.28
+fast_hot   46.96  102.94 63.76   51.52      3.51      1.000      19.54        0.032         20.58
+========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
+
+bias_ratio lies within 1.4e-5 of 1 for both ramps at every corner, and vcm_error_mv is
+the same for both ramps to within 0.4 uV. The swing bench drove v_od to between
+0.3992 and 0.3999 Vpp over the measured periods at every corner.
+
+The second call drew 20 mismatch samples at tt with signoff's fixed seeds. The
+schematic's samples are given beside them.
+
+========== ============== ==============
+figure     extracted      schematic
+========== ============== ==============
+gm_uav     40.11 to 43.11 40.49 to 43.89
+psrr_db    58.8 to 61.3   73.2 to 108.7
+========== ============== ==============
+
+psrr_db and f1deg_mhz move the most after extraction. psrr_db falls from the deck's ceiling to between 59.3
+and 63.8 dB, and its samples narrow to 58.8 to 61.3 dB, so the layout rather than
+mismatch now sets it. The extracted netlist couples outn to vdd with 35.3 fF and outp
+with 21.2 fF. At 1 MHz the 14.1 fF difference alone carries about 44 nA/V from vdd to
+(i_outp - i_outn) / 2, which against a gm of 42.17 uA/V gives about 59.6 dB at tt,
+near the 60.3 dB measured. f1deg_mhz is 18 to 20 % lower at every corner with the
+added wiring capacitance. gm_uav is 0.2 to 0.3 % lower and idd_ua 0.7 to 0.9 % lower
+at every corner. The extracted netlist gives each res_xhigh_po unit of the bias core
+L = 1.34 um where the schematic has 1.335 um, and a longer resistor lowers the current
+of the constant-gm core, which is consistent with both. dc_gain_db rises by less than
+0.07 dB, vcm_error_mv and swing_cm_mv move by less than 0.07 mV, and swing_thd_pct is
+lower by at most 0.0041 percentage points.
+
+plain_pair has no rows of its own. Every row of ``signoff/sky130.limits.toml`` that
+reads these figures names feedforward_ota, so plain_pair is held to none of the limits
+below, which are given for comparison with the OTA. The margin is the distance of the
+worst value from the nearer bound of the row, over the five corners or the 20 samples,
+and it is negative where the value lies outside the row's limit. The schematic's
+psrr_db is the deck's ceiling at every corner, so it gives no margin.
+
+================ ==================== =============== ====================== ====== ================
+figure           OTA row              limit           worst after extraction margin schematic margin
+================ ==================== =============== ====================== ====== ================
+gm_uav           gm_uav               30 to 50 uA/V   50.74 (fast_cold)      -0.74  -0.87
+idd_ua           supply_ua            at most 250 uA  102.94 (fast_hot)      147.1  146.1
+psrr_db          psrr_db              at least 40 dB  59.34 (slow_cold)      19.34  none
+dc_gain_db       dc_gain_db           at least 40 dB  51.52 (fast_hot)       11.52  11.46
+f1deg_mhz        excess_phase_mhz     at least 10 MHz 2.36 (slow_cold)       -7.64  -7.04
+bias_ratio       startup_ratio        0.9 to 1.1      0.999987 (slow_cold)   0.100  0.100
+vcm_error_mv     startup_vcm_error_mv at most 20 mV   19.54 (fast_hot)       0.46   0.39
+swing_thd_pct    swing_thd_pct        at most 1 %     0.116 (slow_cold)      0.884  0.883
+swing_cm_mv      swing_cm_mv          at most 20 mV   20.58 (fast_hot)       -0.58  -0.64
+gm_uav, samples  gm_mismatch_uav      30 to 50 uA/V   43.11 (tt)             6.89   6.11
+psrr_db, samples psrr_mismatch_db     at least 40 dB  58.76 (tt)             18.76  33.15
+================ ==================== =============== ====================== ====== ================
+
+gm_uav at fast_cold, f1deg_mhz at every corner and swing_cm_mv at fast_hot lie outside
+the OTA's limits after extraction, as they do on the schematic.
+
 sg13g2
 ------
 
@@ -294,4 +383,6 @@ Not measured yet
 
 - On both kits, thd_plain_pct under mismatch, and the mismatch samples of gm_uav and
   psrr_db at corners other than tt.
-- Every figure after extraction, since plain_pair has no layout.
+- On sky130, the operating point after extraction, since extraction renumbers the
+  devices that its deck reads, and thd_plain_pct after extraction.
+- On sg13g2, every figure after extraction, since plain_pair has no layout there.

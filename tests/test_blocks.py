@@ -145,6 +145,10 @@ class Recorder:
         return box
 
 
+def wiring_box_right(found, net):
+    return found.tracks[net][0].right
+
+
 def wiring(first_length, second_length, first_cuts=3, second_cuts=3):
     found = Wiring()
     found.length = {"outp": first_length, "outn": second_length}
@@ -160,6 +164,29 @@ def test_shorter_of_a_matched_pair_lengthened_in_either_order(lengths):
     _equalise(drawing, SKY130, found, [("outp", "outn")], "met4")
     assert found.length["outp"] == found.length["outn"] == 7300
     assert [box.width() for box in drawing.boxes] == [2300 + 10]
+    short = "outp" if lengths[0] < lengths[1] else "outn"
+    assert wiring_box_right(found, short) == 1000 + 2300
+
+
+def test_stub_of_a_net_with_a_riser_hangs_below_the_riser():
+    found = wiring(5000, 7300)
+    found.risers = {"outp": db.Box(0, 20000, 400, 60000)}
+    drawing = Recorder()
+    _equalise(drawing, SKY130, found, [("outp", "outn")], "met4")
+    assert drawing.boxes == [db.Box(0, 17700, 400, 20010)]
+    assert found.length["outp"] == 7300
+
+
+def test_stub_runs_right_up_to_its_room_then_left():
+    found = wiring(5000, 7300)
+    drawing = Recorder()
+    _equalise(drawing, SKY130, found, [("outp", "outn")], "met4", room=(-5000, 2000))
+    assert found.tracks["outp"][0] == db.Box(-1300, 0, 2000, 400)
+
+
+def test_stub_without_room_refused():
+    with pytest.raises(PlacementError, match="no room in its channel to lengthen outp by 2300 nm"):
+        _equalise(Recorder(), SKY130, wiring(5000, 7300), [("outp", "outn")], "met4", room=(-1000, 2000))
 
 
 def test_matched_pair_of_unequal_cuts_refused():

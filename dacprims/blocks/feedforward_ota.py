@@ -59,7 +59,7 @@ def plan(kit, cell, instances):
     chosen = []
     owner = {}
     for part in parts():
-        if prepare(kit, part, instances) is None:
+        if prepare(kit, part, instances, MATCHED) is None:
             continue
         for name in part.claimed:
             if name in owner:

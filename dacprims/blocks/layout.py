@@ -191,7 +191,7 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), quiet=(), shield="
                 y = ys[net]
                 drawing.rect(strap_metal, box.left, box.top - 10, box.right, y + TRACK // 2)
                 drawing.via(strap_metal, track_metal, x, y)
-                _count(wiring, net, "strap", y + TRACK // 2 - box.top, "cut", 1)
+                _count(wiring, net, "strap", y + TRACK // 2 - box.bottom, "cut", 1)
                 reach.setdefault((i, net), []).append(x)
             ring = getattr(part.result, "ring", None)
             if ring is not None:
@@ -222,7 +222,7 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), quiet=(), shield="
             drawing.via(strap_metal, track_metal, spine_x[net], y)
             _count(wiring, net, "cut", 1)
 
-    _equalise(drawing, kit, wiring, matched, track_metal)
+    _equalise(drawing, kit, wiring, matched, track_metal, strap_metal, (0, right + SPINE_GAP // 2))
 
     # the guard ring round everything drawn so far, its vss and vdd rings joined to their risers
     contents = drawing.cell.bbox().enlarged(CONTENTS_MARGIN, CONTENTS_MARGIN)
@@ -296,8 +296,13 @@ def _count(wiring, net, *pairs):
             wiring.length[net] = wiring.length.get(net, 0) + amount
 
 
-def _equalise(drawing, kit, wiring, matched, metal):
-    """Lengthen the shorter track of each matched pair by a stub, so both nets have equal length."""
+def _equalise(drawing, kit, wiring, matched, metal, riser_metal="met3", room=None):
+    """Lengthen the shorter net of each matched pair by a stub, so both nets have equal length.
+
+    A net with a riser gets the stub below its riser, in the spine where no other net runs at
+    that x; a net of one channel gets it on its track, to the right up to room's right end and
+    then to the left down to room's left end.
+    """
     for first, second in matched:
         found = [net for net in (first, second) if net in wiring.length]
         if not found:
@@ -311,11 +316,23 @@ def _equalise(drawing, kit, wiring, matched, metal):
                 f"{wiring.cuts.get(second)} cuts"
             )
         short, long_ = sorted((first, second), key=lambda n: wiring.length[n])
-        extra = wiring.length[long_] - wiring.length[short]
+        extra = ceil_to(wiring.length[long_] - wiring.length[short], 10)
         if extra <= 0:
             continue
-        extra = ceil_to(extra, 10)
-        track = wiring.tracks[short][0]
-        stub = drawing.rect(metal, track.right - 10, track.bottom, track.right + extra, track.top)
-        wiring.tracks[short][0] = track + stub
-        wiring.length[short] += extra + 10 - 10
+        if short in wiring.risers:
+            riser = wiring.risers[short]
+            stub = drawing.rect(riser_metal, riser.left, riser.bottom - extra, riser.right, riser.bottom + 10)
+            wiring.risers[short] = riser + stub
+        else:
+            track = wiring.tracks[short][0]
+            low, high = room if room else (None, None)
+            right = extra if high is None else max(0, min(extra, high - track.right))
+            left = extra - right
+            if left and (low is None or track.left - left < low):
+                raise PlacementError(f"no room in its channel to lengthen {short} by {extra} nm")
+            if right:
+                track += drawing.rect(metal, track.right - 10, track.bottom, track.right + right, track.top)
+            if left:
+                track += drawing.rect(metal, track.left - left, track.bottom, track.left + 10, track.top)
+            wiring.tracks[short][0] = track
+        wiring.length[short] += extra

@@ -46,7 +46,7 @@ def _mos(instance):
     return drain, gate, source, body
 
 
-def prepare(kit, part, instances):
+def prepare(kit, part, instances, pairs=()):
     """Fill in the part's instances, kind, sizes and drawing, or return None when none is drawn.
 
     A part whose instances are all absent is left out (plain_pair has no error pairs); one
@@ -66,11 +66,11 @@ def prepare(kit, part, instances):
     part.kind, part.sizes = kind, dict(sizes)
     part.claimed = [i.name for p in present for i in found[p]]
     chosen = {p: found[p] for p in present}
-    part.draw = _DRAWERS[part.shape](part, chosen)
+    part.draw = _DRAWERS[part.shape](part, chosen, pairs)
     return part
 
 
-def _pair(part, chosen):
+def _pair(part, chosen, pairs):
     side_a, side_b = (chosen[p] for p in part.prefixes)
     if len(side_a) != len(side_b):
         raise DacprimsError(f"part {part.name} has {len(side_a)} and {len(side_b)} units a side")
@@ -86,7 +86,7 @@ def _pair(part, chosen):
     return draw
 
 
-def _bank(part, chosen):
+def _bank(part, chosen, pairs):
     every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
     gate = _single([i.nets[1] for i in every], "gate net", part.name)
     body = _single([i.nets[3] for i in every], "body net", part.name)
@@ -98,21 +98,22 @@ def _bank(part, chosen):
     outputs = sorted(((d, s, n) for (d, s), n in groups.items()), key=lambda g: g[0] != gate)
 
     def draw(drawing, batch):
-        return mirror_bank(drawing, batch, gate=gate, outputs=outputs, kind=part.kind, body=body, **part.sizes)
+        return mirror_bank(drawing, batch, gate=gate, outputs=outputs, kind=part.kind, body=body, pairs=pairs,
+                           **part.sizes)
     return draw
 
 
-def _row(part, chosen):
+def _row(part, chosen, pairs):
     every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
     body = _single([i.nets[3] for i in every], "body net", part.name)
     row = [(i.nets[1], i.nets[2], i.nets[0]) for i in every]
 
     def draw(drawing, batch):
-        return device_row(drawing, batch, units=row, kind=part.kind, body=body, **part.sizes)
+        return device_row(drawing, batch, units=row, kind=part.kind, body=body, pairs=pairs, **part.sizes)
     return draw
 
 
-def _string(part, chosen):
+def _string(part, chosen, pairs):
     every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
     body = _single([i.nets[2] for i in every], "body net", part.name)
     row = []
@@ -125,7 +126,7 @@ def _string(part, chosen):
     return draw
 
 
-def _cap(part, chosen):
+def _cap(part, chosen, pairs):
     every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
     if len(every) != 1:
         raise DacprimsError(f"part {part.name} draws one MiM unit, the schematic gives {len(every)}")

@@ -63,11 +63,35 @@ def bank_row(groups):
     return "".join(side + middle + side[::-1])
 
 
-def mirror_bank(drawing, batch, w, l, gate, outputs, kind="nmos", body="b", ring=True):
+def strap_sides(nets, pairs=()):
+    """Sides of the nets' straps, alternating; the two nets of a matched pair share a side, side by side."""
+    order = []
+    for net in nets:
+        if net in order:
+            continue
+        order.append(net)
+        mate = next((b if a == net else a for a, b in pairs if net in (a, b)), None)
+        if mate in nets and mate not in order:
+            order.append(mate)
+    sides, side, index = {}, 0, 0
+    while index < len(order):
+        net = order[index]
+        group = [net]
+        if index + 1 < len(order) and any({net, order[index + 1]} == set(p) for p in pairs):
+            group.append(order[index + 1])
+        for member in group:
+            sides[member] = ("left", "right")[side % 2]
+        side += 1
+        index += len(group)
+    return order, sides
+
+
+def mirror_bank(drawing, batch, w, l, gate, outputs, kind="nmos", body="b", ring=True, pairs=()):
     """Units of one size on one gate net, in one row with a dummy at each end.
 
     outputs lists (drain, source, count) for each group; a group whose drain is the gate
-    net is a diode. Nets are strapped alternately left and right of the row.
+    net is a diode. Nets are strapped alternately left and right of the row, but the two
+    nets of each of pairs share a side.
     """
     if not outputs:
         raise PlacementError("a mirror bank needs at least one group of units")
@@ -85,18 +109,18 @@ def mirror_bank(drawing, batch, w, l, gate, outputs, kind="nmos", body="b", ring
         for net in (gate, source, drain):
             if net not in nets and net != body:
                 nets.append(net)
-    sides = {body: "ring"}
-    for i, net in enumerate(nets):
-        sides[net] = ("left", "right")[i % 2]
+    _, sides = strap_sides(nets, pairs)
+    sides[body] = "ring"
     well = "nwell" if kind == "pmos" else None
     return mos_array(drawing, batch, kind, w, l, [row], meaning, sides, body, well=well, ring=ring)
 
 
-def device_row(drawing, batch, w, l, units, kind="nmos", body="b", ring=True):
+def device_row(drawing, batch, w, l, units, kind="nmos", body="b", ring=True, pairs=()):
     """Units of one size in one row, in the given order, with a dummy at each end.
 
     units lists (gate, source, drain) of each unit: the cascodes, sense pairs and start-up
-    devices of a block, whose gates differ. Nets are strapped alternately left and right.
+    devices of a block, whose gates differ. Nets are strapped alternately left and right, but
+    the two nets of each of pairs share a side.
     """
     if not units:
         raise PlacementError("a device row needs at least one unit")
@@ -116,8 +140,7 @@ def device_row(drawing, batch, w, l, units, kind="nmos", body="b", ring=True):
         for net in (gate, source, drain):
             if net not in nets and net != body:
                 nets.append(net)
-    sides = {body: "ring"}
-    for i, net in enumerate(nets):
-        sides[net] = ("left", "right")[i % 2]
+    _, sides = strap_sides(nets, pairs)
+    sides[body] = "ring"
     well = "nwell" if kind == "pmos" else None
     return mos_array(drawing, batch, kind, w, l, [row], meaning, sides, body, well=well, ring=ring)
