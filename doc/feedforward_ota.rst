@@ -65,11 +65,11 @@ differential signal.
 The cascode gate comes from vcm through a follower (MX2) and a weak diode (MX3), as
 in plain_pair.
 
-C*c is a MiM unit of 10 by 10 um from each of da and db to vss (C2A, C2B). The
+C*c is a MiM unit of 9 by 9 um from each of da and db to vss (C2A, C2B). The
 replica node's pole gives a lead and the cascode node's pole a lag. Without C*c the
 schematic's 1 degree point lies at 48 MHz or above, but the wiring of the layout adds
 more capacitance to ra and rb than to da and db, and the extracted block without C*c
-reaches 1 degree at 4.3 MHz. C*c was chosen from that lead with the sweep of
+reaches 1 degree at 4.7 MHz. C*c was chosen from that lead with the sweep of
 ``studies/cstar_sweep`` (see After extraction). The schematic figures below are of
 the schematic before C*c was added.
 
@@ -101,7 +101,7 @@ replica cmfb (MS3, MS4)     diff_pair       nfet 2/1                 1 a side, e
 replica cmfb fold (MF)      current_mirror  nfet 8/2                 1 and 1
 replica source (MR)         current_mirror  pfet 4/1                 1 and 4
 replica loop capacitor (C1) mim_pair        cap_mim_m3_1 12/12       1
-C*c (C2A, C2B)              mim_pair        cap_mim_m3_1 10/10       1 a side
+C*c (C2A, C2B)              mim_pair        cap_mim_m3_1 9/9         1 a side
 =========================== =============== ======================== ==========================
 
 The error devices have the replica's W/L at a quarter of its gate area. Their gates
@@ -246,8 +246,9 @@ start-up removed     tests/faults/sky130_startup_removed.patch        spec:start
 ==================== ================================================ ======================== ======================================
 
 thd_margin_floor_db is a project row of signoff/sky130.toml. Its bound, 17.926 dB, is
-the clean extracted design's worst-corner THD margin in that run (20.926 dB at
-fast_hot) less 3 dB, and it is not lowered afterwards. The mis-sized pair is M3,
+the clean extracted design's worst-corner THD margin (20.926 dB at fast_hot) less
+3 dB, taken from the first signoff run that held all four faults, on the layout with
+C*c of 10 um, and it is not lowered afterwards. The final layout reads 20.94 dB there. The mis-sized pair is M3,
 widened from 0.75 to 3 um on both sides, which moves g3 R of that pair to about four
 times its null. The guard ring fault deletes the call that draws the ring. LVS then
 fails first on the missing vsub port, since only the outer ring carries that label;
@@ -347,14 +348,14 @@ output or vdd, and 21 to 34 fF from each of them to vss.
 cell                width   height
                     (um)    (um)
 =================== ======= =======
-feedforward_ota     322.6   189.2
+feedforward_ota     320.6   189.2
 plain_pair          188.5   163.6
 =================== ======= =======
 
 Both layouts pass the kit's KLayout deck and Magic's full rules, LVS with pins and
 sizes, and extraction in ``signoff run signoff/sky130.toml``. The area row, a
 stretch row of at most 10000 um2, is printed and missed: the bounding box of
-feedforward_ota holds 61000 um2, since the gate area of the PMOS sources alone is
+feedforward_ota holds 60671 um2, since the gate area of the PMOS sources alone is
 over 2600 um2 and the channels hold up to 20 tracks.
 
 The netlist that signoff simulates is extracted with wiring capacitance only
@@ -381,10 +382,10 @@ unit.
 
 The plot shows the integrator's excess phase on the extracted block at the five
 corners, dashed without C*c and solid with it (``studies/cstar_sweep/plot``). Without
-C*c the lead crosses 1 degree between 4.3 and 6.9 MHz. The sweep of
-``studies/cstar_sweep`` gives the least 1 degree frequency over the corners of 4.3,
-6.9, 9.5, 12.7, 17.4, 11.3 and 7.5 MHz for sides of 0, 6, 8, 9, 10, 11 and 12 um: below
-10 um fast_cold keeps a lead, above it the slow corners turn to a lag.
+C*c the lead crosses 1 degree between 4.7 and 7.5 MHz. The sweep of
+``studies/cstar_sweep`` gives the least 1 degree frequency over the corners of 4.7,
+7.6, 11.1, 17.5, 14.9, 9.7 and 6.6 MHz for sides of 0, 6, 8, 9, 10, 11 and 12 um:
+below 9 um fast_cold keeps a lead, above it the slow corners turn to a lag.
 
 sg13g2
 ------
