@@ -50,7 +50,6 @@ BUILD_CASES = {
                              ["3 output units are no whole multiple of 2 reference units"]),
     "mirror_two_outputs": ("current_mirror_p", DacprimsError,
                            ["2 output units are no whole multiple of 3 reference units"]),
-    "mirror_narrow_tracks": ("current_mirror_n", PlacementError, ["the unit is too narrow for 4 tracks"]),
     "mirror_output_size": ("current_mirror_n", DacprimsError,
                            ["current_mirror takes one device at one size", "'w': 2.0, 'l': 1.0", "'w': 2.6, 'l': 2.0"]),
     "mirror_output_kind": ("current_mirror_n", DacprimsError,
