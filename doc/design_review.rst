@@ -7,15 +7,21 @@ each finding and the state of that test now. The device batch and all five
 primitives (diff_pair, current_mirror, guard_ring, resistor_string and mim_pair)
 are built on sky130 and sg13g2. Their eight test cells on each kit pass DRC (the
 kit's KLayout deck, and Magic's full rules on sky130) and LVS in
-``signoff run signoff/KIT.toml``, which CI runs. The analysis code and the six
-benches (gm, supply, psrr, integrator, thd and startup) are built and run on the
-plain_pair schematic at every corner of both kits, with 20 mismatch samples at
-every corner for the gm, psrr and thd benches (``doc/plain_pair.rst``). The
-studies of the vcm window, the crossing corners and the resistor corners are run
-(``studies/``). Not built yet are feedforward_ota with its constant-gm bias, the
-layout of plain_pair, the faults and the output swing bench, so every finding
-whose test needs the OTA is still waiting for it. Each part not built yet is a
-row in ``signoff/pending``, which CI prints.
+``signoff run signoff/KIT.toml``, which CI runs. feedforward_ota, with its
+constant-gm bias and start-up, and plain_pair have schematics on both kits, and
+eight benches shared by both kits measure them (gm, supply, psrr, integrator,
+thd, startup, swing and replica). On sky130 both blocks are laid out from the
+primitives by ``dacprims.blocks``. The ``signoff run signoff/sky130.toml`` of
+2026-12-24 ended in SIGNOFF PASS. DRC, LVS and extraction pass for both blocks
+and the eight test cells, every row other than the stretch rows is met on the
+extracted netlist at the five corners and under 20 mismatch samples, and the
+four faults are caught after extraction (``doc/feedforward_ota.rst``). The
+stretch area row is missed, at 60671 um2 against 10000 um2. On sg13g2 every row
+is met on the schematics, and neither block has a layout yet. The studies of the
+vcm window, the crossing corners, the resistor corners and C*c are run
+(``studies/``), and on sky130 the crossings are also run after extraction. Every
+part not built and every row not met is a row in ``signoff/pending``, which CI
+prints.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -40,11 +46,12 @@ row in ``signoff/pending``, which CI prints.
        has an NMOS cascode and long-channel PMOS sources.
      - integrator bench (``benches/integrator.sp``) at every corner, on
        the schematic and after extraction.
-     - The bench and ``dacprims.analysis.phase`` are built. On the
-       cascoded plain_pair schematic the bench reads 52.93 to 60.16 dB of DC
-       gain on sky130 and 71.77 to 72.18 dB on sg13g2 over the five corners
-       (``doc/plain_pair.rst``). The run on feedforward_ota and after
-       extraction waits for the OTA and its layout, listed in
+     - The bench and ``dacprims.analysis.phase`` are built and run on
+       feedforward_ota at every corner. After extraction on sky130 the DC gain
+       reads 44.54 to 54.09 dB, and with C*c in place (R7) the excess phase
+       reaches 1 degree at 17.9 MHz at worst (fast_cold,
+       ``doc/feedforward_ota.rst``). The sg13g2 schematic reads 61.3 to
+       64.7 dB, and its run after extraction waits for the layout, listed in
        ``signoff/pending``.
    * - R2
      - Nothing set the DC level of the replica drains, so the error pairs
@@ -56,10 +63,13 @@ row in ``signoff/pending``, which CI prints.
        pair on inp takes the drain of the replica device driven by inn.
      - Replica drain distance from vcm printed by every bench,
        ``thd_margin_db``.
-     - Not built yet. plain_pair has no replica, so the benches print no
-       replica drain distance, and ``thd_margin_db`` needs the OTA in the
-       thd bench. Both wait for feedforward_ota, listed in
-       ``signoff/pending``.
+     - Built on both kits. The replica common-mode loop senses ra and rb
+       against vcm, and every bench prints the replica drains' distance from
+       vcm as replica_cm_mv. In the benches of the sky130 signoff run after
+       extraction it lies between -3.4 and +6.9 mV at the five corners, and
+       ``thd_margin_db`` is 20.94 dB or more (fast_hot). The sg13g2 schematic
+       keeps ``thd_margin_db`` at 27.7 dB or more, and its run after extraction
+       waits for the layout, listed in ``signoff/pending``.
    * - R3
      - The constant-gm bias draws its highest current at fast_hot, which the
        budget did not allow for.
@@ -71,13 +81,17 @@ row in ``signoff/pending``, which CI prints.
        bias and the core runs near 5 uA.
      - supply bench at all five corners, crossing run of ss with low R at
        85 degC.
-     - The supply bench is built and reads 46.71 to 48.41 uA on sky130 and
-       50.71 to 52.32 uA on sg13g2 for plain_pair, whose bias comes from the
-       bench. ``studies/crossings`` runs it at sf and fs at both
-       temperatures and both supply ends. The constant-gm bias and the
-       crossing of ss with low R, which needs a block with resistors, wait
-       for feedforward_ota (``dacprims:study:crossings`` in
-       ``signoff/pending``).
+     - The constant-gm bias is built into both blocks on both kits. After
+       extraction on sky130 the supply bench reads 90.58 to 221.9 uA over the
+       five corners, the highest at fast_hot, within the 230 uA budget. The
+       sg13g2 schematic reads 179.6 uA at most (fast_hot).
+       ``studies/crossings`` runs the supply bench at sf and fs at both
+       temperatures and both supply ends, and at ss with low R at 85 degC and
+       ff with high R at -40 degC. On sky130 ss with low R reaches 244.9 uA on
+       the schematic and 242.6 uA after extraction, at 1.98 V, under the 250 uA
+       limit but over the budget (``dacprims:study:crossings`` in
+       ``signoff/pending``). On sg13g2, run on the schematic only, it reaches
+       187.3 uA.
    * - R4
      - On sky130 the input common-mode window closes at slow_hot and
        fast_hot.
@@ -90,15 +104,19 @@ row in ``signoff/pending``, which CI prints.
        body-to-source fallback is dropped, as it needs one deep n-well island
        a pair, 6.3 um apart.
      - vcm window sweep before layout, recorded in the block's datasheet.
-     - ``studies/vcm_window`` sweeps plain_pair at the five corners. The
-       window that serves every corner is 0.96 to 1.14 V on sky130 and 1.50
-       to 1.94 V on sg13g2, and vcm is 1.06 V and 1.7 V, which leave every
-       transistor at least 61 mV and 167 mV (``doc/plain_pair.rst``). The
-       sweep of feedforward_ota waits for the OTA
-       (``dacprims:study:vcm_window`` in ``signoff/pending``), with the
-       changes of D4 and P3 below. The guard_ring primitive is built and
-       gives one isolated p-well per group, which takes the place of the
-       dropped fallback. Its test cells pass DRC and LVS on both kits.
+     - ``studies/vcm_window`` sweeps feedforward_ota on both kits with the
+       error pairs' common-mode swing, and the datasheet records the results.
+       On sky130 MP5, which feeds the cascode-gate diode, lacks 39 and 70 mV at
+       slow_hot and fast_hot, so no vcm keeps every transistor saturated at
+       fast_hot. With MP5 left out the window of every corner is 1.06 to
+       1.14 V, the study recommends 1.10 V and the benches hold 1.12 V. On
+       sg13g2 vcm is 1.5 V, where the output common-mode sense devices on vcm
+       (MS1B, MS2B) lack 6.3 and 120.3 mV at fast_cold and fast_hot. Both
+       findings are listed in ``signoff/pending``
+       (``dacprims:study:vcm_window``). On sky130 each block lies in one guard
+       ring over one deep n-well, which isolates its p-well and takes the place
+       of the dropped fallback. The guard_ring test cells pass DRC and LVS on
+       both kits.
    * - R5
      - With R set for 40 uA/V, sky130 gm leaves the band at fast_hot.
      - fast_hot, R at 0.785 of its tt value, gm 50.9 uA/V against the upper
@@ -109,11 +127,15 @@ row in ``signoff/pending``, which CI prints.
        sky130 gm is listed as a known risk.
      - gm bench at all corners. The datasheet gives gm for the generic and
        the fixed-width resistor models.
-     - The gm bench is built and runs on plain_pair, which has no R, so its
-       58.29 to 83.50 uA/V on sky130 does not bear on the band. The gm of
-       the OTA waits for it, listed in ``signoff/pending``. The resistor
-       corner study finds that signoff's models give res_xhigh_po no
-       temperature coefficient (second review, case 2a, and D5 below).
+     - The gm bench runs on feedforward_ota. After extraction on sky130 it
+       reads 33.33 to 45.66 uA/V at the five corners and 37.15 to 39.81 uA/V
+       over 20 samples, with the library that signoff loads. The own check on
+       the generic resistor model (D5) reads 30.20 to 49.55 uA/V on the
+       schematic and 30.08 to 49.37 uA/V after extraction, which leaves
+       0.08 uA/V at slow_cold and 0.63 uA/V at fast_hot. The datasheet gives
+       both sets of figures. The resistor corner study finds that signoff's
+       models give res_xhigh_po no temperature coefficient (second review, case
+       2a, and D5 below).
    * - R6
      - No bench started the circuit from zero, so a bias that never starts
        would pass every row.
@@ -125,11 +147,14 @@ row in ``signoff/pending``, which CI prints.
        device.
      - startup bench (``benches/startup.sp``) at every corner with 1 us and
        100 us ramps, fault start-up removed.
-     - The bench is built and runs on plain_pair at every corner with both
-       ramps. The bias of plain_pair comes from the bench, so its supply
-       current stands in for the bias current, and bias_ratio lies within
-       1e-4 of 1 on both kits. The constant-gm bias, its start-up and the
-       fault are not built yet, listed in ``signoff/pending``.
+     - The constant-gm bias of both blocks has its start-up (MU1 to MU3) on
+       both kits, and the bench runs at every corner with both ramps. After
+       extraction on sky130 startup_ratio is 1.000 at every corner and ramp,
+       and startup_vcm_error_mv is 5.63 mV at most (fast_hot). The sg13g2
+       schematic reads 1.000 and 15.4 mV at most. The fault start-up removed is
+       caught by startup_ratio, at 3.5e-4 at most after extraction on sky130
+       and 4.2e-4 at most on the sg13g2 schematic. The sg13g2 run after
+       extraction waits for the layout, listed in ``signoff/pending``.
    * - R7
      - C*c only adds lead in this topology, and a single sky130 MiM unit
        already fails the 10 MHz row.
@@ -141,9 +166,16 @@ row in ``signoff/pending``, which CI prints.
        replica node carries 15 fF in all, and values below one unit use two
        MiM units in series.
      - integrator bench on the extracted netlist, swept over C*c.
-     - Not built yet. It needs feedforward_ota and its layout, listed in
-       ``signoff/pending``. D3 below changes how a value below one unit is
-       made.
+     - Run on the sky130 layout. Without C*c the extracted block shows a net
+       lead and reaches 1 degree at 4.7 MHz. ``studies/cstar_sweep`` runs the
+       integrator bench on the extracted netlist with C*c units of 0 to 14 um a
+       side, and the least 1 degree frequency over the corners is highest at
+       9 um. C*c is therefore a 9 by 9 um MiM unit from each of da and db to
+       vss, which adds lag, and after extraction the excess phase reaches 1
+       degree at 17.9 MHz at worst (fast_cold). It is far above one unit and
+       needs no series units (D3). The sg13g2 schematic carries 9.5 by 9.5 um
+       cap_cmim units from da and db to vss, to be chosen again after
+       extraction, listed in ``signoff/pending``.
    * - R8
      - The locked margin row barely reacts to a mis-sized error pair, and in
        moderate inversion it does not react at all.
@@ -156,9 +188,14 @@ row in ``signoff/pending``, which CI prints.
        run prints the margin at every corner.
      - The thd bench (``benches/thd.sp``) and the fault one error pair
        mis-sized.
-     - The thd bench and ``dacprims.analysis.thd`` are built and measure
-       plain_pair at every corner. The OTA, the row thd_margin_floor_db and
-       the fault are not built yet, listed in ``signoff/pending``.
+     - The thd bench and ``dacprims.analysis.thd`` measure feedforward_ota
+       beside plain_pair at every corner. ``thd_margin_floor_db`` is a project
+       row of ``signoff/sky130.toml`` with a bound of 17.926 dB, the clean
+       extracted design's worst-corner margin less 3 dB, and the final layout
+       reads 20.94 dB at fast_hot. With one error pair mis-sized the extracted
+       block reads 3.4 to 8.3 dB at the corners, and the fault is caught. On
+       sg13g2 neither the row nor the fault exists yet, because the block has
+       no layout (``signoff/pending``).
    * - R9
      - At the planned pair area, THD under mismatch sits close to its
        limit.
@@ -169,11 +206,12 @@ row in ``signoff/pending``, which CI prints.
        estimate, at the W/L that D1 sets. The error pairs match the replica
        (D2).
      - ``thd_mismatch_pct`` with 20 fixed seeds.
-     - The thd bench draws 20 mismatch samples with signoff's fixed seeds at
-       every corner on plain_pair (``doc/plain_pair.rst``). The row
-       ``thd_mismatch_pct`` binds feedforward_ota and waits for it, listed
-       in ``signoff/pending``. The diff_pair test cell is drawn at 2.6/2 um
-       with 4 units a side and passes DRC and LVS on both kits.
+     - The thd bench draws 20 mismatch samples at tt with signoff's fixed
+       seeds. After extraction on sky130 ``thd_mismatch_pct`` reads 0.123 to
+       0.213 % on feedforward_ota. The sg13g2 schematic reads 0.088 to 0.188 %,
+       and its run after extraction waits for the layout, listed in
+       ``signoff/pending``. The diff_pair test cell is drawn at 2.6/2 um with 4
+       units a side and passes DRC and LVS on both kits.
    * - R10
      - A single series resistor string cannot hold both the replica R and
        the bias resistor.
@@ -185,8 +223,10 @@ row in ``signoff/pending``, which CI prints.
      - The independent-unit mode is built, and its test cell
        resistor_array (three resistors of two units each, ABCCBA, a dummy at
        each end, every terminal brought out) passes DRC and LVS on both
-       kits. Block LVS waits for feedforward_ota, listed in
-       ``signoff/pending``.
+       kits. In the sky130 layout of feedforward_ota the replica R is one
+       string of six interleaved units (ABBAAB) and the bias resistor another
+       string of five, and block LVS passes with 122 devices and 8 ports. Block
+       LVS on sg13g2 waits for the layout, listed in ``signoff/pending``.
    * - R11
      - sg13g2 gm cannot stay in the band over corners.
      - fast_hot and slow_cold, R from 0.658 to 1.451 of its tt value, gm
@@ -196,8 +236,10 @@ row in ``signoff/pending``, which CI prints.
        spread is 1.246 (``studies/resistor_corners``). rhigh stays a
        primitive with its own test cells.
      - gm bench at all corners on sg13g2.
-     - The gm bench is built and runs on plain_pair, which has no R. The gm
-       row on sg13g2 waits for feedforward_ota with rppd for R, listed in
+     - R and the bias resistor of feedforward_ota on sg13g2 are rppd units
+       (w = 1 um, l = 16 um). On the schematic the gm bench reads 35.46 to
+       43.53 uA/V at the five corners and 38.80 to 39.53 uA/V over 20 samples.
+       The run after extraction waits for the layout, listed in
        ``signoff/pending``. The resistor corner study finds rppd within the
        band's 1.67 (second review, case 3).
 
@@ -231,10 +273,12 @@ A second review of the plan raised the cases below.
        and output common-mode deviation at every corner after extraction.
      - Transient bench with unclamped outputs, as the project row
        ``dacprims:row:output_swing``.
-     - Not built yet, as feedforward_ota and the swing bench do not exist.
-       Listed in ``signoff/pending`` as the project row
-       ``dacprims:row:output_swing``. Nothing has been simulated for it
-       yet.
+     - The swing bench is built, and the project rows ``swing_thd_pct`` and
+       ``swing_cm_mv`` bind feedforward_ota at every corner. After extraction
+       on sky130 they read 0.0665 % and 6.2 mV at most. The sg13g2 schematic
+       reads 0.372 % and 17.9 mV at most (slow_cold), and its run after
+       extraction waits for the layout. Listed in ``signoff/pending`` as the
+       project row ``dacprims:row:output_swing``.
    * - 2
      - The sky130 gm row could pass on a resistor model that has no sheet
        corner, because the plan does not say which res_xhigh_po model the
@@ -265,9 +309,10 @@ A second review of the plan raised the cases below.
        kit's other ngspice library must stand beside the signed-off row.
      - ``studies/resistor_corners/run``, its tempco deck.
      - Open. Listed in ``signoff/pending`` as a row whose reason starts
-       with ``tool:``. The gm bench exists, but plain_pair holds no
-       resistor, so the own run waits for feedforward_ota, the first block
-       with R (D5 below).
+       with ``tool:``. The own run is ``dacprims.checks.gm_generic``, which CI
+       runs on the sky130 schematic of feedforward_ota (``make gm-generic``)
+       and on its extracted netlist (``make gm-generic-extracted``). It reads
+       30.20 to 49.55 uA/V and 30.08 to 49.37 uA/V (D5 below).
    * - 3
      - The sg13g2 gm row was given up because the plan forces rhigh, whose
        spread cannot fit the band, while rppd may.
@@ -281,9 +326,10 @@ A second review of the plan raised the cases below.
        smallest corner (slow_hot against fast_cold), leaving about 14 % for
        every other gm error, while rhigh spreads 2.205. A 12.9 kOhm rppd
        unit at 1 um takes 50 squares and a 1.40 x 51.12 um cell. R and the
-       bias resistor on sg13g2 are to be rppd. resistor_string draws rppd,
-       and its sg13g2 test cell passes DRC and LVS. The OTA is not built
-       yet. Listed in ``signoff/pending``.
+       bias resistor of feedforward_ota on sg13g2 are rppd, and its schematic
+       reads 35.46 to 43.53 uA/V. resistor_string draws rppd, and its sg13g2
+       test cell passes DRC and LVS. The block has no layout on sg13g2 yet,
+       listed in ``signoff/pending``.
 
 Review before the core block
 ----------------------------
@@ -323,6 +369,8 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        area), and plain_pair was resized with them. g2 R reads 1.017 to
        1.115 and gm 33.5 to 45.8 uA/V over the corners in the run of
        ``doc/feedforward_ota.rst``.
+       After extraction the sky130 signoff run reads g2 R of 1.019 to 1.116 and
+       gm of 33.33 to 45.66 uA/V.
    * - D2
      - THD follows g3 R of the error pairs, which the plan made small and
        did not print.
@@ -338,6 +386,8 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        and the replica drains' distance from vcm. g3 R needs @m and is
        printed by the replica bench on the schematic, 0.979 to 1.023 over the
        corners (``doc/feedforward_ota.rst``).
+       After extraction ``thd_pct`` reads 0.115 to 0.327 % at the five corners
+       and ``thd_mismatch_pct`` 0.123 to 0.213 % over 20 samples.
    * - D3
      - Series C*c units are shorted by the resistor that holds their middle
        node.
@@ -349,8 +399,12 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        to the midpoint tap of R drawn as two series units, which halves its
        effect on the replica node.
      - integrator bench on the extracted netlist.
-     - Waits for the layout. The schematic needs no C*c (the 1 degree point
-       lies at 48.7 MHz or above), so the midpoint tap is not used yet.
+     - Run on the sky130 layout. The extracted block without C*c shows a net
+       lead and reaches 1 degree at 4.7 MHz. ``studies/cstar_sweep`` chose C*c
+       on the extracted netlist as a 9 by 9 um MiM unit from each of da and db
+       to vss. That is far above one unit and goes to vss, so neither series
+       units, a hold resistor nor the midpoint tap is used. After extraction
+       the excess phase reaches 1 degree at 17.9 MHz at worst (fast_cold).
    * - D4
      - The vcm sweep leaves out the error pairs' input swing.
      - The two gates of each error pair move together by 0.1 V, so its tail
@@ -363,12 +417,15 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        pairs. The error tails are low-Vdsat devices, and the replica CMFB
        and the cascode-gate feed are given room at 1.62 V.
      - vcm window study of feedforward_ota at the four extreme corners.
-     - Run on sky130. ``studies/vcm_window`` sweeps feedforward_ota with the
-       error pairs' common-mode swing. The error tails bound the window below
-       and keep 46 mV at fast_hot at vcm 1.12 V. Above, MP5, which feeds the
-       cascode-gate diode, leaves saturation at slow_hot and fast_hot, so no
-       vcm keeps every transistor saturated at fast_hot. Listed in
-       ``signoff/pending``.
+     - Run on both kits. ``studies/vcm_window`` sweeps feedforward_ota with the
+       error pairs' common-mode swing. On sky130 the error tails bound the
+       window below and keep 46 mV at fast_hot at vcm 1.12 V. Above, MP5, which
+       feeds the cascode-gate diode, leaves saturation at slow_hot and
+       fast_hot, so no vcm keeps every transistor saturated at fast_hot. With
+       MP5 left out the window is 1.06 to 1.14 V, and the study recommends
+       1.10 V. On sg13g2 the error tails keep 306.9 mV or more at vcm 1.5 V,
+       and the output common-mode sense devices on vcm bound the window above.
+       Listed in ``signoff/pending``.
    * - D5
      - No simulation shows the full res_xhigh_po spread.
      - Magic emits res_xhigh_po_0p69, whose model in the kit's
@@ -383,8 +440,11 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        checked on one unit against 1.275 and 0.785 of tt.
      - Own gm check at the five corners, on the schematic and extracted.
      - Done. ``dacprims.checks.gm_generic`` runs in CI and reads 30.20 to
-       49.55 uA/V on the schematic, with one unit at 1.270 and 0.785 of tt
-       (``doc/feedforward_ota.rst``). The extracted run waits for the layout.
+       49.55 uA/V on the schematic (``make gm-generic``), with one unit at
+       1.270 and 0.785 of tt, and 30.08 to 49.37 uA/V on the extracted netlist
+       (``make gm-generic-extracted``). The extracted figures are 0.12 to
+       0.18 uA/V lower because the extracted res_xhigh_po units are 1.34 um
+       long against 1.335 um on the schematic (``doc/feedforward_ota.rst``).
    * - P1
      - g R must track to a few percent over the corners, which a fixed or
        1/R^2 bias does not give.
@@ -402,8 +462,14 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
      - Done on sky130 at the locked corners. The core runs at the pairs'
        current density and its resistor is five units of R's unit, so g3 R
        stays within -2.1 and +2.4 % of tt. ``studies/thd_null`` finds the
-       null near g3 R of 1.009, and the schematic sits at 0.999. The
-       crossings are in ``studies/crossings``.
+       null near g3 R of 1.009, and the schematic sits at 0.999.
+       ``studies/crossings`` runs the crossings on the schematics of both kits
+       and after extraction on sky130. At the two crossings of passives against
+       transistors g3 R moves by up to -7.6 and +6.1 % after extraction on
+       sky130, and by up to +9.5 % on the sg13g2 schematic, beyond the 5 %
+       target, listed in ``signoff/pending``. THD stays at or below 0.508 %
+       after extraction on sky130 and 0.718 % on the sg13g2 schematic at every
+       crossing.
    * - P2
      - The tail nodes sit at 0.2 to 0.27 V at 1.1 V of input common mode.
      - A probe at 0.2 V of overdrive, with nfet_01v8 thresholds of 0.65 to
@@ -435,8 +501,9 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        the 1.62 V corners.
      - vcm is 1.12 V on sky130. The replica loop folds its sense current into
        an NMOS diode and mirrors it into the PMOS source's diode, and the
-       startup and swing benches pass at every corner. MP5 leaves saturation
-       at 1.62 V and 85 degC, as listed under D4.
+       startup and swing benches pass at every corner on the schematic and
+       after extraction. MP5 leaves saturation at 1.62 V and 85 degC, as listed
+       under D4.
    * - P4
      - A beta-multiplier core does not hold g R within 5 % on sky130.
      - A probe with the core at the input device's current density and the
@@ -457,8 +524,9 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        ``thd_mismatch_pct``.
      - sky130 uses a beta multiplier (K of 4.5) with its spread printed. g3 R
        holds -2.1 to +2.4 % and g2 R -5.4 to +3.7 % of tt at the locked
-       corners, and THD stays at 0.11 % or less, 21 dB or more below
-       plain_pair. The replica loop was not needed. sg13g2 uses a beta
-       multiplier with K of 3.5, uncascoded, where g3 R reads 0.971 to 1.017
-       against 0.989 at tt and THD stays at 0.21 % or less
-       (``doc/feedforward_ota.rst``).
+       corners, and THD stays at 0.11 % or less on the schematic, 21 dB or more
+       below plain_pair. After extraction ``thd_pct`` is 0.327 % at most, with
+       20.94 dB or more of margin, and ``thd_mismatch_pct`` 0.213 % at most.
+       The replica loop was not needed. sg13g2 uses a beta multiplier with K of
+       3.5, uncascoded, where g3 R reads 0.971 to 1.017 against 0.989 at tt and
+       THD stays at 0.21 % or less (``doc/feedforward_ota.rst``).
