@@ -6,13 +6,9 @@ KITS := sky130 sg13g2
 TEST_CELLS := diff_pair current_mirror_n current_mirror_p guard_ring resistor_string resistor_array mim_pair mim_pair_series
 BLOCKS := feedforward_ota plain_pair
 CELLS_sky130 := $(TEST_CELLS) $(BLOCKS)
-CELLS_sg13g2 := $(TEST_CELLS)
+CELLS_sg13g2 := $(TEST_CELLS) $(BLOCKS)
 
-# cells simulated from their schematics only, with no layout yet
-SCHEMATIC_CELLS_sky130 :=
-SCHEMATIC_CELLS_sg13g2 := $(BLOCKS)
-
-NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)) $(SCHEMATIC_CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
+NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
 
 .PHONY: all netlists layouts rules gm-generic gm-generic-extracted doc-tables signoff $(addprefix signoff-,$(KITS)) test doc clean
 

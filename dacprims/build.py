@@ -131,7 +131,7 @@ def _block(module):
 
 
 BLOCKS = {"feedforward_ota": _block(feedforward_ota), "plain_pair": _block(feedforward_ota)}
-CELLS = {"sky130": {**TEST_CELLS, **BLOCKS}, "sg13g2": TEST_CELLS}
+CELLS = {"sky130": {**TEST_CELLS, **BLOCKS}, "sg13g2": {**TEST_CELLS, **BLOCKS}}
 
 # instance parameters that repeat a device, which the primitives never do
 MULTIPLIERS = ("m", "mult", "mf")

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from dacprims.errors import PlacementError
@@ -62,10 +64,17 @@ class Drawing:
         return tuple(sorted((first, second), key=metals.index))
 
     def stack(self, lower, upper, x, y):
+        """Cuts from lower up to upper at one point; each metal between gets a pad of its least area."""
         metals = self.kit.STACK
         bottom, top = metals.index(lower), metals.index(upper)
         for index in range(bottom, top):
             self.via(metals[index], metals[index + 1], x, y)
+        for metal in metals[bottom + 1:top]:
+            area = self.kit.RULES.get("min_area", {}).get(metal)
+            if area:
+                side = math.isqrt(area - 1) + 1
+                side += side % (2 * self.kit.GRID) and 2 * self.kit.GRID - side % (2 * self.kit.GRID)
+                self.centred(metal, x, y, side, side)
 
     def pin(self, metal, net, box):
         self.pins.setdefault(net, []).append((metal, box))

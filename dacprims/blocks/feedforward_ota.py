@@ -37,6 +37,8 @@ def parts():
         # PMOS
         Part("psources", "bank", ("XMP",)),
         Part("outputs", "bank", ("XMO",)),
+        Part("pcascode", "row", ("XMQ1A", "XMQ1B")),
+        Part("pcascode_diode", "row", ("XMQ2",)),
         Part("replica_top", "bank", ("XMR",)),
         Part("startup_p", "row", ("XMU1",)),
     ]
@@ -46,7 +48,7 @@ TIERS = [
     ["core", "rbias", "startup_n", "nsources", "cmfb_tail", "fold"],
     ["sense_out", "cascode", "error_a", "main", "replica_r", "replica", "error_b", "sense_replica",
      "cascode_bias", "cascode_diode", "cap", "cstar_a", "cstar_b"],
-    ["startup_p", "replica_top", "psources", "outputs"],
+    ["startup_p", "replica_top", "psources", "outputs", "pcascode", "pcascode_diode"],
 ]
 
 MATCHED = (("outp", "outn"), ("ra", "rb"), ("inp", "inn"), ("da", "db"))

@@ -134,7 +134,8 @@ def _cap(part, chosen, pairs):
     top, bottom = every[0].nets[:2]
 
     def draw(drawing, batch):
-        return mim_unit(drawing, batch, part.sizes, top_net=top, bottom_net=bottom)
+        return mim_unit(drawing, batch, part.sizes, top_net=top, bottom_net=bottom,
+                        strap_metal=drawing.kit.BLOCK["strap"])
     return draw
 
 

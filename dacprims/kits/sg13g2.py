@@ -68,6 +68,10 @@ LAYERS = {
     "via1": (19, 0),
     "via2": (29, 0),
     "met3": (30, 0),
+    "via3": (49, 0),
+    "met4": (50, 0),
+    "via4": (66, 0),
+    "topvia1": (125, 0),
     "mim": (36, 0),
     "met5": (67, 0),
     "topmetal1": (126, 0),
@@ -81,26 +85,39 @@ PIN_LAYERS = {
     "met1": ((8, 2), (8, 25)),
     "met2": ((10, 2), (10, 25)),
     "met3": ((30, 2), (30, 25)),
+    "met4": ((50, 2), (50, 25)),
     "met5": ((67, 2), (67, 25)),
     "topmetal1": ((126, 2), (126, 25)),
 }
 
-STACK = ["met1", "met2", "met3"]
+STACK = ["met1", "met2", "met3", "met4", "met5", "topmetal1"]
 CUTS = {
     ("met1", "met2"): "via1",
     ("met2", "met3"): "via2",
+    ("met3", "met4"): "via3",
+    ("met4", "met5"): "via4",
+    ("met5", "topmetal1"): "topvia1",
 }
 
 RULES = {
+    # least area of each metal in nm2, for the pads of a via stack
+    "min_area": {"met1": 90000, "met2": 144000, "met3": 144000, "met4": 144000, "met5": 144000},
     "cont": {"size": 160, "space": 180},
     "via1": {"size": 190, "space": 220},
     "via2": {"size": 190, "space": 220},
+    "via3": {"size": 190, "space": 220},
+    "via4": {"size": 190, "space": 220},
+    # TopVia1 has one size, 0.42 um (TV1.a)
+    "topvia1": {"size": 420, "space": 420},
     "enclosure": {
         "via1": (50, 50),
         "via2": (50, 50),
+        "via3": (50, 50),
+        "via4": (50, 50),
+        "topvia1": (100, 420),
     },
-    "width": {"met1": 160, "met2": 200, "met3": 200},
-    "space": {"met1": 180, "met2": 210, "met3": 210},
+    "width": {"met1": 160, "met2": 200, "met3": 200, "met4": 200, "met5": 200, "topmetal1": 1640},
+    "space": {"met1": 180, "met2": 210, "met3": 210, "met4": 210, "met5": 210, "topmetal1": 1640},
     "diff_tap_space": 210,
     "nwell_tap_enclosure": 240,
     "cont_diff_enclosure": 70,
@@ -136,3 +153,6 @@ GATE_HEAD = True
 
 # greatest distance from a diffusion of each kind to a tap of its well, where the kit has the rule
 LATCHUP = {}
+
+# a block's wiring: straps of the parts rise on "strap", channel tracks run on "track"
+BLOCK = {"strap": "met3", "track": "met4"}

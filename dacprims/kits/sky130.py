@@ -90,6 +90,8 @@ CUTS = {
 
 # all values in nm
 RULES = {
+    # least area of each metal in nm2, for the pads of a via stack
+    "min_area": {"met1": 83000, "met2": 67600, "met3": 240000, "met4": 240000},
     "licon": {"size": 170, "space": 170},
     "mcon": {"size": 170, "space": 190},
     "via1": {"size": 150, "space": 170},

@@ -128,11 +128,12 @@ def mim_pair(drawing, batch, sizes, units=2, series=False, nets=None):
     return units_box
 
 
-def mim_unit(drawing, batch, sizes, top_net="top", bottom_net="bottom"):
+def mim_unit(drawing, batch, sizes, top_net="top", bottom_net="bottom", strap_metal=None):
     """One MiM unit whose two plates leave upward on the bottom plate's metal, as two straps.
 
     The bottom plate's strap rises from its left half; the top plate's stub rises on its own
     metal past the bottom plate and drops by a cut to a strap of the bottom plate's metal.
+    Where strap_metal is another metal, both straps end in a stack down to it.
     """
     kit = drawing.kit
     layout = drawing.layout
@@ -148,7 +149,8 @@ def mim_unit(drawing, batch, sizes, top_net="top", bottom_net="bottom"):
     x_bottom = (bottom_plate.left + track // 2 + 100) // 10 * 10
     bottom = drawing.rect(bottom_metal, x_bottom - track // 2, bottom_plate.top - track,
                           x_bottom + track // 2, rise)
-    drawing.pin(bottom_metal, bottom_net, bottom)
+    if strap_metal is None or strap_metal == bottom_metal:
+        drawing.pin(bottom_metal, bottom_net, bottom)
     # top plate: its own metal up past the bottom plate, a cut, then the bottom plate's metal
     x_top = (top_plate.right - track // 2) // 10 * 10
     if x_top - track // 2 - (x_bottom + track // 2) < space:
@@ -157,5 +159,13 @@ def mim_unit(drawing, batch, sizes, top_net="top", bottom_net="bottom"):
     drawing.rect(top_metal, x_top - track // 2, top_plate.top - track, x_top + track // 2, y_cut + track // 2)
     drawing.via(bottom_metal, top_metal, x_top, y_cut)
     top = drawing.rect(bottom_metal, x_top - track // 2, y_cut - track // 2, x_top + track // 2, rise)
-    drawing.pin(bottom_metal, top_net, top)
+    if strap_metal is None or strap_metal == bottom_metal:
+        drawing.pin(bottom_metal, top_net, top)
+        return db.Box(box.left, box.bottom, box.right, rise)
+    # both straps end in a stack down to the block's strap metal, where the block takes them up
+    end = rise - track // 2
+    for net, x in ((bottom_net, x_bottom), (top_net, x_top)):
+        drawing.stack(strap_metal, bottom_metal, x, end)
+        width = kit.RULES["width"][strap_metal] * 2
+        drawing.pin(strap_metal, net, drawing.rect(strap_metal, x - width // 2, end - width, x + width // 2, end + width // 2))
     return db.Box(box.left, box.bottom, box.right, rise)
