@@ -360,7 +360,19 @@ over 2600 um2 and the channels hold up to 20 tracks.
 
 The netlist that signoff simulates is extracted with wiring capacitance only
 (parasitics "c"). A one-off ``signoff sim`` of the integrator, thd and gm benches
-with ``parasitics = "rc"`` on both blocks RC_NOTE
+with ``parasitics = "rc"`` on both blocks, on the final layout (2026-12-24, outside CI,
+``--samples 0``), took 18 minutes on eight cores and 80 minutes of processor time for
+those three benches at the five corners, where the whole signoff run with "c", its
+mismatch samples and its four faults took 4 minutes. Its netlist holds 33,000 lines
+against 660. It read thd_pct of 0.126 to 0.335 % with at least 19.2 dB of margin
+(20.94 dB with "c"), gm of 32.97 to 44.90 uA/V (33.33 to 45.66), and the 1 degree
+point at 11.3 MHz at fast_cold (17.9) and 22.6 to 41.8 MHz at the other corners but
+tt, whose integrator run stopped on an ngspice error (a value out of range for the
+power operator), so that figure is missing. Wire resistance thus lowers the fast_cold
+figure from 17.9 to 11.3 MHz and leaves 1.3 MHz of its margin; every row it reached is
+still met. "rc" does not
+fit the CI budget of 60 minutes on two cores once the samples and faults are counted,
+so CI signs off on "c".
 
 The res_xhigh_po generator draws a unit of l = 1.335 um as 1.34 um, and the extracted
 netlist carries 1.34. The own gm check on the extracted netlist (``make
@@ -384,7 +396,7 @@ The plot shows the integrator's excess phase on the extracted block at the five
 corners, dashed without C*c and solid with it (``studies/cstar_sweep/plot``). Without
 C*c the lead crosses 1 degree between 4.7 and 7.5 MHz. The sweep of
 ``studies/cstar_sweep`` gives the least 1 degree frequency over the corners of 4.7,
-7.6, 11.1, 17.5, 14.9, 9.7 and 6.6 MHz for sides of 0, 6, 8, 9, 10, 11 and 12 um:
+7.7, 11.2, 17.9, 15.0, 9.7 and 6.7 MHz for sides of 0, 6, 8, 9, 10, 11 and 12 um:
 below 9 um fast_cold keeps a lead, above it the slow corners turn to a lag.
 
 sg13g2
