@@ -189,7 +189,9 @@ class Batch:
             })
         (scratch / "jobs.json").write_text(json.dumps(jobs))
         (scratch / "generate.py").write_text(KLAYOUT_SCRIPT)
-        environment = dict(os.environ, KLAYOUT_PATH=str(kits.pdk_root() / kit.KLAYOUT_PATH))
+        # the kit's PCell library writes and deletes fixed-name files in the temporary folder
+        # while it loads, so two generators at once break each other's; each gets its own
+        environment = dict(os.environ, KLAYOUT_PATH=str(kits.pdk_root() / kit.KLAYOUT_PATH), TMPDIR=str(scratch))
         run = subprocess.run(
             ["klayout", "-zz", "-rd", f"jobs={scratch / 'jobs.json'}",
              "-rd", f"technology={kit.TECHNOLOGY}", "-rd", f"library={kit.PCELL_LIBRARY}",

@@ -342,7 +342,8 @@ channel with 2 um to each neighbour, a 1 um vss track lies above them, and the
 outputs and vdd take the highest tracks. No part lies under a channel, so no track
 passes over a resistor body. ``studies/coupling/run`` reads the extracted netlist;
 its run of 2026-12-24 finds no capacitor between an input or replica drain and an
-output or vdd, and 21 to 34 fF from each of them to vss.
+output, 21 to 34 fF from each of them to vss, and 3.0 fF from ra to vdd against
+0.24 fF from rb, an imbalance of the replica pair's wiring (``studies/coupling``).
 
 =================== ======= =======
 cell                width   height

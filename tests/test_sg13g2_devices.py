@@ -30,3 +30,22 @@ def test_pcell_refuses_unknown_parameter():
     batch.ask("nmos", w=2.0, l=1.0, bogus=1)
     with pytest.raises(DeviceError, match="refused .*bogus"):
         batch.generate()
+
+
+# the kit's PCell library writes fixed-name files to the temporary folder while it loads,
+# so concurrent generators (the fault builds of signoff) broke each other's libraries
+def test_each_generator_run_has_its_own_temporary_folder(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from dacprims import devices as module
+    seen = {}
+
+    def fake(command, **options):
+        seen.update(options)
+        return SimpleNamespace(stdout="", stderr="", returncode=0)
+
+    monkeypatch.setattr(module.subprocess, "run", fake)
+    batch = module.Batch("sg13g2")
+    request = batch.ask("nmos", w=1.0, l=1.0)
+    batch._run_klayout(kits.load("sg13g2"), [request], tmp_path)
+    assert seen["env"]["TMPDIR"] == str(tmp_path)
