@@ -12,9 +12,8 @@ error device, the output is f(v)(1 - g3 R) + g3 v, so the third-order term of th
 main pair cancels where g3 R = 1 and gm follows 1/(2R).
 
 The schematics exist on both kits (``xschem/KIT/feedforward_ota.sch``). They hold no
-ideal element and have no bias input. The sky130 block is laid out from the
-primitives and signed after extraction; the sg13g2 block has no layout yet. Each
-table names its run and says whether it is of the schematic or of the extracted
+ideal element and have no bias input. Both blocks are laid out from the primitives
+and signed after extraction. Each table names its run and says whether it is of the schematic or of the extracted
 netlist. The sky130 block is described first, and the sg13g2 block, which keeps the
 topology, follows in its own section.
 
@@ -229,12 +228,11 @@ simulate again against a second method at tt.
 Faults
 ------
 
-The four faults run in CI with ``signoff run signoff/KIT.toml``. On sky130 each patch
-is applied to a copy of the project, the layouts are built again from the patched
-source (``make layouts``), and the row that catches it runs on the extracted
-netlist. On sg13g2 R doubled and start-up removed run on the schematic, caught the
-same way (gm at -9.4 to -0.5 uA/V, bias_ratio at 4.2e-4 at most); the other two wait
-for its layout. The figures below are of the sky130 signoff run of 2026-12-24.
+The four faults run in CI with ``signoff run signoff/KIT.toml`` on each kit. Each
+patch is applied to a copy of the project, the layouts are built again from the
+patched source (``make layouts``), and the row that catches it runs on the extracted
+netlist. The figures below are of the sky130 signoff run of 2026-12-24; the sg13g2
+figures are in the section After extraction on sg13g2.
 
 ==================== ================================================ ======================== ======================================
 fault                patch                                            caught by                figure seen
@@ -421,7 +419,7 @@ pmos cascode bias              pmos diode 1/4 fed by one nmos bias unit
 replica cmfb sense, fold       nmos 4/1, and a fold diode and mirror of 1/8
 output cmfb sense              nmos 2/2, with 3 tail units a pair
 start-up                       pmos 0.5/20, nmos 4/1
-C*c                            cap_cmim 9.5/9.5 from da and from db to vss
+C*c                            cap_cmim 12/12 from da and from db to vss
 ============================== ========================================================
 
 The core's seven units against two give a K of 3.5, which puts g3 R near 1 on this
@@ -442,9 +440,12 @@ the sg13g2 crossings.
 
 The schematic shows a net lead in the integrator of about 0.2 degree at 1 MHz, so
 C*c is placed where it adds lag, as capacitors from the cascode sources da and db to
-vss. Its side was taken from integrator runs of the schematic at 6 to 12 um
-(2026-12-24), where 9.5 um kept the 1 degree point at 10 MHz or above at every
-corner, and it is to be chosen again from the extracted excess phase.
+vss. Its side was first taken from integrator runs of the schematic at 6 to 12 um,
+where 9.5 um kept the 1 degree point at 10 MHz or above at every corner. After
+extraction 9.5 um reads 7.2 MHz at fast_cold, and the sweep of
+``studies/cstar_sweep --kit sg13g2`` on the extracted netlist set it to 12 um (see
+After extraction on sg13g2). The schematic figures below are of the schematic with
+9.5 um.
 
 The figures are from ``signoff sim signoff/sg13g2.toml gm supply psrr integrator thd
 startup swing replica --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot
@@ -469,12 +470,66 @@ against 0.989 at tt, within -1.8 and +2.8 %, and g2 R (op) 1.008 to 1.082.
 -j 3 --out build/sim_sg_mm`` drew 20 samples: thd_pct 0.088 to 0.188 %, gm_uav
 38.80 to 39.53 uA/V and psrr_db 57.3 to 91.3 dB.
 
-Not measured yet
+Layout on sg13g2
 ----------------
 
-- Every figure after extraction, and the area row, since the cell has no layout.
-- C*c, which is chosen from the extracted excess phase.
-- The faults that need a layout (error pair mis-sized, guard ring deleted).
-- An own gm check on sg13g2. signoff simulates sg13g2 on the kit's own
-  libs.tech/ngspice corner libraries, the ones that ``studies/resistor_corners``
-  measured rppd's spread on, so none was written.
+The sg13g2 blocks are drawn by the same block function from the same part list,
+with the kit module supplying what differs: the SG13_dev PCells, written by KLayout,
+a poly head above each gate, nBuLay under the whole block with an n-well ring and an
+n-tap 1 um wide over its edge, and MiM straps on Metal5 that drop to the Metal3 of
+the wiring by a via stack. The PMOS cascodes of the outputs (MQ1A, MQ1B) and their
+diode (MQ2) are parts of their own in the PMOS tier. The kit's KLayout deck holds a latch-up
+rule for N+ diffusion only (LU.b), none like sky130's LU.3 for P+ diffusion in an
+n-well, so the tall PMOS rows get no tap columns on this kit. Every NMOS part keeps its own
+p-tap ring, so no N+ diffusion outside an n-well lies further than 20 um from a p-tap
+(LU.b) however wide the block. The project's own rule script
+(``python -m dacprims.checks.sg13g2_rules``, run by ``make rules`` and CI) measures
+LU.b and the wide-metal spacing rules on both blocks and reports both clean.
+
+=================== ======= =======
+cell                width   height
+                    (um)    (um)
+=================== ======= =======
+feedforward_ota     344.9   217.0
+plain_pair          243.6   191.4
+=================== ======= =======
+
+Both layouts pass the kit's KLayout deck, LVS with pins and sizes, and extraction in
+``signoff run signoff/sg13g2.toml``. The area row is printed and missed, 74850 um2
+against 10000. ``studies/coupling`` finds, as on sky130, no capacitor between an input
+or replica drain and an output, 20 to 54 fF from each of them to vss, and 4.1 fF from
+ra to vdd against 0.17 fF from rb.
+
+After extraction on sg13g2
+--------------------------
+
+The figures are from ``signoff run signoff/sg13g2.toml`` of 2026-12-24 on the
+extracted netlists, with parasitics "c" as on sky130. The table is written by ``make
+doc-tables`` from that run's ``spec/values.csv``.
+
+.. include:: tables/feedforward_ota_sg13g2_extracted.rst
+
+The sweep of ``studies/cstar_sweep --kit sg13g2`` on the extracted block gives the
+least 1 degree frequency over the corners of 3.7, 4.8, 5.8, 7.4, 10.0, 11.0, 11.1 and
+9.8 MHz for sides of 0, 6, 8, 9.5, 11, 11.5, 12 and 12.5 um, so C*c is 12 by 12 um.
+Above 11 um a narrow peak of lead at fast_cold near 12 MHz, which C*c barely moves,
+holds that corner near 11 MHz, and slow_hot, which turns to a lag, bounds C*c from
+above. The margin of the excess-phase row is therefore about 1 MHz on this kit.
+
+thd_margin_floor_db on sg13g2 is 21.713 dB, the clean extracted design's worst-corner
+margin (24.713 dB at slow_hot) less 3 dB. The four faults of signoff/sg13g2.toml run on
+the extracted netlist and are caught as on sky130; the table below gives the figures
+of the same run.
+
+==================== ================================================ ======================== ======================================
+fault                patch                                            caught by                figure seen
+==================== ================================================ ======================== ======================================
+error pair mis-sized tests/faults/sg13g2_error_pair_missized.patch    thd_margin_floor_db      5.6 to 10.2 dB at the corners
+R doubled            tests/faults/sg13g2_r_doubled.patch              spec:gm_uav              -4.5 to 1.5 uA/V at the corners
+guard ring deleted   tests/faults/sg13g2_guard_ring_deleted.patch     lvs                      the port vsub has no label
+start-up removed     tests/faults/sg13g2_startup_removed.patch        spec:startup_ratio       4.2e-4 at most
+==================== ================================================ ======================== ======================================
+
+No own gm check was written for sg13g2. signoff simulates sg13g2 on the kit's own
+libs.tech/ngspice corner libraries, the ones that ``studies/resistor_corners``
+measured rppd's spread on.

@@ -23,14 +23,13 @@ start-up devices, and no bias pin. The core is a beta multiplier of seven
 sg13_hv_nmos units against two, all at W = 5 um and L = 3.5 um, with five rppd units
 of W = 1 um and L = 16 um from rs to vss. The main pair is that of the OTA on
 sg13g2, four units a side of sg13_hv_nmos at W = 5 um and L = 3.5 um. Each PMOS
-output source (XMO1A1, XMO1B1, W = 72 um, L = 4 um) is cascoded by XMQ1A or XMQ1B,
+output source (XMO1A1, XMO1B1, W = 68 um, L = 4 um) is cascoded by XMQ1A or XMQ1B,
 whose gate is held by the diode XMQ2 on a current mirrored from the tail reference.
 
 The schematic (``xschem/KIT/plain_pair.sch``) is the only source of the device sizes.
-On sky130, ``make layouts`` draws the cell from the primitives into
-``build/gds/sky130/plain_pair.gds``, and its figures after extraction have a section of
-their own. On sg13g2 the cell has no layout yet. Every other figure below is of the
-schematic.
+On both kits, ``make layouts`` draws the cell from the primitives into
+``build/gds/KIT/plain_pair.gds``, and its figures after extraction have a section of
+their own for each kit. Every other figure below is of the schematic.
 
 Ports
 -----
@@ -378,11 +377,107 @@ corner     gm_uav         psrr_db
 tt         39.66 to 42.46 72.7 to 109.1
 ========== ============== ==============
 
+sg13g2 after extraction
+-----------------------
+
+The figures after extraction were made on 2026-12-24 by
+``studies/plain_pair/run sg13g2 --extracted`` on the
+``build/gds/sg13g2/plain_pair.gds`` that ``make layouts`` had written. The script made
+the two calls of the sg13g2 section without ``--schematic``, so signoff extracted
+plain_pair from the GDS with Magic and simulated that netlist with the kit's OSDI
+modules, with vcm at 1.5 V::
+
+    signoff sim build/studies/plain_pair/sg13g2-extracted/plain_pair_sg13g2.toml gm supply \
+        psrr integrator startup swing \
+        --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0 -j 2 \
+        --out build/studies/plain_pair/sg13g2-extracted/corners
+    signoff sim build/studies/plain_pair/sg13g2-extracted/plain_pair_sg13g2.toml gm psrr \
+        --corner tt --samples 20 -j 2 \
+        --out build/studies/plain_pair/sg13g2-extracted/samples
+
+The extracted netlist carries wiring capacitance only (246 capacitors, no wire
+resistance). signoff ties seven pieces of floating metal in it to ground through
+1e15 ohm each, so that ngspice has a DC path from them. netgen matched the extracted
+netlist to the schematic uniquely. Both plain_pair instances of the swing bench are
+extracted. As on sky130, the operating-point deck is not run and thd_plain_pct is not
+given.
+
+========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
+corner     gm_uav idd_ua psrr_db dc_gain_db f1deg_mhz bias_ratio vcm_error_mv swing_thd_pct swing_cm_mv
+========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
+tt         41.12  71.10  59.76   78.64      2.32      1.000      13.10        0.154         13.72
+slow_hot   35.92  69.69  58.42   78.85      2.14      1.000      11.11        0.122         11.71
+fast_cold  47.66  74.10  61.22   77.88      2.50      1.000      15.49        0.182         16.17
+slow_cold  37.32  54.28  58.89   77.91      2.14      1.000      8.48         0.234         9.22
+fast_hot   46.08  91.35  60.73   74.40      2.46      1.000      36.67        0.081         37.78
+========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
+
+bias_ratio lies within 1e-6 of 1 for both ramps at every corner, and vcm_error_mv is
+the same for both ramps to within 1.4 uV. The swing bench drove v_od to between
+0.4006 and 0.4020 Vpp over the measured periods at every corner.
+
+The second call drew 20 mismatch samples at tt with signoff's fixed seeds. The
+schematic's samples are given beside them.
+
+========== ============== ==============
+figure     extracted      schematic
+========== ============== ==============
+gm_uav     39.25 to 42.95 39.66 to 42.46
+psrr_db    57.6 to 60.8   72.7 to 109.1
+========== ============== ==============
+
+As on sky130, psrr_db and f1deg_mhz move the most after extraction. psrr_db falls from
+the deck's ceiling to between 58.4 and 61.2 dB, and its samples lie between 57.6 and
+60.8 dB, so the layout rather than mismatch sets it. The extracted netlist couples
+outn to vdd with 36.8 fF and outp with 11.6 fF, and it couples outp to pcasc, the gate
+of the PMOS output cascodes, with 13.8 fF where outn has 0.7 fF. A copy of the tt
+psrr deck that also prints the internal nodes shows pcasc moving 0.81 V for 1 V on vdd
+at 1 MHz, so the two differences partly cancel. Weighted by the node voltages of that
+run, the coupling capacitances that differ between the outputs carry about 49 nA/V
+from vdd to (i_outp - i_outn) / 2, which against a gm of 41.12 uA/V gives about
+58.4 dB at tt, near the 59.8 dB measured. f1deg_mhz is 8.9 to 10.3 % lower at every
+corner with the added wiring capacitance, about half the fall on sky130, and
+swing_thd_pct is 12 to 19 % lower.
+
+The extracted transistors and rppd units have the sizes of the schematic, so gm_uav
+and idd_ua agree with the schematic to within one part in a million at every corner,
+and dc_gain_db agrees in every printed digit. vcm_error_mv moves by less than 2 uV and
+swing_cm_mv by less than 0.02 mV. The gm_uav samples spread wider than the
+schematic's although the nominal gm_uav is unchanged. The kit's mismatch models draw
+each device's deviations with agauss from the sample's seed, and the extracted netlist
+lists the devices in another order and adds 44 dummy devices, so sample N of the two
+runs need not give a device the same deviations. The two ranges are therefore best
+read as two sets of 20 draws, not as the same draws with and without the wiring.
+
+As on sky130, plain_pair has no rows of its own. Every row of
+``signoff/sg13g2.limits.toml`` and ``signoff/sg13g2.toml`` that reads these figures
+names feedforward_ota, so plain_pair is held to none of the limits below, which are
+given for comparison with the OTA. The margins are taken as in the sky130 table, and
+the schematic's psrr_db again gives none.
+
+================ ==================== =============== ====================== ====== ================
+figure           OTA row              limit           worst after extraction margin schematic margin
+================ ==================== =============== ====================== ====== ================
+gm_uav           gm_uav               30 to 50 uA/V   47.66 (fast_cold)      2.34   2.34
+idd_ua           supply_ua            at most 250 uA  91.35 (fast_hot)       158.7  158.7
+psrr_db          psrr_db              at least 40 dB  58.42 (slow_hot)       18.42  none
+dc_gain_db       dc_gain_db           at least 40 dB  74.40 (fast_hot)       34.40  34.40
+f1deg_mhz        excess_phase_mhz     at least 10 MHz 2.137 (slow_cold)      -7.86  -7.64
+bias_ratio       startup_ratio        0.9 to 1.1      0.999999 (slow_cold)   0.100  0.100
+vcm_error_mv     startup_vcm_error_mv at most 20 mV   36.67 (fast_hot)       -16.67 -16.67
+swing_thd_pct    swing_thd_pct        at most 1 %     0.234 (slow_cold)      0.766  0.734
+swing_cm_mv      swing_cm_mv          at most 20 mV   37.78 (fast_hot)       -17.78 -17.76
+gm_uav, samples  gm_mismatch_uav      30 to 50 uA/V   42.95 (tt)             7.05   7.54
+psrr_db, samples psrr_mismatch_db     at least 40 dB  57.57 (tt)             17.57  32.73
+================ ==================== =============== ====================== ====== ================
+
+f1deg_mhz at every corner and vcm_error_mv and swing_cm_mv at fast_hot lie outside the
+OTA's limits after extraction, as they do on the schematic.
+
 Not measured yet
 ----------------
 
 - On both kits, thd_plain_pct under mismatch, and the mismatch samples of gm_uav and
   psrr_db at corners other than tt.
-- On sky130, the operating point after extraction, since extraction renumbers the
+- On both kits, the operating point after extraction, since extraction renumbers the
   devices that its deck reads, and thd_plain_pct after extraction.
-- On sg13g2, every figure after extraction, since plain_pair has no layout there.

@@ -19,13 +19,17 @@ All five primitives are built on both kits, each with test cells that signoff ju
 
 The devices come from Magic's generators on sky130 (nfet_01v8, pfet_01v8, res_xhigh_po_0p69, cap_mim_m3_1) and from the SG13_dev PCells on sg13g2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The isolation is deep n-well on sky130 and nBuLay on sg13g2. On sg13g2 the array draws a poly contact above each gate, because the PCells bring none.
 
-The OTA, feedforward_ota, exists as a schematic on both kits with its own constant-gm bias, start-up and both common-mode loops (`doc/feedforward_ota.rst`). On sky130 it is laid out from the primitives by `dacprims.blocks`, in one guard ring with deep n-well, clean in DRC and LVS, and meets every row of the specification and the project's swing rows on the extracted netlist at the five corners and under 20 mismatch samples. The stretch area row is printed and missed. The sg13g2 block meets every row on the schematic and has no layout yet, so signoff holds its rows open.
+The OTA, feedforward_ota, exists as a schematic on both kits with its own constant-gm bias, start-up and both common-mode loops (`doc/feedforward_ota.rst`). On both kits it is laid out from the primitives by `dacprims.blocks`, in one guard ring over deep n-well (sky130) or nBuLay (sg13g2), clean in DRC and LVS, and meets every row of the specification and the project's swing rows on the extracted netlist at the five corners and under 20 mismatch samples. The four faults of the specification are caught on both kits. The stretch area row is printed and missed.
 
-On sg13g2, R and the bias resistor are rppd units, not the rhigh that the requirements name, because rhigh spreads 2.205 over the corners against the 1.67 that the gm band of 30 to 50 uA/V allows, while rppd spreads 1.246 (`studies/resistor_corners`). rhigh stays a primitive with its own test cells. The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes, sources, common-mode loop and bias, is drawn in xschem for both kits (`doc/plain_pair.rst`). It was resized with the OTA on each kit and takes its bias from a copy of the same core. It is laid out on sky130 from the same primitives. `dacprims.analysis` recomputes the reference paper's theory (`doc/theory.rst`) and measures THD and excess phase for the benches.
+On sg13g2, R and the bias resistor are rppd units, not the rhigh that the requirements name, because rhigh spreads 2.205 over the corners against the 1.67 that the gm band of 30 to 50 uA/V allows, while rppd spreads 1.246 (`studies/resistor_corners`). rhigh stays a primitive with its own test cells. The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes, sources, common-mode loop and bias, is drawn in xschem for both kits (`doc/plain_pair.rst`). It was resized with the OTA on each kit and takes its bias from a copy of the same core. It is laid out on both kits from the same primitives. `dacprims.analysis` recomputes the reference paper's theory (`doc/theory.rst`) and measures THD and excess phase for the benches.
 
 On sky130 the library that signoff loads gives res_xhigh_po no temperature coefficient, so the project's own check `make gm-generic` runs the gm bench on the kit's libs.tech/ngspice models beside signoff's gm rows, and `make gm-generic-extracted` runs it on the extracted netlist. CI runs both.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## CI
+
+`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. CI_TIME
 
 ## Requirements
 
@@ -55,7 +59,7 @@ On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do 
 
 The benches of `doc/feedforward_ota.rst` and `doc/plain_pair.rst` run with `signoff sim`, and the studies with `studies/NAME/run`, each on the netlists that `make netlists` writes.
 
-`make doc-tables` writes the datasheet table of `doc/feedforward_ota.rst` from the last `signoff run signoff/sky130.toml`. `make doc` installs the `doc` extra of `pyproject.toml` (matplotlib) into `.venv` and draws the plots of `doc/theory.rst` again with `doc/theory_plots.py`.
+`make doc-tables` writes the datasheet tables of `doc/feedforward_ota.rst` from the last `signoff run signoff/KIT.toml` of each kit. `make doc` installs the `doc` extra of `pyproject.toml` (matplotlib) into `.venv` and draws the plots of `doc/theory.rst` again with `doc/theory_plots.py`.
 
 ### One kit
 
