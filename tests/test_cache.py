@@ -6,9 +6,9 @@ from dacprims.devices import Batch
 
 
 # the test cells use three MOS sizes and one resistor and one capacitor unit a kit,
-# with one more resistor unit (rhigh beside rppd) on sg13g2; the two sky130 blocks
-# add 13 sizes of their own
-DEVICES = {"sky130": 18, "sg13g2": 6}
+# with one more resistor unit (rhigh beside rppd) on sg13g2; the two blocks add 13 sizes
+# of their own on sky130 and 16 on sg13g2
+DEVICES = {"sky130": 18, "sg13g2": 22}
 
 
 def test_first_build_runs_one_generator(kit, built):
