@@ -201,50 +201,54 @@ def test_matched_pair_with_one_net_unwired_refused():
         _equalise(Recorder(), SKY130, found, [("outp", "outn")], "met4")
 
 
-# --- the blocks as built in the session
+# --- the blocks as built in the session, on both kits
 
 @pytest.fixture(scope="module")
-def sky130_blocks(all_built):
-    built = all_built["sky130"]
+def blocks(all_built):
     result = {}
-    for cell in BLOCKS:
-        layout = db.Layout()
-        layout.read(str(built.gds / f"{cell}.gds"))
-        result[cell] = (layout, built)
+    for kit_name, built in all_built.items():
+        for cell in BLOCKS:
+            layout = db.Layout()
+            layout.read(str(built.gds / f"{cell}.gds"))
+            result[(kit_name, cell)] = (layout, built)
     return result
 
 
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("cell", list(BLOCKS))
-def test_every_port_labelled_on_metal_in_the_top_cell(cell, sky130_blocks):
-    layout, built = sky130_blocks[cell]
+def test_every_port_labelled_on_metal_in_the_top_cell(kit_name, cell, blocks):
+    layout, _ = blocks[(kit_name, cell)]
+    module = kits.load(kit_name)
     top = layout.top_cell()
     labels = set()
-    for metal in ("met1", "met2", "met3", "met4"):
-        _, text = SKY130.PIN_LAYERS[metal]
+    for _, text in module.PIN_LAYERS.values():
         for shape in top.shapes(layout.layer(*text)).each():
             labels.add(shape.text_string)
     assert set(block.PORTS) <= labels
     # no label below the top cell, so no net of a part is named apart from the block's
     for cell_index in top.each_child_cell():
         child = layout.cell(cell_index)
-        for metal in ("met1", "met2", "met3", "met4"):
-            _, text = SKY130.PIN_LAYERS[metal]
+        for _, text in module.PIN_LAYERS.values():
             assert child.shapes(layout.layer(*text)).is_empty()
 
 
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("cell", list(BLOCKS))
-def test_every_schematic_instance_drawn_once(cell, sky130_blocks):
-    _, built = sky130_blocks[cell]
-    instances = sizes_of(SKY130, cell, built.netlists)
-    chosen = block.plan(SKY130, cell, instances)
+def test_every_schematic_instance_drawn_once(kit_name, cell, blocks):
+    _, built = blocks[(kit_name, cell)]
+    module = kits.load(kit_name)
+    instances = sizes_of(module, cell, built.netlists)
+    chosen = block.plan(module, cell, instances)
     claimed = [name for part in chosen for name in part.claimed]
     assert sorted(claimed) == sorted(instances)
 
 
-def test_one_deep_nwell_round_the_block(sky130_blocks):
-    layout, _ = sky130_blocks["feedforward_ota"]
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_one_isolation_round_the_block(kit_name, blocks):
+    layout, _ = blocks[(kit_name, "feedforward_ota")]
+    module = kits.load(kit_name)
     top = layout.top_cell()
-    well = db.Region(top.begin_shapes_rec(layout.layer(*SKY130.LAYERS["dnwell"]))).merged()
+    well = db.Region(top.begin_shapes_rec(layout.layer(*module.LAYERS[module.ISOLATION]))).merged()
     assert well.count() == 1
     # every part lies inside it
     assert all(inst.bbox().inside(well.bbox()) for inst in top.each_inst())
