@@ -104,8 +104,14 @@ def mirror_bank(drawing, batch, w, l, gate, outputs, kind="nmos", body="b", ring
         meaning[letter] = Unit(gate=gate, left=source, right=drain)
         counts[letter] = count
     row = "D" + bank_row(counts) + "D"
+    units = [(gate, source, drain) for drain, source, _ in outputs]
+    return _one_row(drawing, batch, kind, w, l, row, meaning, units, body, ring, pairs)
+
+
+def _one_row(drawing, batch, kind, w, l, row, meaning, units, body, ring, pairs):
+    """The row drawn by mos_array, each net strapped on the side that strap_sides gives it."""
     nets = []
-    for drain, source, _ in outputs:
+    for gate, source, drain in units:
         for net in (gate, source, drain):
             if net not in nets and net != body:
                 nets.append(net)
@@ -135,12 +141,4 @@ def device_row(drawing, batch, w, l, units, kind="nmos", body="b", ring=True, pa
             meaning[letter] = Unit(gate=gate, left=source, right=drain)
         row += kinds[key]
     row += "D"
-    nets = []
-    for gate, source, drain in units:
-        for net in (gate, source, drain):
-            if net not in nets and net != body:
-                nets.append(net)
-    _, sides = strap_sides(nets, pairs)
-    sides[body] = "ring"
-    well = "nwell" if kind == "pmos" else None
-    return mos_array(drawing, batch, kind, w, l, [row], meaning, sides, body, well=well, ring=ring)
+    return _one_row(drawing, batch, kind, w, l, row, meaning, units, body, ring, pairs)
