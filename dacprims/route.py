@@ -87,6 +87,13 @@ class Drawing:
         label = db.Text(net, db.Trans(centre.x // grid * grid, centre.y // grid * grid))
         self.cell.shapes(self._index(text)).insert(label)
 
+    def label(self, metal, net, box):
+        """A net name on a drawn shape, with no pin shape, for a net that is no port."""
+        _, text = self.kit.PIN_LAYERS[metal]
+        grid = self.kit.GRID
+        centre = box.center()
+        self.cell.shapes(self._index(text)).insert(db.Text(net, db.Trans(centre.x // grid * grid, centre.y // grid * grid)))
+
     def place(self, child, x, y, mirror_x=False):
         self.on_grid(x, y)
         trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, x, y)

@@ -225,6 +225,9 @@ def test_every_port_labelled_on_metal_in_the_top_cell(kit_name, cell, blocks):
         for shape in top.shapes(layout.layer(*text)).each():
             labels.add(shape.text_string)
     assert set(block.PORTS) <= labels
+    # the inner nets that the benches probe, where the cell has them
+    if cell == "feedforward_ota":
+        assert set(block.PROBED) <= labels
     # no label below the top cell, so no net of a part is named apart from the block's
     for cell_index in top.each_child_cell():
         child = layout.cell(cell_index)

@@ -9,6 +9,9 @@ from dacprims.blocks.parts import Part, prepare
 from dacprims.errors import DacprimsError
 
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "vdd", "vss", "vsub")
+# inner nets that the benches probe, labelled in the top cell too so that a bench still
+# finds them by name when a layout fault breaks the match that names the others
+PROBED = ("ra", "rb", "rc", "rs")
 
 
 def parts():
@@ -77,5 +80,5 @@ def plan(kit, cell, instances):
 def draw(drawing, batch, chosen):
     names = {part.name for part in chosen}
     tiers = [[name for name in tier if name in names] for tier in TIERS]
-    return assemble(drawing, batch, chosen, [t for t in tiers if t], PORTS, matched=MATCHED,
+    return assemble(drawing, batch, chosen, [t for t in tiers if t], PORTS, matched=MATCHED, labelled=PROBED,
                     quiet=QUIET, loud=LOUD)

@@ -82,7 +82,7 @@ def _strap_pins(kit, placed):
     return straps
 
 
-def assemble(drawing, batch, parts, tiers, ports, matched=(), quiet=(), shield="vss", loud=(),
+def assemble(drawing, batch, parts, tiers, ports, matched=(), labelled=(), quiet=(), shield="vss", loud=(),
              supplies=("vdd", "vss"), guard_nets=("vss", "vdd", "vsub")):
     """Place the parts in tiers (bottom tier first), wire them and ring the block.
 
@@ -246,6 +246,10 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), quiet=(), shield="
     for net in ports:
         if net in wiring.tracks:
             drawing.pin(track_metal, net, wiring.tracks[net][-1])
+    # inner nets named on their tracks; a plain_pair has no replica, so a missing one is left out
+    for net in labelled:
+        if net in wiring.tracks:
+            drawing.label(track_metal, net, wiring.tracks[net][-1])
     return placed, wiring, contents
 
 
