@@ -10,18 +10,22 @@ kit's KLayout deck, and Magic's full rules on sky130) and LVS in
 ``signoff run signoff/KIT.toml``, which CI runs. feedforward_ota, with its
 constant-gm bias and start-up, and plain_pair have schematics on both kits, and
 eight benches shared by both kits measure them (gm, supply, psrr, integrator,
-thd, startup, swing and replica). On sky130 both blocks are laid out from the
-primitives by ``dacprims.blocks``. The ``signoff run signoff/sky130.toml`` of
-2026-12-24 ended in SIGNOFF PASS. DRC, LVS and extraction pass for both blocks
-and the eight test cells, every row other than the stretch rows is met on the
-extracted netlist at the five corners and under 20 mismatch samples, and the
-four faults are caught after extraction (``doc/feedforward_ota.rst``). The
-stretch area row is missed, at 60671 um2 against 10000 um2. On sg13g2 every row
-is met on the schematics, and neither block has a layout yet. The studies of the
-vcm window, the crossing corners, the resistor corners and C*c are run
-(``studies/``), and on sky130 the crossings are also run after extraction. Every
-part not built and every row not met is a row in ``signoff/pending``, which CI
-prints.
+thd, startup, swing and replica). On both kits both blocks are laid out from the
+primitives by ``dacprims.blocks``, and on sg13g2 the project's own rule script
+finds both clean of LU.b and the wide-metal spacing rules. The
+``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` of
+2026-12-24 each ended in SIGNOFF PASS. On each kit DRC, LVS and extraction pass
+for both blocks and the eight test cells, every row other than the stretch rows
+is met on the extracted netlist at the five corners and under 20 mismatch
+samples, and the four faults are caught after extraction
+(``doc/feedforward_ota.rst``). The stretch area row is missed on both kits, at
+60671 um2 on sky130 and 74850 um2 on sg13g2 against 10000 um2. The studies of
+the vcm window, the crossing corners, the resistor corners and C*c are run
+(``studies/``). C*c is chosen on the extracted netlist of each kit, and the
+crossings are run on the schematics and the extracted netlists of both kits.
+Every part not built, every row not met and every open finding is a row in
+``signoff/pending``, which CI prints, and so is the sg13g2 departure from the
+rhigh that the requirements name.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -50,9 +54,9 @@ prints.
        feedforward_ota at every corner. After extraction on sky130 the DC gain
        reads 44.54 to 54.09 dB, and with C*c in place (R7) the excess phase
        reaches 1 degree at 17.9 MHz at worst (fast_cold,
-       ``doc/feedforward_ota.rst``). The sg13g2 schematic reads 61.3 to
-       64.7 dB, and its run after extraction waits for the layout, listed in
-       ``signoff/pending``.
+       ``doc/feedforward_ota.rst``). After extraction on sg13g2 the DC gain
+       reads 61.30 to 64.67 dB, and with its C*c of 12 by 12 um (R7) the
+       excess phase reaches 1 degree at 11.06 MHz at worst (slow_hot).
    * - R2
      - Nothing set the DC level of the replica drains, so the error pairs
        could sit far from balance.
@@ -67,9 +71,10 @@ prints.
        against vcm, and every bench prints the replica drains' distance from
        vcm as replica_cm_mv. In the benches of the sky130 signoff run after
        extraction it lies between -3.4 and +6.9 mV at the five corners, and
-       ``thd_margin_db`` is 20.94 dB or more (fast_hot). The sg13g2 schematic
-       keeps ``thd_margin_db`` at 27.7 dB or more, and its run after extraction
-       waits for the layout, listed in ``signoff/pending``.
+       ``thd_margin_db`` is 20.94 dB or more (fast_hot). In the benches of the
+       sg13g2 signoff run after extraction the replica drains lie between
+       -12.9 and +6.7 mV from vcm, and ``thd_margin_db`` is 24.71 dB or more
+       (slow_hot).
    * - R3
      - The constant-gm bias draws its highest current at fast_hot, which the
        budget did not allow for.
@@ -83,15 +88,16 @@ prints.
        85 degC.
      - The constant-gm bias is built into both blocks on both kits. After
        extraction on sky130 the supply bench reads 90.58 to 221.9 uA over the
-       five corners, the highest at fast_hot, within the 230 uA budget. The
-       sg13g2 schematic reads 179.6 uA at most (fast_hot).
+       five corners, the highest at fast_hot, within the 230 uA budget. After
+       extraction on sg13g2 it reads 105.2 to 179.6 uA, the highest at
+       fast_hot.
        ``studies/crossings`` runs the supply bench at sf and fs at both
        temperatures and both supply ends, and at ss with low R at 85 degC and
        ff with high R at -40 degC. On sky130 ss with low R reaches 244.9 uA on
        the schematic and 242.6 uA after extraction, at 1.98 V, under the 250 uA
        limit but over the budget (``dacprims:study:crossings`` in
-       ``signoff/pending``). On sg13g2, run on the schematic only, it reaches
-       187.3 uA.
+       ``signoff/pending``). On sg13g2 ss with low R reaches 187.3 uA on the
+       schematic and after extraction, at 3.6 V, under the 230 uA budget.
    * - R4
      - On sky130 the input common-mode window closes at slow_hot and
        fast_hot.
@@ -113,10 +119,10 @@ prints.
        sg13g2 vcm is 1.5 V, where the output common-mode sense devices on vcm
        (MS1B, MS2B) lack 6.3 and 120.3 mV at fast_cold and fast_hot. Both
        findings are listed in ``signoff/pending``
-       (``dacprims:study:vcm_window``). On sky130 each block lies in one guard
-       ring over one deep n-well, which isolates its p-well and takes the place
-       of the dropped fallback. The guard_ring test cells pass DRC and LVS on
-       both kits.
+       (``dacprims:study:vcm_window``). On both kits each block lies in one
+       guard ring, over one deep n-well on sky130 and over nBuLay on sg13g2,
+       which isolates its p-well and takes the place of the dropped fallback.
+       The guard_ring test cells pass DRC and LVS on both kits.
    * - R5
      - With R set for 40 uA/V, sky130 gm leaves the band at fast_hot.
      - fast_hot, R at 0.785 of its tt value, gm 50.9 uA/V against the upper
@@ -150,11 +156,11 @@ prints.
      - The constant-gm bias of both blocks has its start-up (MU1 to MU3) on
        both kits, and the bench runs at every corner with both ramps. After
        extraction on sky130 startup_ratio is 1.000 at every corner and ramp,
-       and startup_vcm_error_mv is 5.63 mV at most (fast_hot). The sg13g2
-       schematic reads 1.000 and 15.4 mV at most. The fault start-up removed is
-       caught by startup_ratio, at 3.5e-4 at most after extraction on sky130
-       and 4.2e-4 at most on the sg13g2 schematic. The sg13g2 run after
-       extraction waits for the layout, listed in ``signoff/pending``.
+       and startup_vcm_error_mv is 5.63 mV at most (fast_hot). After
+       extraction on sg13g2 they read 1.000 and 15.47 mV at most (slow_cold).
+       The fault start-up removed is caught by startup_ratio, at 3.5e-4 at most
+       after extraction on sky130 and at 4.2e-4 to 1.0e-3 after extraction on
+       sg13g2.
    * - R7
      - C*c only adds lead in this topology, and a single sky130 MiM unit
        already fails the 10 MHz row.
@@ -173,9 +179,15 @@ prints.
        9 um. C*c is therefore a 9 by 9 um MiM unit from each of da and db to
        vss, which adds lag, and after extraction the excess phase reaches 1
        degree at 17.9 MHz at worst (fast_cold). It is far above one unit and
-       needs no series units (D3). The sg13g2 schematic carries 9.5 by 9.5 um
-       cap_cmim units from da and db to vss, to be chosen again after
-       extraction, listed in ``signoff/pending``.
+       needs no series units (D3). On sg13g2 the extracted block without C*c
+       also shows a net lead and reaches 1 degree at 3.7 MHz. The sweep of its
+       extracted netlist with C*c units of 0 to 16 um a side finds the least
+       1 degree frequency highest at 12 um, so C*c is a 12 by 12 um cap_cmim
+       unit from each of da and db to vss, which needs no series units either.
+       After extraction the excess phase reaches 1 degree at 11.06 MHz at worst
+       (slow_hot), about 1 MHz above the row's 10 MHz. A narrow peak of lead at
+       fast_cold near 12 MHz, which C*c barely moves, holds that corner near
+       11 MHz, and the lag of slow_hot bounds C*c from above.
    * - R8
      - The locked margin row barely reacts to a mis-sized error pair, and in
        moderate inversion it does not react at all.
@@ -193,9 +205,11 @@ prints.
        row of ``signoff/sky130.toml`` with a bound of 17.926 dB, the clean
        extracted design's worst-corner margin less 3 dB, and the final layout
        reads 20.94 dB at fast_hot. With one error pair mis-sized the extracted
-       block reads 3.4 to 8.3 dB at the corners, and the fault is caught. On
-       sg13g2 neither the row nor the fault exists yet, because the block has
-       no layout (``signoff/pending``).
+       block reads 3.4 to 8.3 dB at the corners, and the fault is caught. In
+       ``signoff/sg13g2.toml`` the row's bound is 21.713 dB, the clean extracted
+       design's worst-corner margin (24.713 dB at slow_hot) less 3 dB. With one
+       error pair mis-sized the extracted sg13g2 block reads 5.6 to 10.2 dB at
+       the corners, and the fault is caught.
    * - R9
      - At the planned pair area, THD under mismatch sits close to its
        limit.
@@ -208,9 +222,8 @@ prints.
      - ``thd_mismatch_pct`` with 20 fixed seeds.
      - The thd bench draws 20 mismatch samples at tt with signoff's fixed
        seeds. After extraction on sky130 ``thd_mismatch_pct`` reads 0.123 to
-       0.213 % on feedforward_ota. The sg13g2 schematic reads 0.088 to 0.188 %,
-       and its run after extraction waits for the layout, listed in
-       ``signoff/pending``. The diff_pair test cell is drawn at 2.6/2 um with 4
+       0.213 % on feedforward_ota, and after extraction on sg13g2 it reads
+       0.171 to 0.218 %. The diff_pair test cell is drawn at 2.6/2 um with 4
        units a side and passes DRC and LVS on both kits.
    * - R10
      - A single series resistor string cannot hold both the replica R and
@@ -225,8 +238,9 @@ prints.
        each end, every terminal brought out) passes DRC and LVS on both
        kits. In the sky130 layout of feedforward_ota the replica R is one
        string of six interleaved units (ABBAAB) and the bias resistor another
-       string of five, and block LVS passes with 122 devices and 8 ports. Block
-       LVS on sg13g2 waits for the layout, listed in ``signoff/pending``.
+       string of five, and block LVS passes with 122 devices and 8 ports. The
+       sg13g2 layout draws the same two strings of rppd units, and block LVS
+       passes there with 127 devices and 8 ports.
    * - R11
      - sg13g2 gm cannot stay in the band over corners.
      - fast_hot and slow_cold, R from 0.658 to 1.451 of its tt value, gm
@@ -239,9 +253,11 @@ prints.
      - R and the bias resistor of feedforward_ota on sg13g2 are rppd units
        (w = 1 um, l = 16 um). On the schematic the gm bench reads 35.46 to
        43.53 uA/V at the five corners and 38.80 to 39.53 uA/V over 20 samples.
-       The run after extraction waits for the layout, listed in
-       ``signoff/pending``. The resistor corner study finds rppd within the
-       band's 1.67 (second review, case 3).
+       After extraction it reads the same 35.46 to 43.53 uA/V at the five
+       corners and 38.78 to 39.51 uA/V over 20 samples. The resistor corner
+       study finds rppd within the band's 1.67 (second review, case 3). The
+       departure from the rhigh that the requirements name is listed in
+       ``signoff/pending``.
 
 Second review of the plan
 -------------------------
@@ -275,10 +291,8 @@ A second review of the plan raised the cases below.
        ``dacprims:row:output_swing``.
      - The swing bench is built, and the project rows ``swing_thd_pct`` and
        ``swing_cm_mv`` bind feedforward_ota at every corner. After extraction
-       on sky130 they read 0.0665 % and 6.2 mV at most. The sg13g2 schematic
-       reads 0.372 % and 17.9 mV at most (slow_cold), and its run after
-       extraction waits for the layout. Listed in ``signoff/pending`` as the
-       project row ``dacprims:row:output_swing``.
+       on sky130 they read 0.0665 % and 6.2 mV at most, and after extraction
+       on sg13g2 0.303 % and 17.95 mV at most (slow_cold).
    * - 2
      - The sky130 gm row could pass on a resistor model that has no sheet
        corner, because the plan does not say which res_xhigh_po model the
@@ -327,9 +341,10 @@ A second review of the plan raised the cases below.
        every other gm error, while rhigh spreads 2.205. A 12.9 kOhm rppd
        unit at 1 um takes 50 squares and a 1.40 x 51.12 um cell. R and the
        bias resistor of feedforward_ota on sg13g2 are rppd, and its schematic
-       reads 35.46 to 43.53 uA/V. resistor_string draws rppd, and its sg13g2
-       test cell passes DRC and LVS. The block has no layout on sg13g2 yet,
-       listed in ``signoff/pending``.
+       and its extracted netlist read 35.46 to 43.53 uA/V. resistor_string
+       draws rppd, and its sg13g2 test cell passes DRC and LVS. The departure
+       from the rhigh that the requirements name is listed in
+       ``signoff/pending``.
 
 Review before the core block
 ----------------------------
@@ -463,13 +478,13 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        current density and its resistor is five units of R's unit, so g3 R
        stays within -2.1 and +2.4 % of tt. ``studies/thd_null`` finds the
        null near g3 R of 1.009, and the schematic sits at 0.999.
-       ``studies/crossings`` runs the crossings on the schematics of both kits
-       and after extraction on sky130. At the two crossings of passives against
-       transistors g3 R moves by up to -7.6 and +6.1 % after extraction on
-       sky130, and by up to +9.5 % on the sg13g2 schematic, beyond the 5 %
-       target, listed in ``signoff/pending``. THD stays at or below 0.508 %
-       after extraction on sky130 and 0.718 % on the sg13g2 schematic at every
-       crossing.
+       ``studies/crossings`` runs the crossings on the schematics and the
+       extracted netlists of both kits. At the two crossings of passives
+       against transistors g3 R moves by up to -7.6 and +6.1 % after extraction
+       on sky130, and by up to +9.5 % after extraction on sg13g2, as on its
+       schematic, beyond the 5 % target, listed in ``signoff/pending``. THD
+       stays at or below 0.508 % after extraction on sky130 and 0.750 % after
+       extraction on sg13g2 at every crossing.
    * - P2
      - The tail nodes sit at 0.2 to 0.27 V at 1.1 V of input common mode.
      - A probe at 0.2 V of overdrive, with nfet_01v8 thresholds of 0.65 to
@@ -529,4 +544,7 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        20.94 dB or more of margin, and ``thd_mismatch_pct`` 0.213 % at most.
        The replica loop was not needed. sg13g2 uses a beta multiplier with K of
        3.5, uncascoded, where g3 R reads 0.971 to 1.017 against 0.989 at tt and
-       THD stays at 0.21 % or less (``doc/feedforward_ota.rst``).
+       THD stays at 0.21 % or less on the schematic
+       (``doc/feedforward_ota.rst``). After extraction on sg13g2 ``thd_pct`` is
+       0.269 % at most, with 24.71 dB or more of margin, and
+       ``thd_mismatch_pct`` 0.218 % at most.

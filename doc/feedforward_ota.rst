@@ -240,7 +240,7 @@ fault                patch                                            caught by 
 error pair mis-sized tests/faults/sky130_error_pair_missized.patch    thd_margin_floor_db      3.4 to 8.3 dB at the corners
 R doubled            tests/faults/sky130_r_doubled.patch              spec:gm_uav              -7.0 to 0.7 uA/V at the corners
 guard ring deleted   tests/faults/sky130_guard_ring_deleted.patch     lvs                      the port vsub has no label
-start-up removed     tests/faults/sky130_startup_removed.patch        spec:startup_ratio       3.5e-4 at most
+start-up removed     tests/faults/sky130_startup_removed.patch        spec:startup_ratio       3.5e-4 to 8.8e-4
 ==================== ================================================ ======================== ======================================
 
 thd_margin_floor_db is a project row of signoff/sky130.toml. Its bound, 17.926 dB, is
@@ -527,7 +527,7 @@ fault                patch                                            caught by 
 error pair mis-sized tests/faults/sg13g2_error_pair_missized.patch    thd_margin_floor_db      5.6 to 10.2 dB at the corners
 R doubled            tests/faults/sg13g2_r_doubled.patch              spec:gm_uav              -4.5 to 1.5 uA/V at the corners
 guard ring deleted   tests/faults/sg13g2_guard_ring_deleted.patch     lvs                      the port vsub has no label
-start-up removed     tests/faults/sg13g2_startup_removed.patch        spec:startup_ratio       4.2e-4 at most
+start-up removed     tests/faults/sg13g2_startup_removed.patch        spec:startup_ratio       4.2e-4 to 1.0e-3
 ==================== ================================================ ======================== ======================================
 
 No own gm check was written for sg13g2. signoff simulates sg13g2 on the kit's own
