@@ -29,7 +29,18 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. CI_TIME
+`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. A run of 2026-12-24 on a fresh clone with an empty HOME, under `taskset -c 0,1`, took 32 min 36 s on two cores.
+
+| stage | time (s) |
+|---|---|
+| install | 20 |
+| test | 126 |
+| build | 10 |
+| own rules | 2 |
+| own gm (schematic and extracted) | 41 |
+| signoff, both kits side by side | 1757 |
+
+Each kit's signoff run extracts both blocks, runs every bench at the five corners and the mismatch rows with 20 samples on the extracted netlists, and builds and runs its four faults.
 
 ## Requirements
 
