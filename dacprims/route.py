@@ -72,23 +72,21 @@ class Drawing:
         for metal in metals[bottom + 1:top]:
             area = self.kit.RULES.get("min_area", {}).get(metal)
             if area:
-                side = math.isqrt(area - 1) + 1
-                side += side % (2 * self.kit.GRID) and 2 * self.kit.GRID - side % (2 * self.kit.GRID)
+                # the least square side, rounded up to twice the grid so that it centres on it
+                step = 2 * self.kit.GRID
+                side = -(-(math.isqrt(area - 1) + 1) // step) * step
                 self.centred(metal, x, y, side, side)
 
     def pin(self, metal, net, box):
         self.pins.setdefault(net, []).append((metal, box))
         if not self.labels:
             return
-        drawn, text = self.kit.PIN_LAYERS[metal]
+        drawn, _ = self.kit.PIN_LAYERS[metal]
         self.cell.shapes(self._index(drawn)).insert(box)
-        grid = self.kit.GRID
-        centre = box.center()
-        label = db.Text(net, db.Trans(centre.x // grid * grid, centre.y // grid * grid))
-        self.cell.shapes(self._index(text)).insert(label)
+        self.label(metal, net, box)
 
     def label(self, metal, net, box):
-        """A net name on a drawn shape, with no pin shape, for a net that is no port."""
+        """A net name at the centre of a drawn shape; alone, for a net that is no port."""
         _, text = self.kit.PIN_LAYERS[metal]
         grid = self.kit.GRID
         centre = box.center()

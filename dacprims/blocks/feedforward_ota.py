@@ -78,7 +78,4 @@ def plan(kit, cell, instances):
 
 
 def draw(drawing, batch, chosen):
-    names = {part.name for part in chosen}
-    tiers = [[name for name in tier if name in names] for tier in TIERS]
-    return assemble(drawing, batch, chosen, [t for t in tiers if t], PORTS, matched=MATCHED, labelled=PROBED,
-                    quiet=QUIET, loud=LOUD)
+    return assemble(drawing, batch, chosen, TIERS, PORTS, matched=MATCHED, labelled=PROBED, quiet=QUIET, loud=LOUD)

@@ -28,7 +28,9 @@ RISER_SPACE = 500
 SPINE_GAP = 2000
 CONTENTS_MARGIN = 1500
 MIN_TRACK = 1000
+# from a quiet track to the next track, and between two quiet tracks
 QUIET_SPACE = 2000
+QUIET_BETWEEN = 3600
 
 
 @dataclass
@@ -72,7 +74,7 @@ def draw_parts(drawing, batch, parts):
 
 
 def _strap_pins(kit, placed):
-    """(net, x, top, width) of each vertical strap, and the ring of each part."""
+    """(net, box) of each vertical strap of a placed part, in the part's own coordinates."""
     metal = kit.BLOCK["strap"]
     straps = []
     for net, found in placed.pins.items():
@@ -98,6 +100,8 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), labelled=(), quiet
     missing = [p.name for p in parts if p.name not in names]
     if missing:
         raise PlacementError(f"parts {', '.join(missing)} are in no tier")
+    # a tier names parts of every cell that uses it; those that the cell lacks are left out
+    tiers = [tier for tier in ([n for n in tier if n in placed] for tier in tiers) if tier]
 
     # tiers bottom first; each tier is followed by its channel
     y = 0
@@ -105,7 +109,6 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), labelled=(), quiet
     right = 0
     tier_boxes = []
     for tier in tiers:
-        tier = [n for n in tier if n in placed]
         x = 0
         top = y
         for name in tier:
@@ -131,26 +134,24 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), labelled=(), quiet
         nets = []
         for name in channel["parts"]:
             part = placed[name]
-            for net in part.pins:
-                if any(layer == strap_metal for layer, _ in part.pins[net]) and net not in nets:
+            for net, _ in _strap_pins(kit, part):
+                if net not in nets:
                     nets.append(net)
             ring = getattr(part.result, "ring", None)
             if ring is not None and ring.net not in nets:
                 nets.append(ring.net)
         served.append(nets)
 
-    # a net in two channels, a port, or a guard ring net needs the spine
-    count = {}
-    for nets in served:
+    # a net in two channels, or a net of the guard ring's vss and vdd rings, needs the spine
+    rows_of = {}
+    for i, nets in enumerate(served):
         for net in nets:
-            count[net] = count.get(net, 0) + 1
-    spine_nets = [n for n in count if count[n] > 1 or n in guard_nets[:2]]
+            rows_of.setdefault(net, []).append(i)
+    spine_nets = [n for n in rows_of if len(rows_of[n]) > 1 or n in guard_nets[:2]]
     for net in ports:
-        if net not in count and net not in guard_nets:
+        if net not in rows_of and net not in guard_nets:
             raise PlacementError(f"port {net} reaches no part of the block")
 
-    # order the tracks of each channel: shields between the sensitive nets and their neighbours
-    y = channels[0]["bottom"]
     wiring = Wiring()
     spine_x = {}
     x = right + SPINE_GAP
@@ -164,14 +165,19 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), labelled=(), quiet
         order = _ordered(nets, list(quiet), shield, list(loud))
         y = channel["bottom"]
         ys = {}
+        previous = None
         for net in order:
             w = width_of(net)
-            # a quiet net keeps a wider space on both sides, which cuts its coupling to the next track
-            space = QUIET_SPACE if net in quiet else TRACK_SPACE
-            if net in quiet and ys:
-                y += QUIET_SPACE - TRACK_SPACE
+            # a quiet net keeps a wider space to its neighbours, which cuts its coupling to them
+            if previous in quiet:
+                y += QUIET_BETWEEN if net in quiet else QUIET_SPACE
+            elif previous is not None:
+                y += QUIET_SPACE if net in quiet else TRACK_SPACE
             ys[net] = ceil_to(y + w // 2, 10)
-            y = ys[net] + w // 2 + space
+            y = ys[net] + w // 2
+            previous = net
+        if previous is not None:
+            y += QUIET_SPACE if previous in quiet else TRACK_SPACE
         track_y.append(ys)
         # the next tier starts above this channel
         shift = y + TIER_GAP - (tier_boxes[i + 1].bottom if i + 1 < len(tier_boxes) else y + TIER_GAP)
@@ -199,7 +205,7 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), labelled=(), quiet
 
     # risers join each spine net's tracks
     for net in spine_nets:
-        rows = [i for i in range(len(channels)) if (i, net) in reach]
+        rows = rows_of[net]
         x = spine_x[net]
         for i in rows:
             reach[(i, net)].append(x)
@@ -218,7 +224,7 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), labelled=(), quiet
         box = drawing.rect(track_metal, x1, y - w // 2, x2, y + w // 2)
         wiring.tracks.setdefault(net, []).append(box)
         _count(wiring, net, "track", box.width())
-        if net in spine_x and len([r for r in range(len(channels)) if (r, net) in reach]) > 1:
+        if net in spine_x and len(rows_of[net]) > 1:
             drawing.via(strap_metal, track_metal, spine_x[net], y)
             _count(wiring, net, "cut", 1)
 
@@ -237,10 +243,10 @@ def assemble(drawing, batch, parts, tiers, ports, matched=(), labelled=(), quiet
         x = spine_x[net]
         w = width_of(net)
         bottom = ring.centre.bottom
-        top = min(track_y[i][net] for i in range(len(channels)) if (i, net) in reach)
+        top = min(track_y[i][net] for i in rows_of[net])
         drawing.stack("met1", strap_metal, x, bottom)
         drawing.rect(strap_metal, x - w // 2, bottom - w // 2, x + w // 2, top)
-        if len([r for r in range(len(channels)) if (r, net) in reach]) == 1:
+        if len(rows_of[net]) == 1:
             drawing.via(strap_metal, track_metal, x, top)
 
     for net in ports:

@@ -41,9 +41,9 @@ def _single(values, what, part):
     return found.pop()
 
 
-def _mos(instance):
-    drain, gate, source, body = instance.nets
-    return drain, gate, source, body
+def _every(part, chosen):
+    """The part's instances present in the schematic, in the order of its prefixes."""
+    return [i for p in part.prefixes if p in chosen for i in chosen[p]]
 
 
 def prepare(kit, part, instances, pairs=()):
@@ -74,8 +74,8 @@ def _pair(part, chosen, pairs):
     side_a, side_b = (chosen[p] for p in part.prefixes)
     if len(side_a) != len(side_b):
         raise DacprimsError(f"part {part.name} has {len(side_a)} and {len(side_b)} units a side")
-    da, ga, sa, body = _single([_mos(i) for i in side_a], "set of nets on side A", part.name)
-    db_, gb, sb, body_b = _single([_mos(i) for i in side_b], "set of nets on side B", part.name)
+    da, ga, sa, body = _single([tuple(i.nets) for i in side_a], "set of nets on side A", part.name)
+    db_, gb, sb, body_b = _single([tuple(i.nets) for i in side_b], "set of nets on side B", part.name)
     if sa != sb or body != body_b:
         raise DacprimsError(f"part {part.name} is no pair: its sides meet at {sa} and {sb}")
     count = len(side_a)
@@ -87,12 +87,12 @@ def _pair(part, chosen, pairs):
 
 
 def _bank(part, chosen, pairs):
-    every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
+    every = _every(part, chosen)
     gate = _single([i.nets[1] for i in every], "gate net", part.name)
     body = _single([i.nets[3] for i in every], "body net", part.name)
     groups = {}
     for instance in every:
-        drain, _, source, _ = _mos(instance)
+        drain, _, source, _ = instance.nets
         groups[(drain, source)] = groups.get((drain, source), 0) + 1
     # the diode first, then the outputs in schematic order
     outputs = sorted(((d, s, n) for (d, s), n in groups.items()), key=lambda g: g[0] != gate)
@@ -104,7 +104,7 @@ def _bank(part, chosen, pairs):
 
 
 def _row(part, chosen, pairs):
-    every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
+    every = _every(part, chosen)
     body = _single([i.nets[3] for i in every], "body net", part.name)
     row = [(i.nets[1], i.nets[2], i.nets[0]) for i in every]
 
@@ -114,7 +114,7 @@ def _row(part, chosen, pairs):
 
 
 def _string(part, chosen, pairs):
-    every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
+    every = _every(part, chosen)
     body = _single([i.nets[2] for i in every], "body net", part.name)
     row = []
     for index, instance in enumerate(every):
@@ -127,7 +127,7 @@ def _string(part, chosen, pairs):
 
 
 def _cap(part, chosen, pairs):
-    every = [i for p in part.prefixes if p in chosen for i in chosen[p]]
+    every = _every(part, chosen)
     if len(every) != 1:
         raise DacprimsError(f"part {part.name} draws one MiM unit, the schematic gives {len(every)}")
     # the top plate is the first terminal

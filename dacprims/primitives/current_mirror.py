@@ -64,26 +64,17 @@ def bank_row(groups):
 
 
 def strap_sides(nets, pairs=()):
-    """Sides of the nets' straps, alternating; the two nets of a matched pair share a side, side by side."""
-    order = []
+    """Side of each net's strap, alternating left and right; the two nets of a matched pair
+    share one side, side by side."""
+    groups, placed = [], set()
     for net in nets:
-        if net in order:
+        if net in placed:
             continue
-        order.append(net)
         mate = next((b if a == net else a for a, b in pairs if net in (a, b)), None)
-        if mate in nets and mate not in order:
-            order.append(mate)
-    sides, side, index = {}, 0, 0
-    while index < len(order):
-        net = order[index]
-        group = [net]
-        if index + 1 < len(order) and any({net, order[index + 1]} == set(p) for p in pairs):
-            group.append(order[index + 1])
-        for member in group:
-            sides[member] = ("left", "right")[side % 2]
-        side += 1
-        index += len(group)
-    return order, sides
+        group = [net] + ([mate] if mate in nets and mate not in placed else [])
+        placed.update(group)
+        groups.append(group)
+    return {net: ("left", "right")[i % 2] for i, group in enumerate(groups) for net in group}
 
 
 def mirror_bank(drawing, batch, w, l, gate, outputs, kind="nmos", body="b", ring=True, pairs=()):
@@ -115,7 +106,7 @@ def _one_row(drawing, batch, kind, w, l, row, meaning, units, body, ring, pairs)
         for net in (gate, source, drain):
             if net not in nets and net != body:
                 nets.append(net)
-    _, sides = strap_sides(nets, pairs)
+    sides = strap_sides(nets, pairs)
     sides[body] = "ring"
     well = "nwell" if kind == "pmos" else None
     return mos_array(drawing, batch, kind, w, l, [row], meaning, sides, body, well=well, ring=ring)
