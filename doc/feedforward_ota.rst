@@ -336,7 +336,7 @@ cascode sources da and db are drawn with equal cuts, and the build stops when a 
 would differ. Their drawn lengths are made equal by a stub on the shorter net, below
 its riser or along its own track, and the matched nets of a part share one side of
 it, side by side. The inputs and the replica drains take the lowest tracks of their
-channel with 2 um to each neighbour, a 1 um vss track lies above them, and the
+channel, 3.6 um apart. The next track, 2 um above them, is a 1 um vss track, and the
 outputs and vdd take the highest tracks. No part lies under a channel, so no track
 passes over a resistor body. ``studies/coupling/run`` reads the extracted netlist;
 its run of 2026-12-24 finds no capacitor between an input or replica drain and an
