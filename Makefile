@@ -31,10 +31,12 @@ build/netlist/%.spice: xschem/%.sch xschem/netlist
 
 SOURCES := $(shell find dacprims -name '*.py')
 
-layouts: build/gds/drawn
+layouts: $(foreach kit,$(KITS),build/gds/$(kit)/drawn)
 
-build/gds/drawn: $(VENV)/ready $(NETLISTS) $(SOURCES)
-	$(foreach kit,$(KITS),$(PYTHON) -m dacprims.build --kit $(kit) --out build/gds/$(kit) --netlists build/netlist/$(kit) &&) true
+# one stamp a kit, so that a build of one kit leaves the other's layouts stale
+.SECONDEXPANSION:
+build/gds/%/drawn: $(VENV)/ready $$(foreach cell,$$(CELLS_$$*),build/netlist/$$*/$$(cell).spice) $(SOURCES)
+	$(PYTHON) -m dacprims.build --kit $* --out build/gds/$* --netlists build/netlist/$*
 	touch $@
 
 # own measurement of four kit rules on every sg13g2 layout, beside the kit's deck in signoff
@@ -52,7 +54,7 @@ gm-generic-extracted: $(VENV)/ready layouts
 	$(PYTHON) -m dacprims.checks.gm_generic build/extracted/feedforward_ota.spice --cell feedforward_ota \
 		--out build/gm_generic/extracted
 
-$(addprefix signoff-,$(KITS)): signoff-%: layouts
+$(addprefix signoff-,$(KITS)): signoff-%: build/gds/%/drawn
 	signoff run signoff/$*.toml
 
 # make -j2 -O signoff runs the kits side by side
