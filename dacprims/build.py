@@ -152,9 +152,32 @@ def _same_value(given, option):
         return False
 
 
+def check_instance(kit, cell, instance, kind, sizes, drawer):
+    """The instance is one device as drawer draws it, with the kit's fixed options and no multiplier."""
+    device = kit.DEVICES[kind]
+    if instance.model != device["model"]:
+        raise DacprimsError(f"{cell}: {instance.name} is {instance.model}, {drawer} draws {device['model']}")
+    missing = [name for name in device["sizes"] if name not in instance.params]
+    if missing:
+        raise DacprimsError(f"{cell}: {instance.name} has no {' or '.join(missing)}")
+    found = {name: round(instance.params[name], 4) for name in device["sizes"]}
+    if found != sizes:
+        raise DacprimsError(f"{cell}: {instance.name} has {_shown(found)}, {drawer} draws {_shown(sizes)}")
+    for name, value in device["options"].items():
+        if name in instance.params and not _same_value(instance.params[name], value):
+            raise DacprimsError(
+                f"{cell}: {instance.name} has {name}={_text(instance.params[name])}, {drawer} draws {name}={value}"
+            )
+    for name in MULTIPLIERS:
+        if instance.params.get(name, 1) != 1:
+            raise DacprimsError(
+                f"{cell}: {instance.name} has {name}={_text(instance.params[name])}, "
+                f"{drawer} draws one device for each instance"
+            )
+
+
 def check_plan(kit, cell, instances, plan):
     """Every instance of the schematic is one the primitive draws, and the primitive draws no other."""
-    device = kit.DEVICES[plan.kind]
     found = dict.fromkeys(plan.groups, 0)
     for instance in instances.values():
         prefix = next((p for p in plan.groups if instance.name.upper().startswith(p)), None)
@@ -162,32 +185,21 @@ def check_plan(kit, cell, instances, plan):
             drawn = ", ".join(f"{p}*" for p in plan.groups)
             raise DacprimsError(f"{cell}: {instance.name} is no unit or dummy of the primitive, which draws {drawn}")
         found[prefix] += 1
-        if instance.model != device["model"]:
-            raise DacprimsError(f"{cell}: {instance.name} is {instance.model}, the primitive draws {device['model']}")
-        missing = [name for name in device["sizes"] if name not in instance.params]
-        if missing:
-            raise DacprimsError(f"{cell}: {instance.name} has no {' or '.join(missing)}")
-        sizes = {name: round(instance.params[name], 4) for name in device["sizes"]}
-        if sizes != plan.sizes:
-            raise DacprimsError(
-                f"{cell}: {instance.name} has {_shown(sizes)}, the primitive draws {_shown(plan.sizes)}"
-            )
-        for name, value in device["options"].items():
-            if name in instance.params and not _same_value(instance.params[name], value):
-                raise DacprimsError(
-                    f"{cell}: {instance.name} has {name}={_text(instance.params[name])}, "
-                    f"the primitive draws {name}={value}"
-                )
-        for name in MULTIPLIERS:
-            if instance.params.get(name, 1) != 1:
-                raise DacprimsError(
-                    f"{cell}: {instance.name} has {name}={_text(instance.params[name])}, "
-                    f"the primitive draws one device for each instance"
-                )
+        check_instance(kit, cell, instance, plan.kind, plan.sizes, "the primitive")
     for prefix, count in plan.groups.items():
         if found[prefix] != count:
             noun = "instance" if found[prefix] == 1 else "instances"
             raise DacprimsError(f"{cell} has {found[prefix]} {noun} {prefix}*, the primitive draws {count}")
+
+
+def check_block(kit, cell, instances, plan):
+    """Every instance of the block's schematic is one its part draws, as check_plan asks of a test cell.
+
+    The block's own plan has already given each instance to exactly one part.
+    """
+    for part in plan.parts:
+        for name in part.claimed:
+            check_instance(kit, cell, instances[name], part.kind, part.sizes, f"part {part.name}")
 
 
 def sizes_of(kit, cell, netlists):
@@ -227,6 +239,7 @@ def build(kit_name, cells, out, netlists, batch=None):
         instances = sizes_of(kit, cell, netlists)
         if cell in BLOCKS:
             plans[cell] = BLOCKS[cell](kit, instances, cell)
+            check_block(kit, cell, instances, plans[cell])
             for part in plans[cell].parts:
                 batch.ask(part.kind, **part.sizes)
             continue
@@ -260,7 +273,8 @@ def parser():
     cells = "\n".join(f"  {kit}: {' '.join(known)}" for kit, known in CELLS.items())
     result = argparse.ArgumentParser(
         prog="python -m dacprims.build",
-        description="Draw the layout of test cells from their schematic netlists, one GDS file a cell.\n"
+        description=f"Draw the layout of test cells and of blocks ({', '.join(BLOCKS)}) from their schematic\n"
+                    "netlists, one GDS file a cell.\n"
                     "Either every cell is written or none is.",
         epilog=f"cells of each kit:\n{cells}",
         formatter_class=argparse.RawDescriptionHelpFormatter,

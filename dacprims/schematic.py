@@ -32,6 +32,30 @@ def number(text):
     return float(text)
 
 
+def _instance(where, words):
+    """The instance of one X card, its words split; where is the file and line for messages."""
+    positional = [w for w in words[1:] if "=" not in w]
+    if len(positional) < 2:
+        raise DacprimsError(f"{where}: {words[0]} has too few fields for a device line")
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            params[key.lower()] = value
+    for key in COUNTS:
+        if key in params:
+            given = params[key]
+            try:
+                params[key] = number(given)
+            except ValueError as error:
+                raise DacprimsError(f"{where}: unreadable {key}={given!r} on {words[0]}") from error
+            if not math.isfinite(params[key]) or params[key] <= 0:
+                raise DacprimsError(
+                    f"{where}: {words[0]} has {key}={given}, which is not a finite positive number"
+                )
+    return Instance(words[0], positional[:-1], positional[-1], params)
+
+
 def read_subckt(path, cell):
     """Ports and X instances of one subcircuit in a SPICE netlist."""
     path = Path(path)
@@ -45,47 +69,43 @@ def read_subckt(path, cell):
         raise DacprimsError(f"cannot read netlist {path}: {error.strerror}") from error
     if "\0" in text:
         raise DacprimsError(f"{path} is not a text netlist: it holds a NUL byte")
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    # a continuation line (+) joins the last card before it, past comments and blank lines,
+    # as in SPICE, and the card keeps the number of its first line for messages
+    cards = []
+    for line_number, raw in enumerate(text.split("\n"), 1):
+        if raw.startswith("+") and cards:
+            cards[-1][1] += " " + raw[1:]
+        elif raw.strip() and not raw.split()[0].startswith("*"):
+            cards.append([line_number, raw])
     ports = None
     instances = {}
-    inside = False
-    for line in lines:
-        words = TOKEN.findall(line)
-        if not words or words[0].startswith("*"):
-            continue
+    opened = None
+    for line_number, card in cards:
+        words = TOKEN.findall(card)
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-            ports = [w for w in words[2:] if "=" not in w]
+        if opened is None:
+            if head == ".subckt" and len(words) > 1 and words[1] == cell:
+                opened = line_number
+                ports = [w for w in words[2:] if "=" not in w]
             continue
-        if head == ".ends" and inside:
+        if head == ".ends":
             break
-        if inside and head.startswith("x"):
-            positional = [w for w in words[1:] if "=" not in w]
-            if len(positional) < 2:
-                raise DacprimsError(f"{path}: {words[0]} has too few fields for a device line")
-            params = {}
-            for word in words[1:]:
-                if "=" in word:
-                    key, _, value = word.partition("=")
-                    params[key.lower()] = value
-            for key in COUNTS:
-                if key in params:
-                    given = params[key]
-                    try:
-                        params[key] = number(given)
-                    except ValueError as error:
-                        raise DacprimsError(f"{path}: unreadable {key}={given!r} on {words[0]}") from error
-                    if not math.isfinite(params[key]) or params[key] <= 0:
-                        raise DacprimsError(
-                            f"{path}: {words[0]} has {key}={given}, which is not a finite positive number"
-                        )
-            instances[words[0]] = Instance(words[0], positional[:-1], positional[-1], params)
+        # xschem writes only X instances, comments and .ends here
+        if not head.startswith("x"):
+            raise DacprimsError(
+                f"{path}:{line_number}: subcircuit {cell} holds the card {words[0]!r}, "
+                f"but the netlister writes there only X instances, comments and .ends"
+            )
+        if words[0] in instances:
+            raise DacprimsError(f"{path}:{line_number}: {words[0]} is named twice in subcircuit {cell}")
+        instances[words[0]] = _instance(f"{path}:{line_number}", words)
+    else:
+        if opened is not None:
+            last = text.rstrip("\n").count("\n") + 1
+            raise DacprimsError(
+                f"{path}:{last}: the file ends inside subcircuit {cell}, opened on line {opened}, "
+                f"with no .ends, so it is cut short"
+            )
     if ports is None:
         raise DacprimsError(f"{path} has no subcircuit {cell}")
     return ports, instances

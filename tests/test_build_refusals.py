@@ -4,7 +4,7 @@ import pytest
 
 from dacprims import DacprimsError, DeviceError, kits
 from dacprims import build as building
-from dacprims.build import CELLS, build, main
+from dacprims.build import BLOCKS, CELLS, build, main
 from dacprims.devices import Batch
 
 
@@ -58,6 +58,66 @@ def test_sg13g2_schematic_unlike_primitive(cell, case, words, tmp_path, case_net
     message = refused("sg13g2", cell, case, case_netlists, tmp_path)
     for word in words:
         assert word in message
+
+
+# netlists of the blocks' schematics with one instance line edited, or cut short
+@pytest.mark.parametrize("kit", ["sky130"], indirect=True)
+@pytest.mark.parametrize("cell, case, words", [
+    ("feedforward_ota", "blocks/feedforward_ota_m2.spice",
+     ["feedforward_ota: XMN1 has m=2", "part nsources draws one device for each instance"]),
+    ("feedforward_ota", "blocks/feedforward_ota_nf2.spice",
+     ["feedforward_ota: XMN1 has nf=2", "part nsources draws nf=1"]),
+    ("plain_pair", "blocks/plain_pair_mult2.spice",
+     ["plain_pair: XMP3 has mult=2", "part psources draws one device for each instance"]),
+])
+def test_sky130_block_unlike_primitive(cell, case, words, tmp_path, case_netlists):
+    message = refused("sky130", cell, case, case_netlists, tmp_path)
+    for word in words:
+        assert word in message
+
+
+@pytest.mark.parametrize("kit", ["sg13g2"], indirect=True)
+@pytest.mark.parametrize("cell, case, words", [
+    ("feedforward_ota", "blocks/sg13g2_feedforward_ota_ng2.spice",
+     ["feedforward_ota: XMN1 has ng=2", "part nsources draws ng=1"]),
+    ("feedforward_ota", "blocks/sg13g2_feedforward_ota_m2.spice",
+     ["feedforward_ota: XM1A1 has m=2", "part main draws one device for each instance"]),
+    ("feedforward_ota", "blocks/sg13g2_feedforward_ota_bends.spice",
+     ["feedforward_ota: XRA1 has b=1", "part replica_r draws b=0"]),
+])
+def test_sg13g2_block_unlike_primitive(cell, case, words, tmp_path, case_netlists):
+    message = refused("sg13g2", cell, case, case_netlists, tmp_path)
+    for word in words:
+        assert word in message
+
+
+# a line the netlister never writes inside the subcircuit, named by file and line
+@pytest.mark.parametrize("kit", ["sky130"], indirect=True)
+@pytest.mark.parametrize("case, line, words", [
+    ("blocks/feedforward_ota_garbled.spice", 75, ["holds the card 'tail'"]),
+    ("blocks/feedforward_ota_m_card.spice", 71, ["holds the card 'MN1'"]),
+    ("blocks/feedforward_ota_c_card.spice", 232, ["holds the card 'C2A'"]),
+    ("blocks/feedforward_ota_r_card.spice", 26, ["holds the card 'RK1'"]),
+    ("blocks/feedforward_ota_cut.spice", 231, ["no .ends", "cut short"]),
+])
+def test_block_netlist_card_refused(case, line, words, tmp_path, case_netlists):
+    path = case_netlists("feedforward_ota", case) / "feedforward_ota.spice"
+    message = refused("sky130", "feedforward_ota", case, case_netlists, tmp_path)
+    assert message.startswith(f"{path}:{line}: ")
+    for word in words:
+        assert word in message
+
+
+@pytest.mark.parametrize("kit", ["sky130"], indirect=True)
+def test_cut_block_netlist_in_command_line(tmp_path, case_netlists, capsys):
+    folder = case_netlists("feedforward_ota", "blocks/feedforward_ota_cut.spice")
+    out = tmp_path / "gds"
+    status = main(["--kit", "sky130", "--out", str(out), "--netlists", str(folder), "feedforward_ota"])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert error.count("\n") == 1
+    assert error.startswith(f"dacprims: {folder / 'feedforward_ota.spice'}:231: the file ends inside")
+    assert not written(out)
 
 
 @pytest.mark.parametrize("kit", ["sky130"], indirect=True)
@@ -142,3 +202,14 @@ def test_help_describes_options_and_cells(capsys):
         line = next(line for line in text.splitlines() if line.strip().startswith(f"{kit}:"))
         for cell in cells:
             assert cell in line
+
+
+def test_help_says_it_draws_blocks(capsys):
+    with pytest.raises(SystemExit):
+        main(["--help"])
+    text = capsys.readouterr().out
+    # the usage line and the description, before the arguments and the epilog's list of cells
+    description = text.split("positional arguments:")[0]
+    assert "blocks" in description
+    for block in BLOCKS:
+        assert block in description

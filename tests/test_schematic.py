@@ -19,8 +19,15 @@ def test_missing_subckt():
 
 
 def test_garbled_width():
-    with pytest.raises(DacprimsError, match="unreadable w"):
+    with pytest.raises(DacprimsError, match=r"garbled_width.spice:\d+: unreadable w"):
         read_subckt(CASES / "garbled_width.spice", "diff_pair")
+
+
+def test_instance_named_twice():
+    path = CASES / "schematic" / "named_twice.spice"
+    with pytest.raises(DacprimsError) as caught:
+        read_subckt(path, "diff_pair")
+    assert str(caught.value) == f"{path}:4: XA1 is named twice in subcircuit diff_pair"
 
 
 def test_reads_sizes():
@@ -45,7 +52,7 @@ def test_size_not_finite_positive(case, shown):
     path = CASES / "schematic" / case
     with pytest.raises(DacprimsError) as caught:
         read_subckt(path, "diff_pair")
-    assert str(caught.value) == f"{path}: XA1 has {shown}, which is not a finite positive number"
+    assert str(caught.value) == f"{path}:3: XA1 has {shown}, which is not a finite positive number"
 
 
 def test_binary_netlist():
@@ -71,7 +78,7 @@ def test_line_without_nets_or_model():
     path = CASES / "schematic" / "model_only.spice"
     with pytest.raises(DacprimsError) as caught:
         read_subckt(path, "diff_pair")
-    assert str(caught.value) == f"{path}: XA1 has too few fields for a device line"
+    assert str(caught.value) == f"{path}:3: XA1 has too few fields for a device line"
 
 
 def sky130_units(case, prefix):
@@ -105,3 +112,53 @@ def test_units_of_two_sizes():
 
 def test_units_of_one_size():
     assert sky130_units("diff_pair_three.spice", "XB") == ("nmos", {"w": 2.6, "l": 2.0}, 3)
+
+
+# feedforward_ota netlists of the sky130 schematic with one line edited, or cut before XC2A
+@pytest.mark.parametrize("case, line, card", [
+    ("feedforward_ota_garbled.spice", 75, "tail"),
+    ("feedforward_ota_m_card.spice", 71, "MN1"),
+    ("feedforward_ota_c_card.spice", 232, "C2A"),
+    ("feedforward_ota_r_card.spice", 26, "RK1"),
+])
+def test_card_the_netlister_never_writes(case, line, card):
+    path = CASES / "blocks" / case
+    with pytest.raises(DacprimsError) as caught:
+        read_subckt(path, "feedforward_ota")
+    assert str(caught.value) == (
+        f"{path}:{line}: subcircuit feedforward_ota holds the card {card!r}, "
+        f"but the netlister writes there only X instances, comments and .ends"
+    )
+
+
+def test_dot_card_inside_subckt():
+    path = CASES / "schematic" / "dot_card.spice"
+    with pytest.raises(DacprimsError) as caught:
+        read_subckt(path, "diff_pair")
+    assert str(caught.value) == (
+        f"{path}:4: subcircuit diff_pair holds the card '.param', "
+        f"but the netlister writes there only X instances, comments and .ends"
+    )
+
+
+def test_file_cut_before_ends():
+    path = CASES / "blocks" / "feedforward_ota_cut.spice"
+    with pytest.raises(DacprimsError) as caught:
+        read_subckt(path, "feedforward_ota")
+    assert str(caught.value) == (
+        f"{path}:231: the file ends inside subcircuit feedforward_ota, opened on line 2, "
+        f"with no .ends, so it is cut short"
+    )
+
+
+def test_comments_and_continuation_inside_subckt():
+    ports, instances = read_subckt(CASES / "schematic" / "comments_inside.spice", "diff_pair")
+    assert ports == ["da", "db", "ga", "gb", "s", "b"]
+    assert sorted(instances) == ["XA1", "XB1"]
+    assert instances["XA1"].nets == ["da", "ga", "s", "b"]
+    assert instances["XA1"].model == "sky130_fd_pr__nfet_01v8"
+
+
+def test_other_subckt_is_not_read():
+    _, instances = read_subckt(CASES / "schematic" / "other_subckt.spice", "diff_pair")
+    assert sorted(instances) == ["XA1", "XB1"]
