@@ -1,3 +1,6 @@
+import re
+from collections import Counter
+
 import klayout.db as db
 import pytest
 
@@ -236,17 +239,6 @@ def test_every_port_labelled_on_metal_in_the_top_cell(kit_name, cell, blocks):
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-@pytest.mark.parametrize("cell", list(BLOCKS))
-def test_every_schematic_instance_drawn_once(kit_name, cell, blocks):
-    _, built = blocks[(kit_name, cell)]
-    module = kits.load(kit_name)
-    instances = sizes_of(module, cell, built.netlists)
-    chosen = block.plan(module, cell, instances)
-    claimed = [name for part in chosen for name in part.claimed]
-    assert sorted(claimed) == sorted(instances)
-
-
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_one_isolation_round_the_block(kit_name, blocks):
     layout, _ = blocks[(kit_name, "feedforward_ota")]
     module = kits.load(kit_name)
@@ -255,3 +247,232 @@ def test_one_isolation_round_the_block(kit_name, blocks):
     assert well.count() == 1
     # every part lies inside it
     assert all(inst.bbox().inside(well.bbox()) for inst in top.each_inst())
+
+
+# --- devices read back from the block GDS
+
+# Layers are taken from each kit's own layer map, not from dacprims.kits, so that a wrong
+# layer there cannot hide a wrong device.
+READ_BACK = {
+    "sky130": {
+        "diff": (65, 20), "poly": (66, 20), "nwell": (64, 20), "thick_oxide": None,
+        "res_body": (66, 13), "res_kinds": {"res": ([(79, 20)], [])},
+        "cap": (89, 44),
+    },
+    "sg13g2": {
+        "diff": (1, 0), "poly": (5, 0), "nwell": (31, 0), "thick_oxide": (44, 0),
+        # rppd lies under pSD alone, rhigh under pSD and nSD
+        "res_body": (128, 0), "res_kinds": {"res": ([(14, 0)], [(7, 0)]), "rhigh": ([(14, 0), (7, 0)], [])},
+        "cap": (36, 0),
+    },
+}
+TRANSISTORS = ("nmos", "pmos", "nmos thin oxide", "pmos thin oxide")
+RESISTORS = ("res", "rhigh", "unknown resistor")
+
+# dummies beside a part's units: a pair's two rows of n units a side have one at each end and
+# a dummy row above and below, so 4 (n + 2) places hold 2 n units
+DUMMIES = {"pair": lambda units: 4 * (units // 2 + 2) - units, "bank": lambda units: 2,
+           "row": lambda units: 2, "string": lambda units: 2, "cap": lambda units: 0}
+
+
+def _flat(layout, pair):
+    if pair is None:
+        return db.Region()
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*pair))).merged()
+
+
+def _meets(region, box):
+    return not (region & db.Region(box)).is_empty()
+
+
+def _covers(region, box):
+    return (db.Region(box) - region).is_empty()
+
+
+def _across(region, box):
+    """Length and width of a box that region continues past on two opposite sides."""
+    sides = [db.Box(box.left - 5, box.bottom + 1, box.left, box.top - 1),
+             db.Box(box.right, box.bottom + 1, box.right + 5, box.top - 1),
+             db.Box(box.left + 1, box.bottom - 5, box.right - 1, box.bottom),
+             db.Box(box.left + 1, box.top, box.right - 1, box.top + 5)]
+    beside = [_meets(region, side) for side in sides]
+    if beside == [True, True, False, False]:
+        return box.width(), box.height()
+    if beside == [False, False, True, True]:
+        return box.height(), box.width()
+    return None
+
+
+def drawn_devices(layout, kit_name):
+    """(kind, W, L) in nm of every transistor, resistor body and MiM unit, counted."""
+    layers = READ_BACK[kit_name]
+    diff, poly = _flat(layout, layers["diff"]), _flat(layout, layers["poly"])
+    nwell, thick = _flat(layout, layers["nwell"]), _flat(layout, layers["thick_oxide"])
+    found = Counter()
+
+    # gates, source and drain on two opposite sides
+    for gate in (diff & poly).each():
+        box = gate.bbox()
+        sizes = _across(diff, box) if gate.is_box() else None
+        assert sizes, f"gate at {box} is no rectangle between source and drain"
+        kind = "pmos" if _covers(nwell, box) else "nmos"
+        if layers["thick_oxide"] and not _covers(thick, box):
+            kind += " thin oxide"
+        found[(kind, sizes[1], sizes[0])] += 1
+
+    # resistor bodies, poly on past both ends
+    kinds = {name: ([_flat(layout, pair) for pair in over], [_flat(layout, pair) for pair in apart])
+             for name, (over, apart) in layers["res_kinds"].items()}
+    for body in _flat(layout, layers["res_body"]).each():
+        box = body.bbox()
+        sizes = _across(poly, box) if body.is_box() else None
+        assert sizes, f"resistor body at {box} is no rectangle between two poly heads"
+        named = [name for name, (over, apart) in kinds.items()
+                 if all(_covers(layer, box) for layer in over) and not any(_meets(layer, box) for layer in apart)]
+        found[(named[0] if len(named) == 1 else "unknown resistor", sizes[1], sizes[0])] += 1
+
+    # mim units
+    for plate in _flat(layout, layers["cap"]).each():
+        box = plate.bbox()
+        assert plate.is_box(), f"MiM plate at {box} is no rectangle"
+        found[("cap", *sorted((box.width(), box.height())))] += 1
+    return found
+
+
+def schematic_devices(kit_name, cell, netlists):
+    """(kind, W, L) in nm of the schematic's instances and the dummies beside them, counted."""
+    module = kits.load(kit_name)
+    instances = sizes_of(module, cell, netlists)
+    kinds = {device["model"]: kind for kind, device in module.DEVICES.items()}
+
+    def key(instance):
+        kind = kinds[instance.model]
+        width = instance.params.get("w")
+        if width is None:
+            # fixed-width resistor, the width in its model name (res_xhigh_po_0p69)
+            width = float(re.search(r"_(\d+)p(\d+)$", instance.model).expand(r"\1.\2"))
+        sizes = (round(width * 1000), round(instance.params["l"] * 1000))
+        return ("cap", *sorted(sizes)) if kind == "cap" else (kind, *sizes)
+
+    found = Counter(key(instance) for instance in instances.values())
+    for part in block.plan(module, cell, instances):
+        found[key(instances[part.claimed[0]])] += DUMMIES[part.shape](len(part.claimed))
+    return found
+
+
+def _shown(counter, kinds, length=True):
+    shown = Counter()
+    for (kind, width, long), count in counter.items():
+        if kind in kinds:
+            sizes = [width, long] if length or kind == "cap" else [width]
+            shown[f"{kind} {' x '.join(f'{size / 1000:g}' for size in sizes)}"] += count
+    return dict(sorted(shown.items()))
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("cell", list(BLOCKS))
+def test_drawn_transistors_and_mim_units_are_the_schematics(kit_name, cell, blocks):
+    layout, built = blocks[(kit_name, cell)]
+    drawn, expected = drawn_devices(layout, kit_name), schematic_devices(kit_name, cell, built.netlists)
+    assert _shown(drawn, TRANSISTORS) == _shown(expected, TRANSISTORS)
+    assert _shown(drawn, ("cap",)) == _shown(expected, ("cap",))
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("cell", list(BLOCKS))
+def test_drawn_resistors_are_the_schematics_in_count_and_width(kit_name, cell, blocks):
+    layout, built = blocks[(kit_name, cell)]
+    drawn, expected = drawn_devices(layout, kit_name), schematic_devices(kit_name, cell, built.netlists)
+    assert _shown(drawn, RESISTORS, length=False) == _shown(expected, RESISTORS, length=False)
+
+
+# Magic centres a res_xhigh_po body on its origin with each half on the 5 nm grid, so the
+# schematic's L = 1.335 um is drawn 1.34 um long.
+MAGIC_LENGTH = pytest.mark.xfail(strict=True, reason="sky130 res_xhigh_po L=1.335 um is drawn 1.34 um long")
+
+
+@pytest.mark.parametrize("kit_name", [pytest.param("sky130", marks=MAGIC_LENGTH), "sg13g2"])
+@pytest.mark.parametrize("cell", list(BLOCKS))
+def test_drawn_resistor_lengths_are_the_schematics(kit_name, cell, blocks):
+    layout, built = blocks[(kit_name, cell)]
+    drawn, expected = drawn_devices(layout, kit_name), schematic_devices(kit_name, cell, built.netlists)
+    assert _shown(drawn, RESISTORS) == _shown(expected, RESISTORS)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_one_gate_drawn_longer_is_found(kit_name, blocks):
+    layout, built = blocks[(kit_name, "feedforward_ota")]
+    changed = layout.dup()
+    changed.top_cell().flatten(-1, True)
+    diff, poly = READ_BACK[kit_name]["diff"], READ_BACK[kit_name]["poly"]
+    gate = next((_flat(changed, diff) & _flat(changed, poly)).each()).bbox()
+    changed.top_cell().shapes(changed.layer(*poly)).insert(gate.enlarged(10, 10))
+    drawn = drawn_devices(changed, kit_name)
+    expected = schematic_devices(kit_name, "feedforward_ota", built.netlists)
+    assert _shown(drawn, TRANSISTORS) != _shown(expected, TRANSISTORS)
+    assert sum(drawn.values()) == sum(drawn_devices(layout, kit_name).values())
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_read_back_tells_one_block_from_the_other(kit_name, blocks):
+    layout, built = blocks[(kit_name, "plain_pair")]
+    drawn, other = drawn_devices(layout, kit_name), schematic_devices(kit_name, "feedforward_ota", built.netlists)
+    assert _shown(drawn, TRANSISTORS) != _shown(other, TRANSISTORS)
+
+
+# read-back of hand-drawn layouts
+
+def _hand_drawn(shapes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("hand")
+    for pair, box in shapes:
+        top.shapes(layout.layer(*pair)).insert(box)
+    return layout
+
+
+def test_read_back_of_transistors_in_either_direction():
+    layers = READ_BACK["sg13g2"]
+    diff, poly, nwell, thick = (layers[name] for name in ("diff", "poly", "nwell", "thick_oxide"))
+    layout = _hand_drawn([
+        # channel along x, W 2 um, L 0.5 um
+        (diff, db.Box(0, 0, 3000, 2000)), (poly, db.Box(1250, -500, 1750, 2500)),
+        # channel along y in an n-well, W 1 um, L 3 um
+        (diff, db.Box(10000, 0, 11000, 7000)), (poly, db.Box(9500, 2000, 11500, 5000)),
+        (nwell, db.Box(9000, -1000, 12000, 8000)),
+        # two gates on one diffusion, the second on thin oxide
+        (diff, db.Box(20000, 0, 26000, 4000)), (poly, db.Box(21000, -500, 22000, 4500)),
+        (poly, db.Box(24000, -500, 25000, 4500)),
+        (thick, db.Box(-1000, -1000, 23000, 9000)),
+    ])
+    assert drawn_devices(layout, "sg13g2") == Counter({("nmos", 2000, 500): 1, ("pmos", 1000, 3000): 1,
+                                                       ("nmos", 4000, 1000): 1, ("nmos thin oxide", 4000, 1000): 1})
+
+
+def test_read_back_of_resistors_and_mim_units():
+    layers = READ_BACK["sky130"]
+    urpm = layers["res_kinds"]["res"][0][0]
+    layout = _hand_drawn([
+        # 0.69 um wide, 4.1 um long along y
+        (layers["poly"], db.Box(0, -1000, 690, 5100)), (layers["res_body"], db.Box(0, 0, 690, 4100)),
+        (urpm, db.Box(-300, -1300, 990, 5400)),
+        # along x, without urpm
+        (layers["poly"], db.Box(5000, 0, 9000, 1410)), (layers["res_body"], db.Box(6000, 0, 8000, 1410)),
+        (layers["cap"], db.Box(20000, 0, 29000, 12000)),
+    ])
+    assert drawn_devices(layout, "sky130") == Counter({("res", 690, 4100): 1, ("unknown resistor", 1410, 2000): 1,
+                                                       ("cap", 9000, 12000): 1})
+
+
+@pytest.mark.parametrize("shapes, message", [
+    # poly ends on the diffusion
+    ([((1, 0), db.Box(0, 0, 3000, 2000)), ((5, 0), db.Box(1250, 1000, 1750, 2500))], "gate at"),
+    # an L-shaped gate
+    ([((1, 0), db.Box(0, 0, 3000, 2000)), ((5, 0), db.Box(1250, -500, 1750, 2500)),
+      ((5, 0), db.Box(1250, 1500, 2500, 2500))], "gate at"),
+    # a resistor body with poly at one end only
+    ([((5, 0), db.Box(0, -1000, 1000, 4000)), ((128, 0), db.Box(0, 0, 1000, 4000))], "resistor body at"),
+])
+def test_read_back_refuses_a_device_it_cannot_size(shapes, message):
+    with pytest.raises(AssertionError, match=message):
+        drawn_devices(_hand_drawn(shapes), "sg13g2")

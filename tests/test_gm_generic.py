@@ -120,8 +120,76 @@ def test_fixed_width_maps_to_its_width(suffix, width):
     assert found[0].length == 4.1
 
 
-def test_widths_are_the_kit_generators():
-    assert WIDTHS == {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+def kit_widths(library, section="tt"):
+    """{suffix: w} of the fixed-width res_xhigh_po subcircuits that a section of the library reaches."""
+    widths, seen, pending = {}, set(), [(Path(library).resolve(), section)]
+    while pending:
+        path, name = pending.pop()
+        if (path, name) in seen:
+            continue
+        seen.add((path, name))
+        text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+        if name:
+            found = re.search(rf"^\.lib\s+{name}\s*$(.*?)^\.endl", text, re.S | re.M | re.I)
+            assert found, f"{path} has no section {name}"
+            text = found[1]
+        for called in re.finditer(r"^\.include\s+[\"']?([^\"'\s]+)", text, re.M | re.I):
+            pending.append(((path.parent / called[1]).resolve(), None))
+        for called in re.finditer(r"^\.lib\s+[\"']?([^\"'\s]+)[\"']?\s+(\w+)", text, re.M | re.I):
+            pending.append(((path.parent / called[1]).resolve(), called[2]))
+        pattern = rf"^\.subckt\s+{gm_generic.GENERIC}_(\d+p\d+)\s(.*?)^\.ends"
+        for block in re.finditer(pattern, text, re.M | re.S | re.I):
+            # header and .param lines only, since the call of the base model passes {w} on
+            lines = block[2].split("\n")
+            lines = [lines[0]] + [line for line in lines if line.lower().startswith(".param")]
+            values = re.findall(r"\bw\s*=\s*([0-9.]+)", " ".join(lines), re.I)
+            assert len(values) == 1, f"{path}: {gm_generic.GENERIC}_{block[1]} gives w {values}"
+            assert block[1] not in widths, f"{gm_generic.GENERIC}_{block[1]} is defined twice"
+            widths[block[1]] = float(values[0])
+    return widths
+
+
+def fixed_width(suffix, header="", param=None):
+    param = f".param  w = {param} l = 5 mult = 1.0\n" if param else ""
+    return (f".subckt {gm_generic.GENERIC}_{suffix} r0 r1 b {header}\n+\n{param}"
+            f"X1 r0 r1 b {gm_generic.GENERIC}__base w = {{w}} l = {{l}} mult = {{mult}}\n.ends\n")
+
+
+def library(folder, models):
+    (folder / "models").mkdir()
+    (folder / "models" / "fixed.spice").write_text(models)
+    (folder / "lib.spice").write_text(".lib tt\n.include \"models/fixed.spice\"\n.endl tt\n"
+                                      ".lib ff\n.include \"models/other.spice\"\n.endl ff\n")
+    return folder / "lib.spice"
+
+
+def test_kit_widths_read_from_a_library(tmp_path):
+    models = fixed_width("0p35", param=0.35) + fixed_width("7p00", header="w=7.0 l=1")
+    models += f".subckt {gm_generic.GENERIC}__base r0 r1 b w=1 l=1\n.ends\n"
+    assert kit_widths(library(tmp_path, models)) == {"0p35": 0.35, "7p00": 7.0}
+
+
+@pytest.mark.parametrize("models, message", [
+    (fixed_width("0p35"), r"gives w \[\]"),
+    (fixed_width("0p35", header="w=0.35", param=0.36), r"gives w \['0.35', '0.36'\]"),
+    (fixed_width("0p35", param=0.35) * 2, "defined twice"),
+])
+def test_kit_widths_refuse_a_garbled_model(tmp_path, models, message):
+    with pytest.raises(AssertionError, match=message):
+        kit_widths(library(tmp_path, models))
+
+
+def test_kit_widths_refuse_a_missing_section_or_file(tmp_path):
+    path = library(tmp_path, fixed_width("0p35", param=0.35))
+    with pytest.raises(AssertionError, match="has no section ss"):
+        kit_widths(path, "ss")
+    with pytest.raises(FileNotFoundError):
+        kit_widths(path, "ff")
+
+
+def test_widths_are_the_kits():
+    # a wrong or missing width, or a fixed width of the kit that WIDTHS lacks, fails here
+    assert WIDTHS == kit_widths(gm_generic.library_path())
 
 
 def test_netlist_maps_every_instance_and_nothing_else():
