@@ -36,7 +36,8 @@ DEVICES = {
         "generator": "sky130_fd_pr__res_xhigh_po_0p69",
         "sizes": ("l",),
         "options": {"nx": 1, "guard": 0, "full_metal": 1},
-        "least": {"l": 0.5},
+        # Magic's P+ poly.1a fails the generator's own l = 0.5
+        "least": {"l": 0.51},
     },
     "cap": {
         "model": "sky130_fd_pr__cap_mim_m3_1",

@@ -262,6 +262,11 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
     def x_of(c):
         return origin_x + c * pitch_x + column_pitch * sum(1 for g in gaps if g <= c)
 
+    # on sky130 below L = 0.17 um the source and drain pads of a unit are closer than the metal
+    # space. A unit with one net on both sides then gets one bar across its gate, and runs down to
+    # tracks below the unit keep the width of its own strip.
+    tight = strip_right - strip_left - pad < max(rules["space"]["met1"], rules["space"]["met2"])
+
     vias = {}
     row_y = []
     for r, row in enumerate(rows):
@@ -275,9 +280,15 @@ def mos_array(drawing, batch, kind, w, l, rows, meaning, sides, body, well=None,
                 x = x0 + strip.center().x
                 y = y0 + diffusion_y[net]
                 if below:
-                    drawing.rect("met1", x - pad // 2, y - pad // 2, x + pad // 2, y0 + strip.bottom + pad // 2)
+                    x1, x2 = (x0 + strip.left, x0 + strip.right) if tight else (x - pad // 2, x + pad // 2)
+                    drawing.rect("met1", x1, y - pad // 2, x2, y0 + strip.bottom + pad // 2)
                 drawing.via("met1", "met2", x, y)
                 vias.setdefault((r, net, y), []).append((x, y))
+            if tight and u.left == u.right:
+                x1, x2 = x0 + strip_left - pad // 2, x0 + strip_right + pad // 2
+                y = y0 + diffusion_y[u.left]
+                drawing.rect("met1", x1, y - pad // 2, x2, y + pad // 2)
+                drawing.rect("met2", x1, y - pad // 2, x2, y + pad // 2)
             x = x0 + unit.gate.center().x
             y = y0 + gate_y[u.gate]
             drawing.rect("met1", x - pad // 2, y0 + unit.gate.bottom, x + pad // 2, y + pad // 2)
