@@ -87,9 +87,9 @@ Both cells were simulated on sky130 at tt by ``studies/thd_amplitude/run`` on
 2026-12-24, with the THD bench's method at differential input amplitudes from 0.05 to
 0.6 Vpp. The script writes ``doc/theory/thd_amplitude_sky130.csv``. The peak
 differential input is half the amplitude in Vpp, so x = Vpp / (4 (VGS - VT)). VGS - VT
-is taken as vgs - vth of XM1A1 at the operating point, which is 218.5 mV in plain_pair
-and 217.7 mV in feedforward_ota. The figure converts with the first, and 0.6 Vpp is
-then x = 0.69.
+is taken as vgs - vth of XM1A1 at the operating point, which is 221.0 mV in plain_pair
+and 220.2 mV in feedforward_ota. The figure converts with the first, and 0.6 Vpp is
+then x = 0.68. The figures are those of the run at commit 94bb94b.
 
 .. figure:: theory/thd_sky130.png
 
@@ -98,27 +98,27 @@ then x = 0.69.
    x. Made by ``python3 doc/theory_plots.py`` on 2026-12-24 from the table of
    ``studies/thd_amplitude/run``.
 
-plain_pair follows equation (3) to within 5 % at every amplitude. It lies 0.5 % below
-the curve at 0.05 Vpp, 3.6 % above it at 0.4 Vpp and 4.7 % below it at 0.6 Vpp, near
+plain_pair follows equation (3) to within 5 % at every amplitude. It lies 1.3 % below
+the curve at 0.05 Vpp, 3.0 % above it at 0.4 Vpp and 4.1 % below it at 0.6 Vpp, near
 the saturation point. feedforward_ota does not follow the x^8 law of the linearized
 circuit. Its THD is set by the third harmonic and grows as the square of the
-amplitude, 36.3 dB below plain_pair up to 0.2 Vpp and 34.7 dB below it at 0.6 Vpp, so
-the cell leaves about 1/65 of the main pair's third-order term where the theory, with
-g R = 1 and square-law devices, cancels all of it. The cell therefore lies far above
-the theory curve at small amplitude (0.011 % against 1.8e-5 % at 0.2 Vpp) and meets
-it near 0.6 Vpp (0.155 % against 0.17 %). The theory columns below are equation (3)
+amplitude, 35.0 to 35.1 dB below plain_pair up to 0.3 Vpp and 33.7 dB below it at
+0.6 Vpp, so the cell leaves about 1/57 of the main pair's third-order term where the
+theory, with g R = 1 and square-law devices, cancels all of it. The cell therefore lies far above
+the theory curve at small amplitude (0.012 % against 1.6e-5 % at 0.2 Vpp) and meets
+it near 0.6 Vpp (0.168 % against 0.16 %). The theory columns below are equation (3)
 for the plain pair and for the linearized circuit at the same x.
 
 =========== ======= ================ ============ ===================== ============
 input (Vpp) x       plain_pair (%)   theory (%)   feedforward_ota (%)   theory (%)
 =========== ======= ================ ============ ===================== ============
-0.05        0.057   0.0408           0.0410       0.000622              2.6e-10
-0.1         0.114   0.165            0.165        0.00252               6.7e-8
-0.2         0.229   0.685            0.679        0.0106                1.8e-5
-0.3         0.343   1.64             1.60         0.0255                4.7e-4
-0.4         0.458   3.17             3.06         0.0499                0.0051
-0.5         0.572   5.43             5.31         0.0886                0.034
-0.6         0.686   8.42             8.83         0.155                 0.17
+0.05        0.057   0.0396           0.0401       0.000699              2.4e-10
+0.1         0.113   0.160            0.161        0.00282               6.1e-8
+0.2         0.226   0.664            0.663        0.0118                1.6e-5
+0.3         0.339   1.59             1.56         0.0284                4.3e-4
+0.4         0.452   3.07             2.98         0.0553                0.0047
+0.5         0.566   5.26             5.15         0.0979                0.031
+0.6         0.679   8.19             8.53         0.168                 0.16
 =========== ======= ================ ============ ===================== ============
 
 Integrator
