@@ -68,9 +68,27 @@ On a fresh machine of the chip kind, with `PDK_ROOT` set, these two commands do 
 
 `make` alone builds the netlists under `build/netlist/KIT/` and the layouts under `build/gds/KIT/`. Device layouts from the kit's generators are cached under `build/devices/KIT/`. `make -j2 -O signoff` runs the two kits side by side. `make rules` measures LU.b and the wide-metal spacing rules again on every sg13g2 layout with the project's own KLayout script, beside the kit's whole deck that signoff runs.
 
-The benches of `doc/feedforward_ota.rst` and `doc/plain_pair.rst` run with `signoff sim`, and the studies with `studies/NAME/run`, each on the netlists that `make netlists` writes.
+The benches of `doc/feedforward_ota.rst` and `doc/plain_pair.rst` run with `signoff sim signoff/KIT.toml BENCH`. By default signoff extracts the layouts of `make layouts` and runs the bench on the extracted netlists, so the layouts must be built first; with `--schematic` it runs on the netlists of `make netlists` instead. Its decks and results go to `build/signoff/KIT.sim.BENCH`, or with `--out FOLDER` to that folder, which signoff empties first.
 
-`make doc-tables` writes the datasheet tables of `doc/feedforward_ota.rst` from the last `signoff run signoff/KIT.toml` of each kit. `make doc` installs the `doc` extra of `pyproject.toml` (matplotlib) into `.venv` and draws the plots of `doc/theory.rst` again with `doc/theory_plots.py`.
+`make doc-tables` writes the datasheet tables of `doc/feedforward_ota.rst` from the `run.json` that the last `make signoff-KIT` (or `signoff run signoff/KIT.toml`) left for each kit, and names that run's date and commit in each table's header. `make doc` installs the `doc` extra of `pyproject.toml` (matplotlib) into `.venv` and draws the plots of `doc/theory.rst` again with `doc/theory_plots.py`.
+
+### Studies
+
+Each study runs as `studies/NAME/run` under the project's `.venv` (it stops and names `make .venv/ready` when that is not built) with `PDK_ROOT` set, and writes its runs under `build/studies/NAME` (coupling runs no simulation and only prints its table). What each needs first, and how long it took on two cores in the runs of 2026-12-24 at commit 94bb94b:
+
+| study | kits | must run first | time |
+|---|---|---|---|
+| unit_values | both | nothing but the kits | 2.7 s |
+| resistor_corners | both | nothing but the kits | 7.3 s |
+| vcm_window | both, or one with `--kit KIT` | `make netlists` | 64 s |
+| crossings | both, or one with `--kit KIT` | `make netlists`; with `--extracted`, `signoff extract signoff/KIT.toml feedforward_ota plain_pair` on the layouts of `make layouts` | 86 s on the schematic |
+| plain_pair | both | `make layouts` (its decks run through `signoff sim`) | 61 s |
+| thd_amplitude | sky130 | `make netlists` | 25 s |
+| thd_null | sky130 | `make netlists`, then `signoff sim signoff/sky130.toml supply --schematic --corner tt`, whose tt deck it reads | about 21 s |
+| cstar_sweep | one, named with `--kit KIT` | `signoff sim signoff/KIT.toml integrator` on the extracted netlist (9 s on sky130) | 19 s on sky130 |
+| coupling | the kit of the netlist it is given | `signoff extract signoff/KIT.toml feedforward_ota` (7 s on sky130), which writes `build/extracted/feedforward_ota.spice`, or `--to FOLDER` and the path `FOLDER/feedforward_ota.spice` given to the study | 0.35 s |
+
+The times of thd_null and cstar_sweep's sg13g2 run were not measured in those runs; thd_null's is the one its own report gives.
 
 ### One kit
 
@@ -79,7 +97,9 @@ With only one kit under `PDK_ROOT`, the make variable `KITS` limits the build an
     make KITS=sky130 signoff-sky130
     make KITS=sg13g2 signoff-sg13g2 rules
 
-The benches of that kit run with `signoff sim` on the netlists of `make KITS=KIT netlists`. The studies run both kits in one call, so they need both, as does `make test`, because the tests build every cell of both kits before the first test runs. Plain `make` and `make signoff` stop at the first netlist of the missing kit.
+The benches of that kit run with `signoff sim` on the layouts of `make KITS=KIT layouts`, or with `--schematic` on the netlists of `make KITS=KIT netlists`. Of the studies, thd_amplitude and thd_null are sky130 only, cstar_sweep takes one kit, coupling reads one extracted netlist, and vcm_window and crossings take `--kit KIT`; unit_values, resistor_corners and plain_pair run both kits in one call and need both. `make test` needs both kits too, because the tests build every cell of both kits before the first test runs. Plain `make` and `make signoff` stop at the first netlist of the missing kit.
+
+In the runs of 2026-12-24 at commit 94bb94b on two cores, `make KITS=sky130 signoff-sky130` took 4 min 13 s with `.venv` already built and `make KITS=sg13g2 signoff-sg13g2` took 7 min 53 s; both ended `SIGNOFF PASS`. An earlier run of the same day on a fresh clone, set-up of `.venv` included, took 8 min 11 s for sky130.
 
 ## Layout
 
