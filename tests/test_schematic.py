@@ -114,29 +114,21 @@ def test_units_of_one_size():
     assert sky130_units("diff_pair_three.spice", "XB") == ("nmos", {"w": 2.6, "l": 2.0}, 3)
 
 
-# feedforward_ota netlists of the sky130 schematic with one line edited, or cut before XC2A
-@pytest.mark.parametrize("case, line, card", [
-    ("feedforward_ota_garbled.spice", 75, "tail"),
-    ("feedforward_ota_m_card.spice", 71, "MN1"),
-    ("feedforward_ota_c_card.spice", 232, "C2A"),
-    ("feedforward_ota_r_card.spice", 26, "RK1"),
+# feedforward_ota netlists of the sky130 schematic with one line edited, and a diff_pair
+# netlist with a .param card inside its subcircuit
+@pytest.mark.parametrize("case, subckt, line, card", [
+    ("blocks/feedforward_ota_garbled.spice", "feedforward_ota", 75, "tail"),
+    ("blocks/feedforward_ota_m_card.spice", "feedforward_ota", 71, "MN1"),
+    ("blocks/feedforward_ota_c_card.spice", "feedforward_ota", 232, "C2A"),
+    ("blocks/feedforward_ota_r_card.spice", "feedforward_ota", 26, "RK1"),
+    ("schematic/dot_card.spice", "diff_pair", 4, ".param"),
 ])
-def test_card_the_netlister_never_writes(case, line, card):
-    path = CASES / "blocks" / case
+def test_card_the_netlister_never_writes(case, subckt, line, card):
+    path = CASES / case
     with pytest.raises(DacprimsError) as caught:
-        read_subckt(path, "feedforward_ota")
+        read_subckt(path, subckt)
     assert str(caught.value) == (
-        f"{path}:{line}: subcircuit feedforward_ota holds the card {card!r}, "
-        f"but the netlister writes there only X instances, comments and .ends"
-    )
-
-
-def test_dot_card_inside_subckt():
-    path = CASES / "schematic" / "dot_card.spice"
-    with pytest.raises(DacprimsError) as caught:
-        read_subckt(path, "diff_pair")
-    assert str(caught.value) == (
-        f"{path}:4: subcircuit diff_pair holds the card '.param', "
+        f"{path}:{line}: subcircuit {subckt} holds the card {card!r}, "
         f"but the netlister writes there only X instances, comments and .ends"
     )
 
