@@ -7,7 +7,7 @@ import pytest
 from dacprims import kits
 from dacprims.blocks import feedforward_ota as block
 from dacprims.blocks.layout import Wiring, _equalise, _ordered
-from dacprims.blocks.parts import Part, prepare
+from dacprims.blocks.parts import Part, matched_halves, prepare
 from dacprims.build import BLOCKS, sizes_of
 from dacprims.errors import DacprimsError, PlacementError
 from dacprims.primitives.array import column_gaps, segments
@@ -128,6 +128,39 @@ def test_instance_of_two_parts_refused(monkeypatch):
     monkeypatch.setattr(block, "parts", lambda: twice)
     with pytest.raises(DacprimsError, match="XMN1 is claimed by parts one and two"):
         block.plan(SKY130, "feedforward_ota", instances(nmos("XMN1", "nb", "nb", "vss")))
+
+
+# --- matched halves, named alike but for A and B
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("cell", list(BLOCKS))
+def test_halves_of_the_schematics_compared(kit_name, cell, all_built):
+    module = kits.load(kit_name)
+    pairs = matched_halves(module, cell, sizes_of(module, cell, all_built[kit_name].netlists))
+    assert ("XMX1A", "XMX1B") in pairs and ("XMS2A", "XMS2B") in pairs
+    assert (("XC2A", "XC2B") in pairs) == (cell == "feedforward_ota")
+
+
+def test_half_without_its_other_half_refused():
+    found = instances(nmos("XMN3A1", "ct1", "nb", "vss"), nmos("XMN3B1", "ct2", "nb", "vss"),
+                      nmos("XMN3B2", "ct2", "nb", "vss"))
+    with pytest.raises(DacprimsError, match="XMN3B2 is named as one half of a matched pair, "
+                                            "but the schematic has no XMN3A2"):
+        matched_halves(SKY130, "feedforward_ota", found)
+
+
+def test_half_without_a_size_refused():
+    found = instances(nmos("XMS1A", "vdd", "outp", "ct1"), nmos("XMS1B", "ncm", "vcm", "ct1"))
+    del found["XMS1B"].params["w"]
+    with pytest.raises(DacprimsError, match="XMS1A has w=1 and XMS1B has no w"):
+        matched_halves(SKY130, "feedforward_ota", found)
+
+
+def test_multiplier_of_one_half_left_to_the_check_of_each_instance():
+    # the build refuses it by the value the part draws (the sg13g2 case XM1A1 m=2)
+    found = instances(nmos("XM1A1", "da", "inp", "tail"), nmos("XM1B1", "db", "inn", "tail"))
+    found["XM1A1"].params["m"] = 2.0
+    assert matched_halves(SKY130, "feedforward_ota", found) == [("XM1A1", "XM1B1")]
 
 
 # --- channel order and matched lengths

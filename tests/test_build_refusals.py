@@ -91,6 +91,53 @@ def test_sg13g2_block_unlike_primitive(cell, case, words, tmp_path, case_netlist
         assert word in message
 
 
+# the halves of a matched pair differ, C2A and C2B in either order and the others by one 5 nm grid step
+@pytest.mark.parametrize("kit", ["sky130"], indirect=True)
+@pytest.mark.parametrize("cell, case, words", [
+    ("feedforward_ota", "blocks/feedforward_ota_c2b_wide.spice",
+     ["feedforward_ota: the matched halves XC2A and XC2B differ", "XC2A has w=9 l=9 and XC2B has w=12 l=12"]),
+    ("feedforward_ota", "blocks/feedforward_ota_c2a_wide.spice",
+     ["feedforward_ota: the matched halves XC2A and XC2B differ", "XC2A has w=12 l=12 and XC2B has w=9 l=9"]),
+    ("feedforward_ota", "blocks/feedforward_ota_c2b_step.spice",
+     ["feedforward_ota: the matched halves XC2A and XC2B differ", "XC2A has w=9 and XC2B has w=9.005"]),
+    ("feedforward_ota", "blocks/feedforward_ota_rb1_step.spice",
+     ["feedforward_ota: the matched halves XRA1 and XRB1 differ", "XRA1 has l=1.335 and XRB1 has l=1.34"]),
+    ("plain_pair", "blocks/plain_pair_mn3b2_step.spice",
+     ["plain_pair: the matched halves XMN3A2 and XMN3B2 differ", "XMN3A2 has l=2 and XMN3B2 has l=2.005"]),
+    ("feedforward_ota", "blocks/feedforward_ota_no_c2b.spice",
+     ["feedforward_ota: XC2A is named as one half of a matched pair, but the schematic has no XC2B"]),
+])
+def test_sky130_matched_halves_differ(cell, case, words, tmp_path, case_netlists):
+    message = refused("sky130", cell, case, case_netlists, tmp_path)
+    for word in words:
+        assert word in message
+
+
+@pytest.mark.parametrize("kit", ["sg13g2"], indirect=True)
+@pytest.mark.parametrize("case, words", [
+    ("blocks/sg13g2_feedforward_ota_ms1b_step.spice",
+     ["feedforward_ota: the matched halves XMS1A and XMS1B differ", "XMS1A has w=2 and XMS1B has w=2.005"]),
+    ("blocks/sg13g2_feedforward_ota_rb1_rhigh.spice",
+     ["feedforward_ota: the matched halves XRA1 and XRB1 differ", "XRA1 is rppd and XRB1 is rhigh"]),
+])
+def test_sg13g2_matched_halves_differ(case, words, tmp_path, case_netlists):
+    message = refused("sg13g2", "feedforward_ota", case, case_netlists, tmp_path)
+    for word in words:
+        assert word in message
+
+
+@pytest.mark.parametrize("kit", ["sky130"], indirect=True)
+def test_matched_halves_in_command_line(tmp_path, case_netlists, capsys):
+    folder = case_netlists("feedforward_ota", "blocks/feedforward_ota_c2b_wide.spice")
+    out = tmp_path / "gds"
+    status = main(["--kit", "sky130", "--out", str(out), "--netlists", str(folder), "feedforward_ota"])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert error == ("dacprims: feedforward_ota: the matched halves XC2A and XC2B differ, "
+                     "XC2A has w=9 l=9 and XC2B has w=12 l=12\n")
+    assert not written(out)
+
+
 # a line the netlister never writes inside the subcircuit, named by file and line
 @pytest.mark.parametrize("kit", ["sky130"], indirect=True)
 @pytest.mark.parametrize("case, line, words", [

@@ -5,7 +5,7 @@ counts come from the schematic. plain_pair lacks the error pairs, the replica an
 common-mode loop, and those parts are left out when none of their instances is found.
 """
 from dacprims.blocks.layout import assemble
-from dacprims.blocks.parts import Part, prepare
+from dacprims.blocks.parts import Part, matched_halves, prepare
 from dacprims.errors import DacprimsError
 
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "vdd", "vss", "vsub")
@@ -60,7 +60,12 @@ LOUD = ("outp", "outn", "vdd")
 
 
 def plan(kit, cell, instances):
-    """The parts of the cell that its schematic holds; every instance belongs to one part."""
+    """The parts of the cell that its schematic holds; every instance belongs to one part.
+
+    The halves of every matched pair are compared first, because the halves of C*c are
+    drawn by two parts that never see each other's sizes.
+    """
+    matched_halves(kit, cell, instances)
     chosen = []
     owner = {}
     for part in parts():

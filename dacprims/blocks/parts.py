@@ -3,6 +3,7 @@
 A part names its instances by prefix and takes every net, size and count from the
 schematic, so a changed schematic gives a changed layout and nothing here repeats it.
 """
+import math
 from dataclasses import dataclass, field
 
 from dacprims.errors import DacprimsError
@@ -10,7 +11,10 @@ from dacprims.primitives.current_mirror import device_row, mirror_bank
 from dacprims.primitives.diff_pair import diff_pair
 from dacprims.primitives.mim_pair import mim_unit
 from dacprims.primitives.resistor_string import resistor_string
-from dacprims.schematic import units
+from dacprims.schematic import number, units
+
+# the build holds these to one value on every instance, as it does each device's fixed options
+MULTIPLIERS = ("m", "mult", "mf")
 
 
 @dataclass
@@ -44,6 +48,90 @@ def _single(values, what, part):
 def _every(part, chosen):
     """The part's instances present in the schematic, in the order of its prefixes."""
     return [i for p in part.prefixes if p in chosen for i in chosen[p]]
+
+
+def _value(given):
+    if isinstance(given, float):
+        return given
+    try:
+        return number(given)
+    except ValueError:
+        return given
+
+
+def _alike(first, second):
+    if isinstance(first, float) and isinstance(second, float):
+        return math.isclose(first, second, rel_tol=1e-9)
+    return first == second
+
+
+def _shown(instance, names):
+    words = []
+    for name in names:
+        if name not in instance.params:
+            words.append(f"no {name}")
+            continue
+        value = _value(instance.params[name])
+        words.append(f"{name}={value:.10g}" if isinstance(value, float) else f"{name}={value}")
+    return " ".join(words)
+
+
+def _compare(kit, cell, first, second):
+    if first.model != second.model:
+        raise DacprimsError(
+            f"{cell}: the matched halves {first.name} and {second.name} differ, "
+            f"{first.name} is {first.model} and {second.name} is {second.model}"
+        )
+    devices = {device["model"]: device for device in kit.DEVICES.values()}
+    pinned = set(devices.get(first.model, {}).get("options", {})) | set(MULTIPLIERS)
+    names = list(first.params) + [name for name in second.params if name not in first.params]
+    differing = [
+        name for name in names
+        if name not in pinned and (
+            name not in first.params or name not in second.params
+            or not _alike(_value(first.params[name]), _value(second.params[name]))
+        )
+    ]
+    if differing:
+        raise DacprimsError(
+            f"{cell}: the matched halves {first.name} and {second.name} differ, "
+            f"{first.name} has {_shown(first, differing)} and {second.name} has {_shown(second, differing)}"
+        )
+
+
+def matched_halves(kit, cell, instances):
+    """Refuse a matched pair whose halves differ; return the pairs compared, side A first.
+
+    Two instances are the halves of a pair when their names differ only by A against B in
+    one place (XC2A and XC2B, XM3A1 and XM3B1, XRA1 and XRB1), whichever parts draw them.
+    The halves must be the same model with equal values of every parameter on the card.
+    The kit's fixed options and the multipliers are left to the build's check of each
+    instance, which refuses any value but the one the part draws.
+
+    A name holding an A or B whose other half is not in the schematic is refused, because
+    in these schematics the two letters mark only the sides of a pair, so a lone half is a
+    side left out or given one unit more. A pair that a cell leaves out altogether (plain_pair
+    has no C*c, error pairs or replica) has no half to compare.
+    """
+    named = {name.upper(): instance for name, instance in instances.items()}
+    swapped = {"A": "B", "B": "A", "a": "b", "b": "a"}
+    compared = []
+    for upper, instance in sorted(named.items()):
+        name = instance.name
+        others = [name[:index] + swapped[letter] + name[index + 1:]
+                  for index, letter in enumerate(name) if letter in swapped]
+        found = [other.upper() for other in others if other.upper() in named]
+        if others and not found:
+            raise DacprimsError(
+                f"{cell}: {name} is named as one half of a matched pair, "
+                f"but the schematic has no {' or '.join(others)}"
+            )
+        for other in found:
+            # the names differ in one letter only, so side A sorts first
+            if upper < other:
+                _compare(kit, cell, instance, named[other])
+                compared.append((name, named[other].name))
+    return compared
 
 
 def prepare(kit, part, instances, pairs=()):
