@@ -29,16 +29,16 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. A run of 2026-12-24 on a fresh clone with an empty HOME, under `taskset -c 0,1`, took 32 min 36 s on two cores.
+`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. A run of 2026-12-24 at commit 4baeae9 on a fresh clone with an empty HOME, under `taskset -c 0,1`, took 26 min 36 s on two cores and ended with SIGNOFF PASS on both kits.
 
 | stage | time (s) |
 |---|---|
 | install | 20 |
-| test | 126 |
-| build | 10 |
-| own rules | 2 |
-| own gm (schematic and extracted) | 41 |
-| signoff, both kits side by side | 1757 |
+| test | 147 |
+| build | 9 |
+| own rules | 1 |
+| own gm (schematic and extracted) | 39 |
+| signoff, both kits side by side | 1380 |
 
 Each kit's signoff run extracts both blocks, runs every bench at the five corners and the mismatch rows with 20 samples on the extracted netlists, and builds and runs its four faults.
 
