@@ -9,6 +9,11 @@ CELLS_sky130 := $(TEST_CELLS) $(BLOCKS)
 CELLS_sg13g2 := $(TEST_CELLS) $(BLOCKS)
 
 NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/netlist/$(kit)/$(cell).spice))
+# feedforward_ota under a second name, which signoff extracts with wire resistance, and its bench
+# (only for kits whose cells include feedforward_ota)
+HAS_OTA = $(filter feedforward_ota,$(CELLS_$(1)))
+RC_VIEWS := $(sort $(foreach kit,$(KITS),$(if $(call HAS_OTA,$(kit)),\
+	build/netlist/$(kit)/feedforward_ota_rc.spice build/benches/integrator_rc.sp)))
 
 .PHONY: all netlists layouts rules gm-generic gm-generic-extracted doc-tables signoff $(addprefix signoff-,$(KITS)) test doc clean
 
@@ -24,19 +29,31 @@ $(VENV)/doc-ready: $(VENV)/ready
 	$(VENV)/bin/pip install --quiet -e '.[test,doc]'
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(RC_VIEWS)
 
 build/netlist/%.spice: xschem/%.sch xschem/netlist
 	xschem/netlist $(patsubst %/,%,$(dir $*)) $(notdir $*) $@
 
+build/netlist/%/feedforward_ota_rc.spice: build/netlist/%/feedforward_ota.spice $(VENV)/ready dacprims/rename.py
+	$(PYTHON) -m dacprims.rename netlist $< feedforward_ota feedforward_ota_rc $@
+
+build/benches/integrator_rc.sp: benches/integrator.sp
+	mkdir -p $(dir $@)
+	sed -e '1s/^/generated from benches\/integrator.sp by the Makefile: /' \
+	    -e 's/^\(xdut .*\) feedforward_ota$$/\1 feedforward_ota_rc/' $< > $@.part
+	grep -q '^xdut .* feedforward_ota_rc$$' $@.part
+	mv $@.part $@
+
 SOURCES := $(shell find dacprims -name '*.py')
 
-layouts: $(foreach kit,$(KITS),build/gds/$(kit)/drawn)
+layouts: $(foreach kit,$(KITS),build/gds/$(kit)/drawn) $(RC_VIEWS)
 
 # one stamp a kit, so that a build of one kit leaves the other's layouts stale
 .SECONDEXPANSION:
 build/gds/%/drawn: $(VENV)/ready $$(foreach cell,$$(CELLS_$$*),build/netlist/$$*/$$(cell).spice) $(SOURCES)
 	$(PYTHON) -m dacprims.build --kit $* --out build/gds/$* --netlists build/netlist/$*
+	$(if $(call HAS_OTA,$*),$(PYTHON) -m dacprims.rename layout build/gds/$*/feedforward_ota.gds \
+		feedforward_ota feedforward_ota_rc build/gds/$*/feedforward_ota_rc.gds)
 	touch $@
 
 # own measurement of four kit rules on every sg13g2 layout, beside the kit's deck in signoff
@@ -56,7 +73,7 @@ gm-generic-extracted: $(VENV)/ready layouts
 
 # the run's date and commit go beside its report, for the datasheet tables; signoff empties
 # its folder when it starts, so they are written after it
-$(addprefix signoff-,$(KITS)): signoff-%: build/gds/%/drawn
+$(addprefix signoff-,$(KITS)): signoff-%: build/gds/%/drawn $(RC_VIEWS)
 	@date=$$(date -u +%Y-%m-%dT%H:%M:%S+00:00); commit=$$(git rev-parse HEAD)$$(git diff --quiet HEAD || echo -dirty); \
 	signoff run signoff/$*.toml && \
 	printf '{"date": "%s", "commit": "%s"}\n' "$$date" "$$commit" > build/signoff/$*/run.json
@@ -69,9 +86,10 @@ test: $(VENV)/ready
 
 # the datasheet tables of doc/feedforward_ota.rst, from the last signoff run of each kit
 doc-tables: $(VENV)/ready
-	$(foreach kit,$(KITS),$(PYTHON) -m dacprims.analysis.spec_table build/signoff/$(kit)/spec/values.csv \
-	  --config signoff/$(kit).limits.toml signoff/$(kit).toml --cell feedforward_ota \
-	  --run build/signoff/$(kit)/run.json --out doc/tables/feedforward_ota_$(kit)_extracted.rst &&) true
+	$(foreach kit,$(KITS),$(foreach cell,$(if $(call HAS_OTA,$(kit)),feedforward_ota feedforward_ota_rc),\
+	  $(PYTHON) -m dacprims.analysis.spec_table build/signoff/$(kit)/spec/values.csv \
+	  --config signoff/$(kit).limits.toml signoff/$(kit).toml --cell $(cell) \
+	  --run build/signoff/$(kit)/run.json --out doc/tables/$(cell)_$(kit)_extracted.rst &&)) true
 
 # the plots of doc/theory.rst, which need the doc extra (matplotlib)
 doc: $(VENV)/doc-ready

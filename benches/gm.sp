@@ -13,12 +13,16 @@ vinn inn vcm dc 0 ac 0.5 180
 voutp outp vcm 0
 voutn outn vcm 0
 
-* res_xhigh_po's voltage coefficient lets the first Newton steps settle with the replica
-* common node hundreds of volts off, so the operating point starts it near its working level
-.nodeset v(xdut.rc)={vcm + 0.13}
+* res_xhigh_po's voltage coefficient lets Newton settle on a false point with the replica far
+* off (rc at 2.87 V in a sky130 mismatch sample), so the operating point starts the replica
+* nodes near their working levels. Source stepping reached false points on sky130 as well.
+.nodeset v(xdut.rc)={vcm + 0.13} v(xdut.ra)={vcm} v(xdut.rb)={vcm}
 
 .control
 op
+* operating point for the rail check
+set filetype=ascii
+write op.raw
 let replica_cm_mv = 1000 * ((v(xdut.ra) + v(xdut.rb)) / 2 - v(vcm))
 print replica_cm_mv
 

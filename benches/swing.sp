@@ -25,15 +25,20 @@ clow slow 0 1
 binp inp 0 v = v(vcm) + (v(id) - v(slow)) / 2
 binn inn 0 v = v(vcm) - (v(id) - v(slow)) / 2
 
-* res_xhigh_po's voltage coefficient lets the first Newton steps settle with the replica
-* common node hundreds of volts off, so the operating point starts it near its working level,
-* and the free outputs at vcm
-.nodeset v(xdut.rc)={vcm + 0.13} v(xload.rc)={vcm + 0.13} v(outp)={vcm} v(outn)={vcm}
+* res_xhigh_po's voltage coefficient lets Newton settle on a false point with the replica far
+* off (rc at 2.87 V in a sky130 mismatch sample), so the operating point starts the replica
+* nodes near their working levels and the free outputs at vcm. Source stepping reached false
+* points on sky130 as well.
+.nodeset v(xdut.rc)={vcm + 0.13} v(xdut.ra)={vcm} v(xdut.rb)={vcm} v(xload.rc)={vcm + 0.13} v(xload.ra)={vcm} v(xload.rb)={vcm} v(outp)={vcm} v(outn)={vcm}
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
+* operating point for the rail check, without fb and slow, which carry v_od of either sign
+unlet fb slow
+set filetype=ascii
+write op.raw
 let replica_cm_mv = 1000 * ((v(xdut.ra) + v(xdut.rb)) / 2 - v(vcm))
 print replica_cm_mv
 

@@ -9,20 +9,25 @@ are built on sky130 and sg13g2. Their eight test cells on each kit pass DRC (the
 kit's KLayout deck, and Magic's full rules on sky130) and LVS in
 ``signoff run signoff/KIT.toml``, which CI runs. feedforward_ota, with its
 constant-gm bias and start-up, and plain_pair have schematics on both kits, and
-eight benches shared by both kits measure them (gm, supply, psrr, integrator,
-thd, startup, swing and replica). On both kits both blocks are laid out from the
+ten benches shared by both kits measure them (gm, supply, psrr, integrator,
+thd, startup, swing, replica, cmloop, and integrator_rc on the copy of the block
+that is extracted with wire resistance). On both kits both blocks are laid out from the
 primitives by ``dacprims.blocks``, and on sg13g2 the project's own rule script
-finds both clean of LU.b and the wide-metal spacing rules. The
+finds both clean of LU.b and the wide-metal spacing rules. In the
 ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` of
-2026-12-24 each ended in SIGNOFF PASS. On each kit DRC, LVS and extraction pass
-for both blocks and the eight test cells, every row other than the stretch rows
-is met on the extracted netlist at the five corners and under 20 mismatch
-samples, and the four faults are caught after extraction
-(``doc/feedforward_ota.rst``). The stretch area row is missed on both kits, at
-60671 um2 on sky130 and 74850 um2 on sg13g2 against 10000 um2. The studies of
-the vcm window, the crossing corners, the resistor corners and C*c are run
-(``studies/``). C*c is chosen on the extracted netlist of each kit, and the
-crossings are run on the schematics and the extracted netlists of both kits.
+2026-12-25, DRC, LVS and extraction pass on each kit for both blocks and the eight
+test cells, every row of the specification other than the stretch rows is met on
+the extracted netlist at the five corners and under 20 mismatch samples, and the
+four faults of the specification and a fault of the replica common-mode loop are
+caught after extraction (``doc/feedforward_ota.rst``). The project row
+excess_phase_rc_mhz, the excess-phase limit on an extraction with wire resistance,
+is met on sky130 and missed on sg13g2 at fast_cold (L1), so sky130 ends in
+SIGNOFF PASS and sg13g2 does not. The stretch area row is missed on both kits, at
+61049 um2 on sky130 and 73764 um2 on sg13g2 against 10000 um2. The studies of the
+vcm window, the crossing corners, the resistor corners and C*c are run
+(``studies/``). C*c is chosen on the extracted netlist of each kit, with wire
+resistance on sky130, and the crossings are run on the schematics and the extracted
+netlists of both kits.
 Every part not built, every row not met and every open finding is a row in
 ``signoff/pending``, which CI prints, and so is the sg13g2 departure from the
 rhigh that the requirements name.
@@ -481,10 +486,11 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        ``studies/crossings`` runs the crossings on the schematics and the
        extracted netlists of both kits. At the two crossings of passives
        against transistors g3 R moves by up to -7.6 and +6.1 % after extraction
-       on sky130, and by up to +9.5 % after extraction on sg13g2, as on its
-       schematic, beyond the 5 % target, listed in ``signoff/pending``. THD
-       stays at or below 0.508 % after extraction on sky130 and 0.750 % after
-       extraction on sg13g2 at every crossing.
+       on sky130, and by up to +13.0 % after extraction on sg13g2 (run of
+       2026-12-25, without the replica loop's fold), as on its schematic,
+       beyond the 5 % target, listed in ``signoff/pending``. THD stays at or
+       below 0.508 % after extraction on sky130 and 0.725 % after extraction
+       on sg13g2 at every crossing.
    * - P2
      - The tail nodes sit at 0.2 to 0.27 V at 1.1 V of input common mode.
      - A probe at 0.2 V of overdrive, with nfet_01v8 thresholds of 0.65 to
@@ -548,3 +554,177 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        (``doc/feedforward_ota.rst``). After extraction on sg13g2 ``thd_pct`` is
        0.269 % at most, with 24.71 dB or more of margin, and
        ``thd_mismatch_pct`` 0.218 % at most.
+
+Third review, before the comparator, the block area and the tuning resistor
+---------------------------------------------------------------------------
+
+The plan's sections on hardening the core block, the comparator, the block area and
+the next release were reviewed again, and the findings are reported in "Design review
+of the architecture", section "Third review, before the comparator, the block area and
+the tuning resistor", as E1 to E4. None of the parts they bear on is built, so each is
+open and stands in ``signoff/pending`` with the part it belongs to.
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 5 18 20 7 20 15 15
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - State
+   * - E1
+     - Tuning switches on a node at vcm do not conduct on sky130, and their
+       lag breaks the 1 degree budget.
+     - A transmission gate of 4/0.15 um NMOS and PMOS at a tap reads
+       3.0 kOhm at tt and 15.0 kOhm at slow_cold at 1.12 V. At slow_cold and
+       10 MHz the tap-to-bus path lags 2.45 degrees with 40 fF of gate load,
+       and 4.3 to 5.2 degrees with 19 off switches on the bus.
+     - high
+     - No tuning switch sits on a vcm node of sky130. The scheme is chosen
+       by a study at slow_cold and fast_cold before any layout, among
+       low-threshold PMOS taps in a two-level tree, segments shorted at a
+       node with full gate drive, and slices of the transconductor enabled
+       under their tails. sg13g2 may keep the tap scheme.
+     - Integrator bench on the extracted, tuned block at every code at
+       slow_cold and fast_cold, with each selected switch's on-resistance
+       printed.
+     - Open. The tuning resistor is not built and its scheme is not chosen,
+       as the row ``dacprims:cell:tuning_resistor`` of ``signoff/pending``
+       says.
+   * - E2
+     - The comparator preamplifier with PMOS diode loads has no headroom on
+       sky130.
+     - NMOS input 10/1 um at 5 uA, gate at 1.12 V, slow_cold at 1.62 V.
+       With a 20/4 um diode the drain sits at 0.298 V over a 0.285 V tail,
+       so the input device is in triode and the gain is 0.77.
+     - high
+     - The preamplifier loads are resistors from resistor_string, with the
+       outputs near vdd - 0.3 V at slow_cold, and the second stage is an
+       NMOS pair on them with a PMOS mirror load.
+     - Operating point at slow_cold, slow_hot and fast_hot at low supply and
+       at the crossings, every device at least 50 mV above Vdsat, and the
+       delay bench at the five corners.
+     - Open. The comparator is not built (``dacprims:cell:comparator``).
+   * - E3
+     - The OTA's input capacitance is most of the smaller filter
+       capacitors.
+     - One main-pair unit reads 52.3 fF on sg13g2 and 29.5 fF on sky130 at
+       10 MHz, so each input carries 470 and 266 fF, and the 0.707 pF
+       capacitor of the filter at 40 uA/V would be 66 % gate capacitance on
+       sg13g2.
+     - medium
+     - The filter is sized from the extracted input and output capacitances
+       at every corner, with MiM at least half of each node, or from two
+       OTAs side by side with doubled capacitors where that fails on sg13g2.
+     - AC of the extracted filter at the five corners with the searched
+       code.
+     - Open. The filter is not built (``dacprims:cell:filter``).
+   * - E4
+     - The comparator offset is budgeted exactly at the limit.
+     - A sigma of 1.67 mV is 5 mV / 3. With 20 fixed samples the sample
+       sigma exceeds the true one with a probability near 0.44, and its 90th
+       percentile is 1.197 times the true value.
+     - medium
+     - Design for a sigma of at most 1.39 mV, which costs 1.44 times the
+       input pair's gate area, carried into the delay and kickback estimates.
+     - A 200-sample run at tt outside CI with 3 sigma at most 4.2 mV, beside
+       the 20-sample row.
+     - Open. The comparator is not built (``dacprims:cell:comparator``).
+
+Findings on the landed feedforward_ota
+--------------------------------------
+
+Measurements on the block as it first signed off on both kits raised the cases below,
+L1 to L5. The figures of the state column are from the runs named there.
+
+.. list-table:: Findings on the landed feedforward_ota
+   :header-rows: 1
+   :widths: 5 18 20 7 20 15 15
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - The excess-phase row rests on an extraction with wiring capacitance only.
+     - With "rc" extraction the least 1 degree frequency was 11.09 MHz on sky130
+       (17.9 with "c") and 10.98 MHz on sg13g2, both at fast_cold, against a limit
+       of 10 MHz.
+     - high
+     - A second view of the block, feedforward_ota_rc, is extracted with "rc",
+       and the project row excess_phase_rc_mhz (at least 10 MHz) runs the
+       integrator on it at the five corners beside the locked row. C*c is chosen
+       again on "rc" with ``studies/cstar_sweep/run --bench integrator_rc``.
+     - Bench integrator_rc and row excess_phase_rc_mhz on both kits.
+     - Open on sg13g2. In the signoff runs of 2026-12-25 sky130 reads 16.14 MHz
+       at least (slow_hot) with C*c chosen again on "rc" at 10 um, and the
+       locked row 14.54 MHz. sg13g2 reads 8.65 MHz at fast_cold with C*c of
+       12.5 um, the best side that still meets the locked row, and stands in
+       ``signoff/pending`` as ``sg13g2:spec:excess_phase_rc_mhz``.
+   * - L2
+     - The replica common-mode loop of sg13g2 peaked near 10 MHz, which was the
+       narrow lead near 12 MHz that the C*c sweep had left untraced.
+     - With a common-mode current into both outputs, (ra + rb)/2 peaked +11.2 dB
+       at 9.1 MHz (tt) and +12.8 dB at 10 MHz (fast_hot); sky130 at most 0.7 dB.
+     - high
+     - On sg13g2 the sense pairs drain straight into the replica source's diode,
+       without the fold, and the loop capacitor stays. The cause is written in
+       ``doc/feedforward_ota.rst``.
+     - Bench cmloop and row cmloop_peak_db (at most 3 dB) on the extracted block
+       at the five corners, the peak reader's test against the hand-computed
+       peak of a series RLC (``tests/test_analysis_peak.py``), and the faults
+       replica_loop_folded (sg13g2) and loop_capacitor_deleted (sky130).
+     - Done. In the signoff runs of 2026-12-25 the peak is 1.02 to 2.34 dB on
+       sky130 and 0.004 to 0.20 dB on sg13g2. replica_loop_folded reads 17.6 to
+       24.5 dB, and loop_capacitor_deleted 1.9 to 11.8 dB, over 3 dB at four
+       of the five corners.
+   * - L3
+     - Free-output operating points depended on luck.
+     - On sky130 the integrator on "rc" at tt stopped on an ngspice error, 9 of 20
+       mismatch samples failed to converge without nodesets, and one sample beyond
+       CI's 20 settled with rc at 2.87 V, above the supply, and read gm 111.5 uA/V
+       and psrr 25.5 dB.
+     - high
+     - Every bench sets nodesets on rc, ra and rb (and on free outputs), writes its
+       operating point, and its post runs ``dacprims.analysis.rails`` first, which
+       fails the run when a node lies more than 0.1 V outside the rails or the
+       file is missing or unreadable.
+     - ``tests/test_analysis_rails.py``, with a divider case past each rail, a
+       real sg13g2 operating point, and empty and garbled files; the rails check
+       in the post of every bench of both configurations.
+     - Done. Every bench of both configurations runs the check. 100 samples at tt
+       on the extracted netlists (``signoff sim ... gm psrr thd --samples 100``,
+       outside CI, 2026-12-25) all converged within the rails. sky130 read
+       thd_pct 0.106 to 0.286 %, gm_uav 37.08 to 40.24 and psrr_db 43.40 to
+       58.76 dB, sg13g2 0.174 to 0.292 %, 38.57 to 39.67 and 48.72 to 55.04 dB.
+   * - L4
+     - Nothing required the two halves of a matched pair to be equal.
+     - C2B drawn at 12 um beside C2A at 9 um passed every check, while psrr_db at
+       slow_hot fell from 54.65 to 40.49 dB and 7 of 20 mismatch samples at
+       slow_hot fell below 40 dB.
+     - high
+     - The build refuses instances named alike but for A and B whose model or
+       parameters differ, and a half without its other half.
+     - ``tests/test_build_refusals.py`` (test_sky130_matched_halves_differ with the
+       C2B case, and cases of M3, RB1 and a lone C2A) and
+       test_halves_of_the_schematics_compared in ``tests/test_blocks.py``.
+     - Done. The C2B case and the other cases are refused with the names of both
+       halves.
+   * - L5
+     - Mismatch rows ran only at tt.
+     - The C2B case of L4 shows that a mismatch-sensitive figure can hold at tt
+       and fail at slow_hot.
+     - medium
+     - Project rows psrr_mismatch_corners_db and thd_mismatch_corners_pct hold the
+       locked limits under 20 mismatch samples at slow_hot and fast_cold, where
+       the extreme processes and temperatures meet.
+     - The two rows in ``signoff/sky130.toml`` and ``signoff/sg13g2.toml``.
+     - Done. In the signoff runs of 2026-12-25 psrr_db under mismatch reads at
+       least 43.85 dB on sky130 and 49.55 dB on sg13g2, and thd_pct at most
+       0.401 % and 0.393 %, both at fast_cold.

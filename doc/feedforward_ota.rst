@@ -64,13 +64,13 @@ differential signal.
 The cascode gate comes from vcm through a follower (MX2) and a weak diode (MX3), as
 in plain_pair.
 
-C*c is a MiM unit of 9 by 9 um from each of da and db to vss (C2A, C2B). The
+C*c is a MiM unit of 10 by 10 um from each of da and db to vss (C2A, C2B). The
 replica node's pole gives a lead and the cascode node's pole a lag. Without C*c the
 schematic's 1 degree point lies at 48 MHz or above, but the wiring of the layout adds
 more capacitance to ra and rb than to da and db, and the extracted block without C*c
 reaches 1 degree at 4.7 MHz. C*c was chosen from that lead with the sweep of
-``studies/cstar_sweep`` (see After extraction). The schematic figures below are of
-the schematic before C*c was added.
+``studies/cstar_sweep``, on the extraction with wire resistance (see After extraction).
+The schematic figures below are of the schematic before C*c was added.
 
 Device groups
 -------------
@@ -100,7 +100,7 @@ replica cmfb (MS3, MS4)     diff_pair       nfet 2/1                 1 a side, e
 replica cmfb fold (MF)      current_mirror  nfet 8/2                 1 and 1
 replica source (MR)         current_mirror  pfet 4/1                 1 and 4
 replica loop capacitor (C1) mim_pair        cap_mim_m3_1 12/12       1
-C*c (C2A, C2B)              mim_pair        cap_mim_m3_1 9/9         1 a side
+C*c (C2A, C2B)              mim_pair        cap_mim_m3_1 10/10       1 a side
 =========================== =============== ======================== ==========================
 
 The error devices have the replica's W/L at a quarter of its gate area. Their gates
@@ -213,8 +213,9 @@ value at slow_cold and fast_hot in the same run.
 Second methods
 --------------
 
-``tests/test_analysis_benches.py`` checks the figures that signoff does not
-simulate again against a second method at tt.
+``tests/test_analysis_benches.py`` and ``tests/test_analysis_peak.py`` check the
+figures that signoff does not simulate again against a second method, the first at
+tt.
 
 - gm against 1/(2R), with R from a copy of the three replica units at their
   simulated voltages. gm 2R is 0.982, and the test accepts 0.97 to 1.03.
@@ -224,15 +225,20 @@ simulate again against a second method at tt.
 - bias_ratio against the core current read from the operating point, with the
   start-up device present and removed.
 - swing_cm_mv against a linear stand-in cell whose common mode crosses vcm.
+- cmloop_peak_db against the closed form of a second-order low-pass. An ngspice run
+  of a series RLC of Q 1.5 (``tests/cases/analysis/cmloop_rlc.sp``) must read its
+  peak within 0.02 dB and its frequency within 5 % (``tests/test_analysis_peak.py``).
 
 Faults
 ------
 
-The four faults run in CI with ``signoff run signoff/KIT.toml`` on each kit. Each
-patch is applied to a copy of the project, the layouts are built again from the
-patched source (``make layouts``), and the row that catches it runs on the extracted
-netlist. The figures below are of the sky130 signoff run of 2026-12-24; the sg13g2
-figures are in the section After extraction on sg13g2.
+The four faults of the specification and the project's fault of the replica loop run
+in CI with ``signoff run signoff/KIT.toml`` on each kit. Each patch is applied to a
+copy of the project, the layouts are built again from the patched source (``make
+layouts``), and the row that catches it runs on the extracted netlist. The figures
+below are of the sky130 signoff run of 2026-12-25 (the working tree over commit
+77d9996 with C*c of 10 um); the sg13g2 figures are in the section After extraction on
+sg13g2.
 
 ==================== ================================================ ======================== ======================================
 fault                patch                                            caught by                figure seen
@@ -240,17 +246,22 @@ fault                patch                                            caught by 
 error pair mis-sized tests/faults/sky130_error_pair_missized.patch    thd_margin_floor_db      3.4 to 8.3 dB at the corners
 R doubled            tests/faults/sky130_r_doubled.patch              spec:gm_uav              -7.0 to 0.7 uA/V at the corners
 guard ring deleted   tests/faults/sky130_guard_ring_deleted.patch     lvs                      the port vsub has no label
-start-up removed     tests/faults/sky130_startup_removed.patch        spec:startup_ratio       3.5e-4 to 8.8e-4
+start-up removed     tests/faults/sky130_startup_removed.patch        spec:startup_ratio       3.5e-4 to 8.9e-4
+loop cap deleted     tests/faults/sky130_loop_capacitor_deleted.patch spec:cmloop_peak_db      1.9 to 11.8 dB, 4 corners over 3 dB
 ==================== ================================================ ======================== ======================================
 
 thd_margin_floor_db is a project row of signoff/sky130.toml. Its bound, 17.926 dB, is
 the clean extracted design's worst-corner THD margin (20.926 dB at fast_hot) less
 3 dB, taken from the first signoff run that held all four faults, on the layout with
-C*c of 10 um, and it is not lowered afterwards. The final layout reads 20.94 dB there. The mis-sized pair is M3,
+C*c of 10 um, and it is not lowered afterwards. The final layout reads 20.91 dB there. The mis-sized pair is M3,
 widened from 0.75 to 3 um on both sides, which moves g3 R of that pair to about four
 times its null. The guard ring fault deletes the call that draws the ring. LVS then
 fails first on the missing vsub port, since only the outer ring carries that label;
 with the deep n-well gone the block's p-well also becomes the substrate.
+The loop capacitor fault deletes C1, so the replica common-mode loop keeps only the
+capacitance of its devices and wiring. It is caught at four corners, but fast_hot
+stays at 1.9 dB, so the row catches it with little room at the corner where the
+clean design peaks least.
 
 Window and crossings
 --------------------
@@ -347,31 +358,35 @@ output, 21 to 34 fF from each of them to vss, and 3.0 fF from ra to vdd against
 cell                width   height
                     (um)    (um)
 =================== ======= =======
-feedforward_ota     320.6   189.2
+feedforward_ota     322.6   189.2
 plain_pair          188.5   163.6
 =================== ======= =======
 
 Both layouts pass the kit's KLayout deck and Magic's full rules, LVS with pins and
 sizes, and extraction in ``signoff run signoff/sky130.toml``. The area row, a
 stretch row of at most 10000 um2, is printed and missed: the bounding box of
-feedforward_ota holds 60671 um2, since the gate area of the PMOS sources alone is
+feedforward_ota holds 61049 um2, since the gate area of the PMOS sources alone is
 over 2600 um2 and the channels hold up to 20 tracks.
 
-The netlist that signoff simulates is extracted with wiring capacitance only
-(parasitics "c"). A one-off ``signoff sim`` of the integrator, thd and gm benches
-with ``parasitics = "rc"`` on both blocks, on the final layout (2026-12-24, outside CI,
-``--samples 0``), took 18 minutes on eight cores and 80 minutes of processor time for
-those three benches at the five corners, where the whole signoff run with "c", its
-mismatch samples and its four faults took 4 minutes. Its netlist holds 33,000 lines
-against 660. It read thd_pct of 0.126 to 0.335 % with at least 19.2 dB of margin
-(20.94 dB with "c"), gm of 32.97 to 44.90 uA/V (33.33 to 45.66), and the 1 degree
-point at 11.3 MHz at fast_cold (17.9) and 22.6 to 41.8 MHz at the other corners but
-tt, whose integrator run stopped on an ngspice error (a value out of range for the
-power operator), so that figure is missing. Wire resistance thus lowers the fast_cold
-figure from 17.9 to 11.3 MHz and leaves 1.3 MHz of its margin; every row it reached is
-still met. "rc" does not
-fit the CI budget of 60 minutes on two cores once the samples and faults are counted,
-so CI signs off on "c".
+The locked rows are judged on a netlist extracted with wiring capacitance only
+(parasitics "c"). signoff also extracts a copy of the block, feedforward_ota_rc, with
+wire resistance (parasitics "rc"), and the bench integrator_rc runs the integrator on
+it at the five corners for the project row excess_phase_rc_mhz, which holds the
+locked limit of at least 10 MHz. The copy is the same layout under another top-cell
+name (``make`` writes it with ``dacprims.rename``), because signoff extracts each cell
+one way. Only the integrator runs on "rc". A one-off ``signoff sim`` of the
+integrator, thd and gm benches with "rc" on both blocks, on the layout with C*c of
+9 um (2026-12-24, outside CI, ``--samples 0``), took 80 minutes of processor time for
+those three benches at the five corners, and its netlist holds 33,000 lines against
+660, so "rc" for every bench, the samples and the faults does not fit CI's 60 minutes
+on two cores. That run read thd_pct of 0.126 to 0.335 % with at least 19.2 dB of
+margin and gm of 32.97 to 44.90 uA/V, every row it reached being met. Its tt
+integrator run stopped on an ngspice error (a value out of range for the power
+operator). Every bench now sets nodesets on the replica nodes and the free outputs
+and checks its operating point against the rails, and the same run with those
+nodesets read 33.25 MHz at tt. With 9 um units the "rc" figure was 11.01 MHz at
+fast_cold, against 17.9 MHz on "c", so C*c was chosen again on "rc" and is now 10 um
+(After extraction on sky130).
 
 The res_xhigh_po generator draws a unit of l = 1.335 um as 1.34 um, and the extracted
 netlist carries 1.34. The own gm check on the extracted netlist (``make
@@ -382,21 +397,62 @@ back to 1.335 um gives the schematic's figures.
 After extraction on sky130
 --------------------------
 
-The figures are from ``signoff run signoff/sky130.toml`` of 2026-12-24 on the
-extracted netlists. The table is written by ``make doc-tables`` from that run's
-``spec/values.csv``; the margin is the distance to the nearer bound in the row's
-unit.
+The figures are from ``signoff run signoff/sky130.toml`` of 2026-12-25 on the
+extracted netlists, on the working tree over commit 77d9996 with C*c of 10 um. The
+tables are written by ``make doc-tables`` from that run's ``spec/values.csv``. The
+margin is the distance to the nearer bound in the row's unit. The second table is
+the integrator on feedforward_ota_rc, the copy extracted with wire resistance.
 
 .. include:: tables/feedforward_ota_sky130_extracted.rst
+
+.. include:: tables/feedforward_ota_rc_sky130_extracted.rst
 
 .. image:: figures/integrator_phase_sky130.png
 
 The plot shows the integrator's excess phase on the extracted block at the five
-corners, dashed without C*c and solid with it (``studies/cstar_sweep/plot``). Without
-C*c the lead crosses 1 degree between 4.7 and 7.5 MHz. The sweep of
-``studies/cstar_sweep`` gives the least 1 degree frequency over the corners of 4.7,
-7.7, 11.2, 17.9, 15.0, 9.7 and 6.7 MHz for sides of 0, 6, 8, 9, 10, 11 and 12 um:
-below 9 um fast_cold keeps a lead, above it the slow corners turn to a lag.
+corners, dashed without C*c and solid with it, from the run with 9 um units
+(``studies/cstar_sweep/plot``, not drawn again for 10 um). Without C*c the lead
+crosses 1 degree between 4.8 and 7.7 MHz. The sweeps of ``studies/cstar_sweep`` on
+the layout with 10 um units give the least 1 degree frequency over the corners in
+the table below. On "c" 9 um is best, but on "rc" fast_cold keeps a lead at 9 um
+and reads 11.0 MHz. 10 um gives the greatest least frequency over both extractions,
+14.54 MHz on "c" (slow_cold) and 16.14 MHz on "rc".
+
+============= ========================== ==========================
+C*c side (um) least f1deg on "c" (MHz)   least f1deg on "rc" (MHz)
+============= ========================== ==========================
+0             4.78 (slow_cold)           4.14 (slow_cold)
+6             7.79 (fast_cold)           not run
+8             11.48 (fast_cold)          8.65 (fast_cold)
+9             19.72 (fast_cold)          11.36 (fast_cold)
+9.5           not run                    14.44 (fast_cold)
+10            14.54 (slow_cold)          16.14 (slow_hot)
+10.5          not run                    13.16 (slow_hot)
+11            9.49 (slow_cold)           10.68 (slow_hot)
+12            6.54 (slow_cold)           7.32 (slow_hot)
+14            3.64 (slow_cold)           not run
+============= ========================== ==========================
+
+cmloop drives a common-mode current into both outputs of the extracted block and
+reads the peak of (ra + rb)/2 over its low-frequency value. sky130 peaks 1.02 dB
+(fast_hot) to 2.34 dB (slow_hot) at 6.6 to 10 MHz, which leaves 0.66 dB to the
+project's 3 dB.
+
+The mismatch rows of signoff draw 20 samples at tt, and the project rows
+psrr_mismatch_corners_db and thd_mismatch_corners_pct draw 20 at slow_hot and
+fast_cold. A run of 100 samples at tt on the extracted netlists, outside CI
+(``signoff sim signoff/sky130.toml gm psrr thd --corner tt --samples 100 -j 2 --out
+/tmp/mc100/sky130`` of 2026-12-25, 11 minutes on two cores), converged within the
+rails in every sample and read the figures below.
+
+========= ===================== ======== ===========
+figure    range over 100        limit    worst at
+========= ===================== ======== ===========
+thd_pct   0.106 to 0.286 %      1 %      sample 96
+margin_db 20.24 to 29.16 dB     10 dB
+gm_uav    37.08 to 40.24 uA/V   30 to 50 sample 35
+psrr_db   43.40 to 58.76 dB     40 dB    sample 48
+========= ===================== ======== ===========
 
 sg13g2
 ------
@@ -416,17 +472,40 @@ error pairs                    nmos 2.5/1.75, 4 a side
 bias resistor, replica R       rppd 1/16, 5 in series, and 3 in series a side
 output sources                 pmos 68/4, 2 a side, under a pmos cascode of 16/1
 pmos cascode bias              pmos diode 1/4 fed by one nmos bias unit
-replica cmfb sense, fold       nmos 4/1, and a fold diode and mirror of 1/8
+replica cmfb sense             nmos 4/1, with 2 tail units a pair
+replica source                 pmos diode 4/1 of 3 units against 7 on rc
 output cmfb sense              nmos 2/2, with 3 tail units a pair
 start-up                       pmos 0.5/20, nmos 4/1
-C*c                            cap_cmim 12/12 from da and from db to vss
+C*c                            cap_cmim 12.5/12.5 from da and from db to vss
 ============================== ========================================================
 
 The core's seven units against two give a K of 3.5, which puts g3 R near 1 on this
-kit. The fold diode is a long, weak device so that the replica sense pair keeps its
-drain above its source. The start-up PMOS is longer and its NMOS wider than on
+kit. The start-up PMOS is longer and its NMOS wider than on
 sky130, because a 0.42/8 um sg13_hv_pmos under the full supply held the start-up
 node high enough to keep MU3 conducting once the core ran.
+
+The replica common-mode loop differs from sky130's. At 3.3 V an NMOS sense pair can
+pull the PMOS gate low enough, so the sense devices on vcm (MS3B, MS4B) drain straight
+into prc, the gate of the replica source, and the devices on ra and rb drain into vdd.
+The diode MR1 holds three units against the seven of MR2 on rc, and each sense pair
+has two tail units, which keeps the replica drains within -12 and +3 mV of vcm after
+extraction. C1 of 12 by 12 um stays from rc to prc.
+
+The first sg13g2 block folded the sense current into an NMOS diode of 1/8 um and
+mirrored it into the replica source, as sky130 does. With a common-mode current
+driven into both outputs, its extracted netlist peaked in (ra + rb)/2 by +11.2 dB at
+9.1 MHz (tt), +12.2 dB at 11.0 MHz (fast_cold) and +12.8 dB at 10 MHz (fast_hot),
+against at most 0.7 dB on sky130. The fold node carried about 170 fF of wiring and
+gate capacitance after extraction, and the long, weak diode that loaded it put a pole
+near the loop's crossover, where C1 gives no phase back. Hand-edited copies of the
+extracted netlist, run outside CI, traced the peak to that node. Removing its wiring
+capacitance took a peak of 22.8 dB down to 1.8 dB, and a fold diode four times wider
+brought the peak to 0.1 to 0.7 dB, but moved the replica drains 39 to 93 mV below vcm
+and left 17.6 dB of THD margin. The same peak was the narrow lead near 12 MHz that
+the first C*c sweep on sg13g2 had left untraced. Without the fold the loop has one
+pole fewer. The cmloop bench reads 0.20 dB at most after extraction (After extraction
+on sg13g2), and the fault replica_loop_folded, which puts the fold back, reads 17.6 to
+24.5 dB.
 
 vcm is 1.5 V. The output common-mode sense devices drain into the diode of the
 loop's mirror near 0.76 V, so at 1.7 V they left saturation at every corner and the
@@ -435,40 +514,46 @@ loop lost its gain (``studies/vcm_window``). At 1.5 V they keep 1.5 mV at tt and
 output cascodes bound the window from below, so no vcm keeps every transistor
 saturated at fast_hot. The rows hold at 1.5 V, with the output source unit of 68 um
 balancing the NMOS tails, and the headroom is listed in ``signoff/pending``.
-``studies/crossings`` finds THD at most 0.718 % with at least 18.6 dB of margin at
-the sg13g2 crossings.
+``studies/crossings`` finds THD at most 0.697 % with at least 18.8 dB of margin at the
+sg13g2 crossings on the schematic, and at most 0.725 % with at least 18.5 dB after
+extraction, where g3 R moves by up to +13.0 % against tt. The replica sense pairs keep
+at least 1.37 V above saturation and bound no window.
 
 The schematic shows a net lead in the integrator of about 0.2 degree at 1 MHz, so
 C*c is placed where it adds lag, as capacitors from the cascode sources da and db to
 vss. Its side was first taken from integrator runs of the schematic at 6 to 12 um,
 where 9.5 um kept the 1 degree point at 10 MHz or above at every corner. After
-extraction 9.5 um reads 7.2 MHz at fast_cold, and the sweep of
-``studies/cstar_sweep --kit sg13g2`` on the extracted netlist set it to 12 um (see
-After extraction on sg13g2). The schematic figures below are of the schematic with
-9.5 um.
+extraction 9.5 um read 7.2 MHz at fast_cold, and the sweeps of ``studies/cstar_sweep
+--kit sg13g2`` on the extracted netlist set it to 12 um and, once the replica loop
+lost its fold, to 12.5 um (see After extraction on sg13g2). The schematic carries that
+side, which is too much lag without the wiring of the layout, so the schematic's
+integrator reads 1 degree at 5.2 MHz at slow_hot. The excess-phase rows are judged
+after extraction only.
 
 The figures are from ``signoff sim signoff/sg13g2.toml gm supply psrr integrator thd
 startup swing replica --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot
---samples 0 -j 3 --out build/sim_sg`` of 2026-12-24.
+--samples 0 -j 2 --out build/sim_sg`` of 2026-12-25, on the working tree over commit
+77d9996.
 
 ========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
 corner     thd     plain   margin gm      idd    gain   f1deg   vcm     swing   swing cm
            (%)     (%)     (dB)   (uA/V)  (uA)   (dB)   (MHz)   error   thd (%) (mV)
                                                                 (mV)
 ========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
-tt         0.0884  4.089   33.3   39.20   138.1  64.2   30.0    8.9     0.243   10.6
-slow_hot   0.1304  3.192   27.8   35.46   136.0  64.7   14.5    14.1    0.190   15.6
-fast_cold  0.2111  5.142   27.7   43.53   142.8  63.1   53.8    3.5     0.282   5.5
-slow_cold  0.1367  6.039   32.9   35.62   105.3  63.6   25.8    15.4    0.372   17.9
-fast_hot   0.0747  2.693   31.1   43.47   179.6  61.3   30.9    13.6    0.129   14.8
+tt         0.0966  4.089   32.5   39.21   137.2  64.2   8.75    8.9     0.243   10.7
+slow_hot   0.1396  3.192   27.2   35.45   135.2  64.6   5.22    14.1    0.190   15.6
+fast_cold  0.2018  5.142   28.1   43.56   141.8  63.2   21.2    3.6     0.283   5.6
+slow_cold  0.1512  6.039   32.0   35.64   104.5  63.7   7.34    15.5    0.373   18.0
+fast_hot   0.0790  2.693   30.6   43.44   178.0  61.3   9.76    13.7    0.120   15.0
 ========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
 
 psrr_db is at the 160 dB ceiling and bias_ratio is 1.000 at every corner and ramp.
-From the replica bench of the same run, g3 R is 0.971 (slow_hot) to 1.017 (fast_hot)
-against 0.989 at tt, within -1.8 and +2.8 %, and g2 R (op) 1.008 to 1.082.
+From the replica bench of the same run, g3 R is 0.957 (slow_hot) to 1.043 (fast_cold)
+against 0.995 at tt, within -3.8 and +4.9 %, and g2 R (op) 1.008 to 1.082. The
+replica drains sit within -4.9 and +3.2 mV of vcm with the outputs at vcm.
 ``signoff sim signoff/sg13g2.toml gm psrr thd --schematic --corner tt --samples 20
--j 3 --out build/sim_sg_mm`` drew 20 samples: thd_pct 0.088 to 0.188 %, gm_uav
-38.80 to 39.53 uA/V and psrr_db 57.3 to 91.3 dB.
+-j 2 --out build/sim_sg_mm`` of the same day drew 20 samples: thd_pct 0.093 to
+0.237 %, gm_uav 38.86 to 39.63 uA/V and psrr_db 59.7 to 83.3 dB.
 
 Layout on sg13g2
 ----------------
@@ -490,12 +575,12 @@ LU.b and the wide-metal spacing rules on both blocks and reports both clean.
 cell                width   height
                     (um)    (um)
 =================== ======= =======
-feedforward_ota     344.9   217.0
+feedforward_ota     345.0   213.8
 plain_pair          243.6   191.4
 =================== ======= =======
 
 Both layouts pass the kit's KLayout deck, LVS with pins and sizes, and extraction in
-``signoff run signoff/sg13g2.toml``. The area row is printed and missed, 74850 um2
+``signoff run signoff/sg13g2.toml``. The area row is printed and missed, 73764 um2
 against 10000. ``studies/coupling`` finds, as on sky130, no capacitor between an input
 or replica drain and an output, 20 to 54 fF from each of them to vss, and 4.1 fF from
 ra to vdd against 0.17 fF from rb.
@@ -503,31 +588,79 @@ ra to vdd against 0.17 fF from rb.
 After extraction on sg13g2
 --------------------------
 
-The figures are from ``signoff run signoff/sg13g2.toml`` of 2026-12-24 on the
-extracted netlists, with parasitics "c" as on sky130. The table is written by ``make
+The figures are from ``signoff run signoff/sg13g2.toml`` of 2026-12-25 on the
+extracted netlists, on the working tree over commit 77d9996, with parasitics "c" as
+on sky130 and "rc" for feedforward_ota_rc. The tables are written by ``make
 doc-tables`` from that run's ``spec/values.csv``.
 
 .. include:: tables/feedforward_ota_sg13g2_extracted.rst
 
-The sweep of ``studies/cstar_sweep --kit sg13g2`` on the extracted block gives the
-least 1 degree frequency over the corners of 3.7, 4.8, 5.8, 7.4, 10.0, 11.0, 11.1 and
-9.8 MHz for sides of 0, 6, 8, 9.5, 11, 11.5, 12 and 12.5 um, so C*c is 12 by 12 um.
-Above 11 um a narrow peak of lead at fast_cold near 12 MHz, which C*c barely moves,
-holds that corner near 11 MHz, and slow_hot, which turns to a lag, bounds C*c from
-above. The margin of the excess-phase row is therefore about 1 MHz on this kit.
+.. include:: tables/feedforward_ota_rc_sg13g2_extracted.rst
 
-thd_margin_floor_db on sg13g2 is 21.713 dB, the clean extracted design's worst-corner
-margin (24.713 dB at slow_hot) less 3 dB. The four faults of signoff/sg13g2.toml run on
-the extracted netlist and are caught as on sky130; the table below gives the figures
-of the same run.
+The sweeps of ``studies/cstar_sweep --kit sg13g2`` on the extracted block give the
+least 1 degree frequency over the corners in the table below. On "c" only 12.5 um
+meets the locked row, at 10.46 MHz (slow_hot), so C*c is 12.5 by 12.5 um. On "rc" no
+side reaches 10 MHz. At 10 MHz fast_cold keeps a lead of 1.11 degrees and slow_hot
+a lag of 0.86 with 12.5 um units, and a larger C*c only trades one for the other. The
+lead follows R and the wiring capacitance of ra and rb, which spread little over the
+corners, while the lag follows C*c over the cascodes' transconductance, which
+spreads more. The row excess_phase_rc_mhz is missed at 8.65 MHz and listed in
+``signoff/pending``.
+
+============= ========================== ==========================
+C*c side (um) least f1deg on "c" (MHz)   least f1deg on "rc" (MHz)
+============= ========================== ==========================
+0             3.07 (slow_cold)           2.89 (slow_cold)
+6             3.89 (slow_cold)           not run
+8             4.56 (fast_cold)           4.16 (fast_cold)
+9.5           5.38 (fast_cold)           not run
+11            6.88 (fast_cold)           6.03 (fast_cold)
+11.5          7.71 (fast_cold)           not run
+12            8.90 (fast_cold)           7.46 (fast_cold)
+12.5          10.46 (slow_hot)           8.65 (fast_cold)
+12.75         9.56 (slow_hot)            9.50 (fast_cold)
+13            8.74 (slow_hot)            9.27 (slow_hot)
+14            6.27 (slow_hot)            6.57 (slow_hot)
+16            3.71 (slow_hot)            not run
+============= ========================== ==========================
+
+Without the fold the replica loop peaks at most 0.20 dB (fast_cold) in cmloop, at
+0.6 to 3.5 MHz. Removing the fold also raised the lead at fast_cold. With 12 um units
+on "c" it read +0.48 degree at 10 MHz before and +1.09 after, while ra and rb kept 53.7
+and 54.3 fF of wiring and da and db lost 14 fF. g3 R on the schematic now spreads
+from 0.957 to 1.043 against 0.971 to 1.017 before. A g3 R above 1 leaves part of the
+replica's delayed signal in the output, which adds lead, so the high value at
+fast_cold (1.043 against 0.995 at tt) is the first place to win back the row on "rc".
+No run has tested that reasoning yet.
+
+A run of 100 samples at tt on the extracted netlists, outside CI (``signoff sim
+signoff/sg13g2.toml gm psrr thd --corner tt --samples 100 -j 2 --out /tmp/mc100/sg13g2``
+of 2026-12-25, 20 minutes on two cores), converged within the rails in every sample
+and read the figures below.
+
+========= ===================== ======== ===========
+figure    range over 100        limit    worst at
+========= ===================== ======== ===========
+thd_pct   0.174 to 0.292 %      1 %      sample 52
+margin_db 23.19 to 27.68 dB     10 dB
+gm_uav    38.57 to 39.67 uA/V   30 to 50 sample 24
+psrr_db   48.72 to 55.04 dB     40 dB    sample 32
+========= ===================== ======== ===========
+
+thd_margin_floor_db on sg13g2 is 21.713 dB, the worst-corner margin of the clean
+extracted design with the fold (24.713 dB at slow_hot) less 3 dB, and it is not
+lowered afterwards. The design without the fold reads 24.46 dB there. The faults of
+signoff/sg13g2.toml run on the extracted netlist and are caught as on sky130. The
+table below gives the figures of the same run.
 
 ==================== ================================================ ======================== ======================================
 fault                patch                                            caught by                figure seen
 ==================== ================================================ ======================== ======================================
-error pair mis-sized tests/faults/sg13g2_error_pair_missized.patch    thd_margin_floor_db      5.6 to 10.2 dB at the corners
+error pair mis-sized tests/faults/sg13g2_error_pair_missized.patch    thd_margin_floor_db      9.2 to 11.6 dB at the corners
 R doubled            tests/faults/sg13g2_r_doubled.patch              spec:gm_uav              -4.5 to 1.5 uA/V at the corners
 guard ring deleted   tests/faults/sg13g2_guard_ring_deleted.patch     lvs                      the port vsub has no label
-start-up removed     tests/faults/sg13g2_startup_removed.patch        spec:startup_ratio       4.2e-4 to 1.0e-3
+start-up removed     tests/faults/sg13g2_startup_removed.patch        spec:startup_ratio       3.9e-4 to 1.2e-3
+replica loop folded  tests/faults/sg13g2_replica_loop_folded.patch    spec:cmloop_peak_db      17.6 to 24.5 dB at the corners
 ==================== ================================================ ======================== ======================================
 
 No own gm check was written for sg13g2. signoff simulates sg13g2 on the kit's own

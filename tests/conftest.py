@@ -104,3 +104,14 @@ def case_netlists(tmp_path, netlists):
         return folder
 
     return use
+
+
+# a command line's printed "name = value" lines, for the analysis tests
+@pytest.fixture
+def printed(capsys):
+    def run(main, *arguments):
+        status = main([str(argument) for argument in arguments])
+        captured = capsys.readouterr()
+        values = dict(line.split(" = ") for line in captured.out.splitlines())
+        return status, {name: float(value) for name, value in values.items()}, captured.err
+    return run

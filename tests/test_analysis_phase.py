@@ -35,13 +35,6 @@ def bump(centre, peak, width=0.15):
     return lambda frequency: peak * np.exp(-((np.log10(frequency / centre)) / width) ** 2)
 
 
-def printed(capsys, *arguments):
-    status = main([str(argument) for argument in arguments])
-    captured = capsys.readouterr()
-    values = dict(line.split(" = ") for line in captured.out.splitlines())
-    return status, {name: float(value) for name, value in values.items()}, captured.err
-
-
 def table(path, frequency, response):
     wrdata.write(path, ["frequency", "h", "h"], [frequency, response.real, response.imag])
     return path
@@ -54,25 +47,25 @@ def test_extra_pole(extra_pole):
     assert result.pole_hz == pytest.approx(2e4, rel=1e-3)
 
 
-def test_ngspice_table(capsys):
-    status, values, _ = printed(capsys, CASES / "integrator_ac.txt", "--column", "h")
+def test_ngspice_table(printed):
+    status, values, _ = printed(main, CASES / "integrator_ac.txt", "--column", "h")
     assert status == 0
     assert values["dc_gain_db"] == pytest.approx(40, abs=1e-3)
     assert values["f1deg_mhz"] == pytest.approx(500 * TAN_1DEG, rel=1e-4)
 
 
 @pytest.mark.parametrize("megahertz", [9.9, 10.1])
-def test_either_side_of_ten_megahertz(megahertz, tmp_path, capsys):
+def test_either_side_of_ten_megahertz(megahertz, tmp_path, printed):
     path = table(tmp_path / "ac.txt", FREQUENCY, integrator(extra_pole=megahertz * 1e6 / TAN_1DEG))
-    status, values, _ = printed(capsys, path, "--column", "h")
+    status, values, _ = printed(main, path, "--column", "h")
     assert status == 0
     assert values["f1deg_mhz"] == pytest.approx(megahertz, abs=2e-3)
 
 
 @pytest.mark.parametrize("gain_db", [39.9, 40.1])
-def test_either_side_of_forty_db(gain_db, tmp_path, capsys):
+def test_either_side_of_forty_db(gain_db, tmp_path, printed):
     path = table(tmp_path / "ac.txt", FREQUENCY, integrator(gain_db=gain_db, extra_pole=5e8))
-    status, values, _ = printed(capsys, path, "--column", "h")
+    status, values, _ = printed(main, path, "--column", "h")
     assert status == 0
     assert values["dc_gain_db"] == pytest.approx(gain_db, abs=2e-3)
 
@@ -108,10 +101,10 @@ def test_inverted_with_lead_of_feedback():
 
 
 @pytest.mark.parametrize("gigahertz, stop, expected", [(0.95, 1e9, 950), (1.05, 2e9, 1000), (1000, 1e9, 1000)])
-def test_one_gigahertz(gigahertz, stop, expected, tmp_path, capsys):
+def test_one_gigahertz(gigahertz, stop, expected, tmp_path, printed):
     frequency = np.logspace(1, math.log10(stop), round(100 * math.log10(stop / 10)) + 1)
     path = table(tmp_path / "ac.txt", frequency, integrator(frequency, extra_pole=gigahertz * 1e9 / TAN_1DEG))
-    status, values, error = printed(capsys, path, "--column", "h")
+    status, values, error = printed(main, path, "--column", "h")
     assert status == 0
     assert values["f1deg_mhz"] == pytest.approx(expected, rel=1e-4)
     assert ("1000" in error) == (expected == 1000)
@@ -135,7 +128,7 @@ def test_refused_from_the_command_line():
     ("starts late", ["starts at", "above 1e+06 Hz"]),
     ("flat", ["never falls 3 dB"]),
 ])
-def test_refused(case, words, tmp_path, capsys):
+def test_refused(case, words, tmp_path, printed):
     paths = {"absent": CASES / "absent.txt", "empty": CASES / "empty.txt", "garbled": CASES / "garbled.txt",
              "transient": CASES / "short.txt"}
     if case == "real":
@@ -154,7 +147,7 @@ def test_refused(case, words, tmp_path, capsys):
     for word in words:
         assert word in str(caught.value)
 
-    status, values, error = printed(capsys, paths[case], "--column", "h")
+    status, values, error = printed(main, paths[case], "--column", "h")
     assert status == 2
     assert not values
     assert str(caught.value) in error
@@ -168,11 +161,11 @@ def start_for_span(span_db, pole):
 
 # the low end must be flat to 0.1 dB over its first decade
 @pytest.mark.parametrize("span_db, accepted", [(0.099, True), (0.101, False)])
-def test_flat_low_end(span_db, accepted, tmp_path, capsys):
+def test_flat_low_end(span_db, accepted, tmp_path, printed):
     start = start_for_span(span_db, 2e4)
     frequency = start * 10 ** (np.arange(math.ceil(100 * math.log10(1e9 / start)) + 1) / 100)
     path = table(tmp_path / "ac.txt", frequency, integrator(frequency, extra_pole=5e8))
-    status, values, error = printed(capsys, path, "--column", "h")
+    status, values, error = printed(main, path, "--column", "h")
     if accepted:
         assert status == 0, error
         assert values["dc_gain_db"] == pytest.approx(45, abs=2e-3)
@@ -183,10 +176,10 @@ def test_flat_low_end(span_db, accepted, tmp_path, capsys):
         assert f"the gain changes 0.101 dB over the decade from {start:.4g} Hz, more than the 0.1 dB" in error
 
 
-def test_table_from_above_the_pole(tmp_path, capsys):
+def test_table_from_above_the_pole(tmp_path, printed):
     frequency = np.logspace(6, 9, 301)
     path = table(tmp_path / "ac.txt", frequency, integrator(frequency, extra_pole=5e8))
-    status, values, error = printed(capsys, path, "--column", "h")
+    status, values, error = printed(main, path, "--column", "h")
     assert status == 2
     assert not values
     assert "the gain changes 20 dB over the decade from 1e+06 Hz, more than the 0.1 dB" in error
@@ -225,11 +218,11 @@ def test_refused_arguments(frequency, response, words):
         assert word in str(caught.value)
 
 
-def test_zero_from_the_command_line(tmp_path, capsys):
+def test_zero_from_the_command_line(tmp_path, printed):
     response = integrator(extra_pole=5e8)
     response[400] = 0
     path = table(tmp_path / "ac.txt", FREQUENCY, response)
-    status, values, error = printed(capsys, path, "--column", "h")
+    status, values, error = printed(main, path, "--column", "h")
     assert status == 2
     assert not values
     assert f"phase: {path}: the response is zero at some frequency" in error

@@ -50,15 +50,21 @@ class Table:
         raise self._missing(name)
 
 
-def read(path):
-    """A table as ngspice's wrdata writes it with wr_singlescale and wr_vecnames set."""
+def read_text(path):
+    """The text of a file that a simulation wrote, or an AnalysisError naming the file."""
     path = Path(path)
     if not path.is_file():
         raise AnalysisError(f"{path}: no such file")
     try:
-        text = path.read_text()
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise AnalysisError(f"{path}: unreadable ({error})") from None
+
+
+def read(path):
+    """A table as ngspice's wrdata writes it with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    text = read_text(path)
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
         raise AnalysisError(f"{path}: empty file")

@@ -19,7 +19,7 @@ All five primitives are built on both kits, each with test cells that signoff ju
 
 The devices come from Magic's generators on sky130 (nfet_01v8, pfet_01v8, res_xhigh_po_0p69, cap_mim_m3_1) and from the SG13_dev PCells on sg13g2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The isolation is deep n-well on sky130 and nBuLay on sg13g2. On sg13g2 the array draws a poly contact above each gate, because the PCells bring none.
 
-The OTA, feedforward_ota, exists as a schematic on both kits with its own constant-gm bias, start-up and both common-mode loops (`doc/feedforward_ota.rst`). On both kits it is laid out from the primitives by `dacprims.blocks`, in one guard ring over deep n-well (sky130) or nBuLay (sg13g2), clean in DRC and LVS, and meets every row of the specification and the project's swing rows on the extracted netlist at the five corners and under 20 mismatch samples. The four faults of the specification are caught on both kits. The stretch area row is printed and missed.
+The OTA, feedforward_ota, exists as a schematic on both kits with its own constant-gm bias, start-up and both common-mode loops (`doc/feedforward_ota.rst`). On both kits it is laid out from the primitives by `dacprims.blocks`, in one guard ring over deep n-well (sky130) or nBuLay (sg13g2), clean in DRC and LVS, and meets every row of the specification and the project's swing, replica-loop and mismatch-corner rows on the extracted netlist at the five corners and under 20 mismatch samples. The four faults of the specification and a fault of the replica common-mode loop are caught on both kits. The stretch area row is printed and missed. A copy of the block, feedforward_ota_rc, is extracted with wire resistance for the project row excess_phase_rc_mhz, which sky130 meets and sg13g2 misses at fast_cold (8.65 MHz against 10), as `signoff/pending` says, so the sg13g2 run ends in SIGNOFF OPEN. Every bench sets nodesets on the replica nodes and free outputs, writes its operating point, and fails its run through `dacprims.analysis.rails` when a node lies more than 0.1 V outside the rails.
 
 On sg13g2, R and the bias resistor are rppd units, not the rhigh that the requirements name, because rhigh spreads 2.205 over the corners against the 1.67 that the gm band of 30 to 50 uA/V allows, while rppd spreads 1.246 (`studies/resistor_corners`). rhigh stays a primitive with its own test cells. The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes, sources, common-mode loop and bias, is drawn in xschem for both kits (`doc/plain_pair.rst`). It was resized with the OTA on each kit and takes its bias from a copy of the same core. It is laid out on both kits from the same primitives. `dacprims.analysis` recomputes the reference paper's theory (`doc/theory.rst`) and measures THD and excess phase for the benches.
 
