@@ -549,7 +549,9 @@ fast_hot   0.0790  2.693   30.6   43.44   178.0  61.3   9.76    13.7    0.120   
 
 psrr_db is at the 160 dB ceiling and bias_ratio is 1.000 at every corner and ramp.
 From the replica bench of the same run, g3 R is 0.957 (slow_hot) to 1.043 (fast_cold)
-against 0.995 at tt, within -3.8 and +4.9 %, and g2 R (op) 1.008 to 1.082. The
+against 0.995 at tt, within -3.8 and +4.9 %, and g2 R (op) 1.008 to 1.082. g3 R is read
+from one error unit, whose current follows the replica drains' offset from vcm, and
+most of its move from the design with the fold (0.971 to 1.017) follows the offset. The
 replica drains sit within -4.9 and +3.2 mV of vcm with the outputs at vcm.
 ``signoff sim signoff/sg13g2.toml gm psrr thd --schematic --corner tt --samples 20
 -j 2 --out build/sim_sg_mm`` of the same day drew 20 samples: thd_pct 0.093 to
@@ -627,11 +629,14 @@ C*c side (um) least f1deg on "c" (MHz)   least f1deg on "rc" (MHz)
 Without the fold the replica loop peaks at most 0.20 dB (fast_cold) in cmloop, at
 0.6 to 3.5 MHz. Removing the fold also raised the lead at fast_cold. With 12 um units
 on "c" it read +0.48 degree at 10 MHz before and +1.09 after, while ra and rb kept 53.7
-and 54.3 fF of wiring and da and db lost 14 fF. g3 R on the schematic now spreads
-from 0.957 to 1.043 against 0.971 to 1.017 before. A g3 R above 1 leaves part of the
-replica's delayed signal in the output, which adds lead, so the high value at
-fast_cold (1.043 against 0.995 at tt) is the first place to win back the row on "rc".
-No run has tested that reasoning yet.
+and 54.3 fF of wiring and da and db lost 14 fF. The cause is not traced. The old
+figure at 10 MHz lay just below the loop's narrow peak of lead near 12 MHz, so part of
+that corner's margin may have come from the resonance. g3 R of the replica bench moved
+too (fast_cold 1.012 before and 1.043 after, fast_hot 1.017 and 0.997), but it is read
+from one error unit, whose current follows the replica drains' offset from vcm (6.7
+and -1.9 mV at fast_cold, -12.9 and -4.9 mV at fast_hot), so it does not show a change
+of the error pairs' transconductance (``signoff sim signoff/sg13g2.toml replica
+--schematic`` of 2026-12-25 on commit 00b24fb and on the working tree).
 
 A run of 100 samples at tt on the extracted netlists, outside CI (``signoff sim
 signoff/sg13g2.toml gm psrr thd --corner tt --samples 100 -j 2 --out /tmp/mc100/sg13g2``
