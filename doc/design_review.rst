@@ -21,12 +21,12 @@ the extracted netlist at the five corners and under 20 mismatch samples, and the
 four faults of the specification and a fault of the replica common-mode loop are
 caught after extraction (``doc/feedforward_ota.rst``). The project row
 excess_phase_rc_mhz, the excess-phase limit on an extraction with wire resistance,
-is met on sky130 and missed on sg13g2 at fast_cold (L1), so sky130 ends in
-SIGNOFF PASS and sg13g2 does not. The stretch area row is missed on both kits, at
-61049 um2 on sky130 and 73764 um2 on sg13g2 against 10000 um2. The studies of the
+is met on both kits (L1), on sg13g2 since C*c gave way to resistor strings before the
+error pairs' input gates. The stretch area row is missed on both kits, at 61049 um2
+on sky130 and 74431 um2 on sg13g2 against 10000 um2. The studies of the
 vcm window, the crossing corners, the resistor corners and C*c are run
-(``studies/``). C*c is chosen on the extracted netlist of each kit, with wire
-resistance on sky130, and the crossings are run on the schematics and the extracted
+(``studies/``). C*c is chosen on the extracted netlist of sky130 with wire resistance,
+and the crossings are run on the schematics and the extracted
 netlists of both kits.
 Every part not built, every row not met and every open finding is a row in
 ``signoff/pending``, which CI prints, and so is the sg13g2 departure from the
@@ -662,11 +662,13 @@ L1 to L5. The figures of the state column are from the runs named there.
        integrator on it at the five corners beside the locked row. C*c is chosen
        again on "rc" with ``studies/cstar_sweep/run --bench integrator_rc``.
      - Bench integrator_rc and row excess_phase_rc_mhz on both kits.
-     - Open on sg13g2. In the signoff runs of 2026-12-25 sky130 reads 16.14 MHz
-       at least (slow_hot) with C*c chosen again on "rc" at 10 um, and the
-       locked row 14.54 MHz. sg13g2 reads 8.65 MHz at fast_cold with C*c of
-       12.5 um, the best side that still meets the locked row, and stands in
-       ``signoff/pending`` as ``sg13g2:spec:excess_phase_rc_mhz``.
+     - Done. In the signoff runs of 2026-12-25 sky130 reads 16.14 MHz at least
+       (slow_hot) with C*c chosen again on "rc" at 10 um, and the locked row
+       14.54 MHz. On sg13g2 no C*c met both rows (8.65 MHz at best on "rc" with
+       12.5 um); after three recorded attempts the block feeds the error pairs'
+       input gates through two rppd units a side and has no C*c, and reads
+       12.24 MHz (fast_cold) on "rc" and 16.05 MHz (slow_hot) on "c". The fault
+       error_gate_bypassed reads 3.13 to 5.18 MHz.
    * - L2
      - The replica common-mode loop of sg13g2 peaked near 10 MHz, which was the
        narrow lead near 12 MHz that the C*c sweep had left untraced.
@@ -681,8 +683,8 @@ L1 to L5. The figures of the state column are from the runs named there.
        peak of a series RLC (``tests/test_analysis_peak.py``), and the faults
        replica_loop_folded (sg13g2) and loop_capacitor_deleted (sky130).
      - Done. In the signoff runs of 2026-12-25 the peak is 1.02 to 2.34 dB on
-       sky130 and 0.004 to 0.20 dB on sg13g2. replica_loop_folded reads 17.6 to
-       24.5 dB, and loop_capacitor_deleted 1.9 to 11.8 dB, over 3 dB at four
+       sky130 and 0.002 to 0.13 dB on sg13g2. replica_loop_folded reads 16.6 to
+       23.8 dB, and loop_capacitor_deleted 1.9 to 11.8 dB, over 3 dB at four
        of the five corners.
    * - L3
      - Free-output operating points depended on luck.
@@ -702,7 +704,8 @@ L1 to L5. The figures of the state column are from the runs named there.
        on the extracted netlists (``signoff sim ... gm psrr thd --samples 100``,
        outside CI, 2026-12-25) all converged within the rails. sky130 read
        thd_pct 0.106 to 0.286 %, gm_uav 37.08 to 40.24 and psrr_db 43.40 to
-       58.76 dB, sg13g2 0.174 to 0.292 %, 38.57 to 39.67 and 48.72 to 55.04 dB.
+       58.76 dB, sg13g2 (with the error gate strings) 0.163 to 0.254 %, 38.64 to
+       39.70 and 49.62 to 56.96 dB.
    * - L4
      - Nothing required the two halves of a matched pair to be equal.
      - C2B drawn at 12 um beside C2A at 9 um passed every check, while psrr_db at
@@ -726,5 +729,5 @@ L1 to L5. The figures of the state column are from the runs named there.
        the extreme processes and temperatures meet.
      - The two rows in ``signoff/sky130.toml`` and ``signoff/sg13g2.toml``.
      - Done. In the signoff runs of 2026-12-25 psrr_db under mismatch reads at
-       least 43.85 dB on sky130 and 49.55 dB on sg13g2, and thd_pct at most
-       0.401 % and 0.393 %, both at fast_cold.
+       least 43.85 dB on sky130 and 50.23 dB on sg13g2, and thd_pct at most
+       0.401 % and 0.410 %, both at fast_cold.

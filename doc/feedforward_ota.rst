@@ -64,13 +64,15 @@ differential signal.
 The cascode gate comes from vcm through a follower (MX2) and a weak diode (MX3), as
 in plain_pair.
 
-C*c is a MiM unit of 10 by 10 um from each of da and db to vss (C2A, C2B). The
-replica node's pole gives a lead and the cascode node's pole a lag. Without C*c the
-schematic's 1 degree point lies at 48 MHz or above, but the wiring of the layout adds
-more capacitance to ra and rb than to da and db, and the extracted block without C*c
-reaches 1 degree at 4.7 MHz. C*c was chosen from that lead with the sweep of
-``studies/cstar_sweep``, on the extraction with wire resistance (see After extraction).
-The schematic figures below are of the schematic before C*c was added.
+C*c is a MiM unit of 10 by 10 um from each of da and db to vss (C2A, C2B). The replica
+node's pole gives a lead and the cascode node's pole a lag. The sg13g2 block has no
+C*c and takes its lag from resistor strings before the error pairs' input gates (see
+sg13g2). Without C*c the schematic's 1 degree point lies at 48 MHz or above, but the
+wiring of the layout adds more capacitance to ra and rb than to da and db, and the
+extracted block without C*c reaches 1 degree at 4.7 MHz. C*c was chosen from that lead
+with the sweep of ``studies/cstar_sweep``, on the extraction with wire resistance (see
+After extraction). The schematic figures below are of the schematic before C*c was
+added.
 
 Device groups
 -------------
@@ -232,8 +234,8 @@ tt.
 Faults
 ------
 
-The four faults of the specification and the project's fault of the replica loop run
-in CI with ``signoff run signoff/KIT.toml`` on each kit. Each patch is applied to a
+The four faults of the specification, the project's fault of the replica loop and, on
+sg13g2, the fault of the error gate strings run in CI with ``signoff run signoff/KIT.toml`` on each kit. Each patch is applied to a
 copy of the project, the layouts are built again from the patched source (``make
 layouts``), and the row that catches it runs on the extracted netlist. The figures
 below are of the sky130 signoff run of 2026-12-25 (the working tree over commit
@@ -476,7 +478,8 @@ replica cmfb sense             nmos 4/1, with 2 tail units a pair
 replica source                 pmos diode 4/1 of 3 units against 7 on rc
 output cmfb sense              nmos 2/2, with 3 tail units a pair
 start-up                       pmos 0.5/20, nmos 4/1
-C*c                            cap_cmim 12.5/12.5 from da and from db to vss
+error gate R (RGA, RGB)        rppd 1/16, 2 in series a side, inp to dinp and inn to dinn
+C*c                            none
 ============================== ========================================================
 
 The core's seven units against two give a K of 3.5, which puts g3 R near 1 on this
@@ -503,9 +506,9 @@ capacitance took a peak of 22.8 dB down to 1.8 dB, and a fold diode four times w
 brought the peak to 0.1 to 0.7 dB, but moved the replica drains 39 to 93 mV below vcm
 and left 17.6 dB of THD margin. The same peak was the narrow lead near 12 MHz that
 the first C*c sweep on sg13g2 had left untraced. Without the fold the loop has one
-pole fewer. The cmloop bench reads 0.20 dB at most after extraction (After extraction
-on sg13g2), and the fault replica_loop_folded, which puts the fold back, reads 17.6 to
-24.5 dB.
+pole fewer. The cmloop bench read 0.20 dB at most after extraction with C*c, and reads
+0.13 dB at most (fast_cold) with the error gate strings (After extraction on sg13g2),
+and the fault replica_loop_folded, which puts the fold back, reads 16.6 to 23.8 dB.
 
 vcm is 1.5 V. The output common-mode sense devices drain into the diode of the
 loop's mirror near 0.76 V, so at 1.7 V they left saturation at every corner and the
@@ -519,43 +522,54 @@ sg13g2 crossings on the schematic, and at most 0.725 % with at least 18.5 dB aft
 extraction, where g3 R moves by up to +13.0 % against tt. The replica sense pairs keep
 at least 1.37 V above saturation and bound no window.
 
-The schematic shows a net lead in the integrator of about 0.2 degree at 1 MHz, so
-C*c is placed where it adds lag, as capacitors from the cascode sources da and db to
-vss. Its side was first taken from integrator runs of the schematic at 6 to 12 um,
-where 9.5 um kept the 1 degree point at 10 MHz or above at every corner. After
-extraction 9.5 um read 7.2 MHz at fast_cold, and the sweeps of ``studies/cstar_sweep
---kit sg13g2`` on the extracted netlist set it to 12 um and, once the replica loop
-lost its fold, to 12.5 um (see After extraction on sg13g2). The schematic carries that
-side, which is too much lag without the wiring of the layout, so the schematic's
-integrator reads 1 degree at 5.2 MHz at slow_hot. The excess-phase rows are judged
-after extraction only.
+The error pairs' gates on inp and inn (M3A, M4A) are fed through two rppd units a side
+(RGA from inp to dinp, RGB from inn to dinn), in place of C*c. The error pair
+subtracts the replica's drain (rb or ra) from the input, and the replica node's pole,
+R with the gates and wiring on ra and rb, delays that drain, so the error current
+carries a lead. The string delays the input at the other gate of the same pair by a
+pole of the same kind, an rppd unit against gate and wiring capacitance, so the two
+delays follow R together over the corners, while C*c's lag followed C*c over the
+cascodes' transconductance. The units carry no DC current, so the operating point is
+that of the design with C*c. Each unit adds about 4.2 kOhm at tt (a third of R, 12.54
+kOhm in the replica bench) in series with an error pair's gate, whose thermal noise
+reaches the output through the error pair as the replica R's does; no noise bench has
+run yet.
+
+The first sg13g2 layouts used C*c instead, from da and db to vss, chosen on the
+extracted netlist: 12 um and, once the replica loop lost its fold, 12.5 um. With wire
+resistance that left the 1 degree point at 8.65 MHz at fast_cold, and no side of C*c
+met both rows (After extraction on sg13g2). The schematic with the strings meets
+the excess-phase row at every corner, at 11.67 MHz at least (fast_cold), where the
+schematic with 12.5 um of C*c read 5.22 MHz at slow_hot.
 
 The figures are from ``signoff sim signoff/sg13g2.toml gm supply psrr integrator thd
 startup swing replica --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot
 --samples 0 -j 2 --out build/sim_sg`` of 2026-12-25, on the working tree over commit
-77d9996.
+5333c7d with the error gate strings. gm, idd, gain, vcm error and the replica bench's
+figures are the same as in the run with 12.5 um of C*c, to the digits shown.
 
 ========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
 corner     thd     plain   margin gm      idd    gain   f1deg   vcm     swing   swing cm
            (%)     (%)     (dB)   (uA/V)  (uA)   (dB)   (MHz)   error   thd (%) (mV)
                                                                 (mV)
 ========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
-tt         0.0966  4.089   32.5   39.21   137.2  64.2   8.75    8.9     0.243   10.7
-slow_hot   0.1396  3.192   27.2   35.45   135.2  64.6   5.22    14.1    0.190   15.6
-fast_cold  0.2018  5.142   28.1   43.56   141.8  63.2   21.2    3.6     0.283   5.6
-slow_cold  0.1512  6.039   32.0   35.64   104.5  63.7   7.34    15.5    0.373   18.0
-fast_hot   0.0790  2.693   30.6   43.44   178.0  61.3   9.76    13.7    0.120   15.0
+tt         0.0893  4.089   33.2   39.21   137.2  64.2   19.7    8.9     0.243   10.6
+slow_hot   0.1330  3.192   27.6   35.45   135.2  64.6   46.7    14.1    0.190   15.6
+fast_cold  0.2010  5.142   28.2   43.56   141.8  63.2   11.67   3.6     0.282   5.6
+slow_cold  0.1332  6.039   33.1   35.64   104.5  63.7   14.1    15.5    0.372   18.0
+fast_hot   0.0769  2.693   30.9   43.44   178.0  61.3   56.8    13.7    0.141   14.9
 ========== ======= ======= ====== ======= ====== ====== ======= ======= ======= ========
 
 psrr_db is at the 160 dB ceiling and bias_ratio is 1.000 at every corner and ramp.
 From the replica bench of the same run, g3 R is 0.957 (slow_hot) to 1.043 (fast_cold)
-against 0.995 at tt, within -3.8 and +4.9 %, and g2 R (op) 1.008 to 1.082. g3 R is read
-from one error unit, whose current follows the replica drains' offset from vcm, and
-most of its move from the design with the fold (0.971 to 1.017) follows the offset. The
-replica drains sit within -4.9 and +3.2 mV of vcm with the outputs at vcm.
-``signoff sim signoff/sg13g2.toml gm psrr thd --schematic --corner tt --samples 20
--j 2 --out build/sim_sg_mm`` of the same day drew 20 samples: thd_pct 0.093 to
-0.237 %, gm_uav 38.86 to 39.63 uA/V and psrr_db 59.7 to 83.3 dB.
+against 0.995 at tt, within -3.8 and +4.9 %, and g2 R (op) 1.008 to 1.082. g3 R is
+read from one error unit, whose current follows the replica drains' offset from vcm,
+and most of its move from the design with the fold (0.971 to 1.017) follows the
+offset. The replica drains sit within -4.9 and +3.2 mV of vcm with the outputs at vcm.
+``signoff sim signoff/sg13g2.toml gm psrr thd --schematic --corner tt --samples 20 -j
+2 --out build/sim_sg_mm`` of the same day, on the schematic with 12.5 um of C*c, drew
+20 samples: thd_pct 0.093 to 0.237 %, gm_uav 38.86 to 39.63 uA/V and psrr_db 59.7 to
+83.3 dB.
 
 Layout on sg13g2
 ----------------
@@ -577,37 +591,59 @@ LU.b and the wide-metal spacing rules on both blocks and reports both clean.
 cell                width   height
                     (um)    (um)
 =================== ======= =======
-feedforward_ota     345.0   213.8
+feedforward_ota     333.2   223.4
 plain_pair          243.6   191.4
 =================== ======= =======
 
 Both layouts pass the kit's KLayout deck, LVS with pins and sizes, and extraction in
-``signoff run signoff/sg13g2.toml``. The area row is printed and missed, 73764 um2
-against 10000. ``studies/coupling`` finds, as on sky130, no capacitor between an input
-or replica drain and an output, 20 to 54 fF from each of them to vss, and 4.1 fF from
-ra to vdd against 0.17 fF from rb.
+``signoff run signoff/sg13g2.toml``. The area row is printed and missed, 74431 um2
+against 10000 (73764 um2 with C*c and without the error gate strings).
+``studies/coupling`` finds, as on sky130, no capacitor between an input or replica
+drain and an output, 20 to 47 fF from each of them to vss, and 0.31 fF from ra to vdd
+against 0.19 fF from rb.
 
 After extraction on sg13g2
 --------------------------
 
-The figures are from ``signoff run signoff/sg13g2.toml`` of 2026-12-25 on the
-extracted netlists, on the working tree over commit 77d9996, with parasitics "c" as
-on sky130 and "rc" for feedforward_ota_rc. The tables are written by ``make
-doc-tables`` from that run's ``spec/values.csv``.
+The figures are from ``signoff run signoff/sg13g2.toml`` (``make KITS=sg13g2
+signoff-sg13g2``) of 2026-12-25 on the extracted netlists, on the working tree over
+commit 5333c7d with the error gate strings and without C*c, with parasitics "c" as on
+sky130 and "rc" for feedforward_ota_rc. The tables are written by ``make doc-tables``
+from that run's ``spec/values.csv``.
 
 .. include:: tables/feedforward_ota_sg13g2_extracted.rst
 
 .. include:: tables/feedforward_ota_rc_sg13g2_extracted.rst
 
-The sweeps of ``studies/cstar_sweep --kit sg13g2`` on the extracted block give the
-least 1 degree frequency over the corners in the table below. On "c" only 12.5 um
-meets the locked row, at 10.46 MHz (slow_hot), so C*c is 12.5 by 12.5 um. On "rc" no
-side reaches 10 MHz. At 10 MHz fast_cold keeps a lead of 1.11 degrees and slow_hot
-a lag of 0.86 with 12.5 um units, and a larger C*c only trades one for the other. The
-lead follows R and the wiring capacitance of ra and rb, which spread little over the
-corners, while the lag follows C*c over the cascodes' transconductance, which
-spreads more. The row excess_phase_rc_mhz is missed at 8.65 MHz and listed in
-``signoff/pending``.
+The excess phase at 10 MHz, read from the same run's integrator tables with
+``dacprims.analysis.phase.excess_phase``, and the 1 degree frequency are:
+
+========== ===================== =====================
+corner     "c": phase, f1deg     "rc": phase, f1deg
+========== ===================== =====================
+tt         +0.12 deg, 23.75 MHz  +0.28 deg, 25.28 MHz
+slow_hot   -0.40 deg, 16.05 MHz  -0.27 deg, 17.35 MHz
+fast_cold  +0.68 deg, 33.58 MHz  +0.88 deg, 12.24 MHz
+slow_cold  +0.47 deg, 25.43 MHz  +0.65 deg, 26.65 MHz
+fast_hot   -0.24 deg, 20.15 MHz  -0.10 deg, 21.96 MHz
+========== ===================== =====================
+
+The spread between fast_cold and slow_hot at 10 MHz is 1.08 degree on "c" and 1.15 on
+"rc", against 1.88 and 1.97 with 12.5 um of C*c. The least 1 degree frequency is
+16.05 MHz on "c" and 12.24 MHz on "rc". An earlier signoff run of the same design
+that day read 12.01 MHz at fast_cold and 25.17 MHz at tt on "rc", and every "c"
+figure the same to the digit; which step of the "rc" extraction or run differs
+between the two runs is not traced.
+
+**The design with C*c.** Until 2026-12-25 the sg13g2 block took its lag from C*c,
+from da and db to vss, and met the locked row on "c" but not excess_phase_rc_mhz.
+The sweeps of ``studies/cstar_sweep --kit sg13g2`` on that extracted block gave the
+least 1 degree frequency over the corners below. On "c" only 12.5 um met the row, at
+10.46 MHz (slow_hot). On "rc" no side reached 10 MHz: at 10 MHz fast_cold kept a lead
+of 1.11 degrees and slow_hot a lag of 0.86 with 12.5 um units, and a larger C*c only
+traded one for the other. The lead follows R and the wiring capacitance of ra and rb,
+while C*c's lag follows C*c over the cascodes' transconductance, which spreads more
+between the cold and the hot corners.
 
 ============= ========================== ==========================
 C*c side (um) least f1deg on "c" (MHz)   least f1deg on "rc" (MHz)
@@ -626,35 +662,52 @@ C*c side (um) least f1deg on "c" (MHz)   least f1deg on "rc" (MHz)
 16            3.71 (slow_hot)            not run
 ============= ========================== ==========================
 
-Without the fold the replica loop peaks at most 0.20 dB (fast_cold) in cmloop, at
-0.6 to 3.5 MHz. Removing the fold also raised the lead at fast_cold. With 12 um units
-on "c" it read +0.48 degree at 10 MHz before and +1.09 after, while ra and rb kept 53.7
-and 54.3 fF of wiring and da and db lost 14 fF. The cause is not traced. The old
-figure at 10 MHz lay just below the loop's narrow peak of lead near 12 MHz, so part of
-that corner's margin may have come from the resonance. g3 R of the replica bench moved
-too (fast_cold 1.012 before and 1.043 after, fast_hot 1.017 and 0.997), but it is read
-from one error unit, whose current follows the replica drains' offset from vcm (6.7
-and -1.9 mV at fast_cold, -12.9 and -4.9 mV at fast_hot), so it does not show a change
-of the error pairs' transconductance (``signoff sim signoff/sg13g2.toml replica
---schematic`` of 2026-12-25 on commit 00b24fb and on the working tree).
+Three attempts followed, each run outside CI on 2026-12-25 at fast_cold and slow_hot
+(then at all five corners for the design kept).
+
+1. Output cascodes of other sizes (MX1A, MX1B at 10/1, 5/0.5, 4/0.7, 40/0.5 and
+   20/0.45 against 20/0.5, laid out and extracted, C*c 12.5 um). The spread on "rc"
+   at 10 MHz grew from 1.97 to 3.2 to 4.1 degrees with the narrower devices and fell
+   only to 1.76 with 40/0.5. 11 um of C*c alone gave 1.71, so the spread follows the
+   amount of C*c's lag, not the cascodes' inversion level (``studies/cstar_sweep``).
+2. rppd units in series with the error pairs' input gates, added to copies of the
+   extracted "rc" netlist without wiring on the new nodes. Six units without C*c
+   read 12.86 MHz at fast_cold and 15.34 MHz at slow_hot, five units with 6 um of
+   C*c 13.93 and 13.57 MHz; the spread fell to 1.25 to 1.44 degrees.
+3. The strings drawn by the resistor_string primitive. Five units a side with 6 um of
+   C*c read 1.17 MHz (slow_hot) after extraction: every node of the string took 13 to
+   20 fF of wiring and dinp 38 fF, and the sum over the nodes of the resistance
+   upstream times the node's capacitance (about 2.1 ns by hand, 7.6 degrees at
+   10 MHz) is the size of the -5.9 to -8.3 degrees read at 10 MHz on "rc". With one unit and 6 um of C*c "rc" read 5.32 MHz (fast_cold), with two
+   units and 6 um 8.69 MHz (slow_hot), and with two units without C*c 12.24 MHz on
+   "rc" and 16.05 MHz on "c". Two units of l = 18 um read 14.37 and 13.04 MHz. The
+   block keeps two units of the 1/16 unit of R, without C*c, since the unit that
+   matches R best tracks it best; a C*c under 6 um does not build, because the
+   capacitor is then too narrow for its two straps.
+
+The fault error_gate_bypassed joins the error pairs' gates to inp and inn again and
+reads 3.13 to 5.18 MHz on "rc" (table of faults below).
 
 A run of 100 samples at tt on the extracted netlists, outside CI (``signoff sim
 signoff/sg13g2.toml gm psrr thd --corner tt --samples 100 -j 2 --out /tmp/mc100/sg13g2``
-of 2026-12-25, 20 minutes on two cores), converged within the rails in every sample
-and read the figures below.
+of 2026-12-25 on the design with the error gate strings, about 18 minutes on two
+cores), converged within the rails in every sample and read the figures below. The
+same run on the design with 12.5 um of C*c had read thd_pct 0.174 to 0.292 %, gm_uav
+38.57 to 39.67 uA/V and psrr_db 48.72 to 55.04 dB.
 
 ========= ===================== ======== ===========
 figure    range over 100        limit    worst at
 ========= ===================== ======== ===========
-thd_pct   0.174 to 0.292 %      1 %      sample 52
-margin_db 23.19 to 27.68 dB     10 dB
-gm_uav    38.57 to 39.67 uA/V   30 to 50 sample 24
-psrr_db   48.72 to 55.04 dB     40 dB    sample 32
+thd_pct   0.163 to 0.254 %      1 %      sample 33
+margin_db 23.84 to 28.50 dB     10 dB
+gm_uav    38.64 to 39.70 uA/V   30 to 50 sample 84
+psrr_db   49.62 to 56.96 dB     40 dB    sample 70
 ========= ===================== ======== ===========
 
 thd_margin_floor_db on sg13g2 is 21.713 dB, the worst-corner margin of the clean
 extracted design with the fold (24.713 dB at slow_hot) less 3 dB, and it is not
-lowered afterwards. The design without the fold reads 24.46 dB there. The faults of
+lowered afterwards. The design without the fold read 24.46 dB there, and the design
+with the error gate strings reads 25.00 dB (slow_hot). The faults of
 signoff/sg13g2.toml run on the extracted netlist and are caught as on sky130. The
 table below gives the figures of the same run.
 
@@ -664,8 +717,9 @@ fault                patch                                            caught by 
 error pair mis-sized tests/faults/sg13g2_error_pair_missized.patch    thd_margin_floor_db      9.2 to 11.6 dB at the corners
 R doubled            tests/faults/sg13g2_r_doubled.patch              spec:gm_uav              -4.5 to 1.5 uA/V at the corners
 guard ring deleted   tests/faults/sg13g2_guard_ring_deleted.patch     lvs                      the port vsub has no label
-start-up removed     tests/faults/sg13g2_startup_removed.patch        spec:startup_ratio       3.9e-4 to 1.2e-3
-replica loop folded  tests/faults/sg13g2_replica_loop_folded.patch    spec:cmloop_peak_db      17.6 to 24.5 dB at the corners
+start-up removed     tests/faults/sg13g2_startup_removed.patch        spec:startup_ratio       4.1e-4 to 1.1e-3
+replica loop folded  tests/faults/sg13g2_replica_loop_folded.patch    spec:cmloop_peak_db      16.6 to 23.8 dB at the corners
+error gate bypassed  tests/faults/sg13g2_error_gate_bypassed.patch    spec:excess_phase_rc_mhz 3.13 to 5.18 MHz at the corners
 ==================== ================================================ ======================== ======================================
 
 No own gm check was written for sg13g2. signoff simulates sg13g2 on the kit's own

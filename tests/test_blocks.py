@@ -138,7 +138,9 @@ def test_halves_of_the_schematics_compared(kit_name, cell, all_built):
     module = kits.load(kit_name)
     pairs = matched_halves(module, cell, sizes_of(module, cell, all_built[kit_name].netlists))
     assert ("XMX1A", "XMX1B") in pairs and ("XMS2A", "XMS2B") in pairs
-    assert (("XC2A", "XC2B") in pairs) == (cell == "feedforward_ota")
+    # C*c on sky130; on sg13g2 the error gate strings take its place
+    assert (("XC2A", "XC2B") in pairs) == (cell == "feedforward_ota" and kit_name == "sky130")
+    assert (("XRGA1", "XRGB1") in pairs) == (cell == "feedforward_ota" and kit_name == "sg13g2")
 
 
 def test_half_without_its_other_half_refused():
@@ -261,9 +263,12 @@ def test_every_port_labelled_on_metal_in_the_top_cell(kit_name, cell, blocks):
         for shape in top.shapes(layout.layer(*text)).each():
             labels.add(shape.text_string)
     assert set(block.PORTS) <= labels
-    # the inner nets that the benches probe, where the cell has them
+    # the inner nets that the benches probe, where the cell has them; only sg13g2 has the
+    # error gate strings and their ends dinp and dinn
     if cell == "feedforward_ota":
-        assert set(block.PROBED) <= labels
+        gate_ends = {"dinp", "dinn"}
+        assert set(block.PROBED) - gate_ends <= labels
+        assert (gate_ends & labels) == (gate_ends if kit_name == "sg13g2" else set())
     # no label below the top cell, so no net of a part is named apart from the block's
     for cell_index in top.each_child_cell():
         child = layout.cell(cell_index)

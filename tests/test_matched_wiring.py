@@ -5,6 +5,9 @@ from dacprims.blocks.feedforward_ota import MATCHED
 from dacprims.schematic import read_subckt
 
 CELL = "feedforward_ota"
+# matched pairs that a kit's schematic does not hold: only sg13g2 feeds the error pairs'
+# input gates through resistor strings (dinp, dinn)
+ABSENT = {"sky130": {("dinp", "dinn")}, "sg13g2": set()}
 
 # Layers are taken from each kit's own layer map, not from dacprims.kits, so that a wrong
 # layer there cannot shorten a net. Poly under the resistor marker is no conductor, so a
@@ -276,7 +279,11 @@ def measured(all_built):
         extraction = Extraction(layout, kit)
         _, instances = read_subckt(built.netlists / f"{CELL}.spice", CELL)
         nets = {}
+        held = {net for i in instances.values() for net in i.nets}
         for pair in MATCHED:
+            if pair in ABSENT[kit]:
+                assert not held & set(pair), f"{kit}: {pair} is listed absent, the schematic holds {held & set(pair)}"
+                continue
             for name in pair:
                 nets[name] = extraction.labelled(name) if name in extraction.labels else extraction.unlabelled(
                     name, instances)
@@ -311,12 +318,17 @@ KNOWN_MISSES = {
     ("sg13g2", "inp", "met3"): STUB_METAL,
     ("sg13g2", "inp", "met4"): STUB_METAL,
     ("sg13g2", "da", "met2"): INSIDE_PARTS,
+    ("sg13g2", "dinp", "met2"): INSIDE_PARTS,
+    ("sg13g2", "dinp", "met3"): STUB_METAL,
+    ("sg13g2", "dinp", "met4"): STUB_METAL,
 }
 
 
 def _cases():
     for kit, layers in KIT_LAYERS.items():
         for first, second in MATCHED:
+            if (first, second) in ABSENT[kit]:
+                continue
             for metal in layers["metals"]:
                 known = KNOWN_MISSES.get((kit, first, metal))
                 marks = [pytest.mark.xfail(strict=True, raises=AssertionError,
@@ -330,16 +342,19 @@ def test_matched_nets_have_equal_metal(kit, first, second, metal, measured):
     assert metal not in found, f"{kit} {first} and {second} on {metal}: {found[metal]}"
 
 
-@pytest.mark.parametrize("kit", list(KIT_LAYERS))
-@pytest.mark.parametrize("first, second", MATCHED)
+def _pairs():
+    return [pytest.param(kit, first, second, id=f"{first}-{second}-{kit}")
+            for kit in KIT_LAYERS for first, second in MATCHED if (first, second) not in ABSENT[kit]]
+
+
+@pytest.mark.parametrize("kit, first, second", _pairs())
 def test_matched_nets_have_equal_cuts(kit, first, second, measured):
     found = misses(measured[(kit, first)], measured[(kit, second)])
     cuts = {layer: text for layer, text in found.items() if layer not in KIT_LAYERS[kit]["metals"]}
     assert not cuts, f"{kit} {first} and {second}: {cuts}"
 
 
-@pytest.mark.parametrize("kit", list(KIT_LAYERS))
-@pytest.mark.parametrize("first, second", MATCHED)
+@pytest.mark.parametrize("kit, first, second", _pairs())
 def test_block_wiring_of_matched_nets_is_equal_over_strap_and_track_metal(kit, first, second, measured):
     # the block's own count, straps and stubs on met3 with tracks on met4
     total = [sum(measured[(kit, net)][0][metal] for metal in ("met3", "met4")) for net in (first, second)]

@@ -10,8 +10,10 @@ from dacprims.errors import DacprimsError
 
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "vdd", "vss", "vsub")
 # inner nets that the benches probe, labelled in the top cell too so that a bench still
-# finds them by name when a layout fault breaks the match that names the others
-PROBED = ("ra", "rb", "rc", "rs")
+# finds them by name when a layout fault breaks the match that names the others; dinp and
+# dinn, the error pairs' delayed inputs on sg13g2, are gate-only nets that the matched-wiring
+# test finds by their labels
+PROBED = ("ra", "rb", "rc", "rs", "dinp", "dinn")
 
 
 def parts():
@@ -28,6 +30,9 @@ def parts():
         Part("main", "pair", ("XM1A", "XM1B")),
         Part("replica", "pair", ("XM2A", "XM2B")),
         Part("error_b", "pair", ("XM4A", "XM4B")),
+        # sg13g2 only: inp and inn reach the error pairs' input gates through resistor units
+        # whose delay matches the replica node's (R and its wiring); sg13g2 has no C*c
+        Part("error_gate_r", "string", ("XRGA1", "XRGB1", "XRGB2", "XRGA2")),
         Part("replica_r", "string", ("XRA1", "XRB1", "XRB2", "XRA2", "XRA3", "XRB3")),
         Part("cascode", "row", ("XMX1A", "XMX1B")),
         Part("cascode_bias", "row", ("XMX2",)),
@@ -49,13 +54,13 @@ def parts():
 
 TIERS = [
     ["core", "rbias", "startup_n", "nsources", "cmfb_tail", "fold"],
-    ["sense_out", "cascode", "error_a", "main", "replica_r", "replica", "error_b", "sense_replica",
-     "cascode_bias", "cascode_diode", "cap", "cstar_a", "cstar_b"],
+    ["sense_out", "cascode", "error_gate_r", "error_a", "main", "replica_r", "replica", "error_b",
+     "sense_replica", "cascode_bias", "cascode_diode", "cap", "cstar_a", "cstar_b"],
     ["startup_p", "replica_top", "psources", "outputs", "pcascode", "pcascode_diode"],
 ]
 
-MATCHED = (("outp", "outn"), ("ra", "rb"), ("inp", "inn"), ("da", "db"))
-QUIET = ("inp", "inn", "ra", "rb")
+MATCHED = (("outp", "outn"), ("ra", "rb"), ("inp", "inn"), ("da", "db"), ("dinp", "dinn"))
+QUIET = ("inp", "inn", "ra", "rb", "dinp", "dinn")
 LOUD = ("outp", "outn", "vdd")
 
 

@@ -19,7 +19,7 @@ All five primitives are built on both kits, each with test cells that signoff ju
 
 The devices come from Magic's generators on sky130 (nfet_01v8, pfet_01v8, res_xhigh_po_0p69, cap_mim_m3_1) and from the SG13_dev PCells on sg13g2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim). The isolation is deep n-well on sky130 and nBuLay on sg13g2. On sg13g2 the array draws a poly contact above each gate, because the PCells bring none.
 
-The OTA, feedforward_ota, exists as a schematic on both kits with its own constant-gm bias, start-up and both common-mode loops (`doc/feedforward_ota.rst`). On both kits it is laid out from the primitives by `dacprims.blocks`, in one guard ring over deep n-well (sky130) or nBuLay (sg13g2), clean in DRC and LVS, and meets every row of the specification and the project's swing, replica-loop and mismatch-corner rows on the extracted netlist at the five corners and under 20 mismatch samples. The four faults of the specification and a fault of the replica common-mode loop are caught on both kits. The stretch area row is printed and missed. A copy of the block, feedforward_ota_rc, is extracted with wire resistance for the project row excess_phase_rc_mhz, which sky130 meets and sg13g2 misses at fast_cold (8.65 MHz against 10), as `signoff/pending` says, so the sg13g2 run ends in SIGNOFF OPEN. Every bench sets nodesets on the replica nodes and free outputs, writes its operating point, and fails its run through `dacprims.analysis.rails` when a node lies more than 0.1 V outside the rails.
+The OTA, feedforward_ota, exists as a schematic on both kits with its own constant-gm bias, start-up and both common-mode loops (`doc/feedforward_ota.rst`). On both kits it is laid out from the primitives by `dacprims.blocks`, in one guard ring over deep n-well (sky130) or nBuLay (sg13g2), clean in DRC and LVS, and meets every row of the specification and the project's swing, replica-loop and mismatch-corner rows on the extracted netlist at the five corners and under 20 mismatch samples. The four faults of the specification and a fault of the replica common-mode loop are caught on both kits, and on sg13g2 a fault of the error gate strings too. The stretch area row is printed and missed. A copy of the block, feedforward_ota_rc, is extracted with wire resistance for the project row excess_phase_rc_mhz, which both kits meet. sky130 takes the lag that offsets the replica node's lead from C*c, capacitors from the cascode sources to vss; sg13g2 takes it from two rppd units a side before the error pairs' input gates, whose delay follows R over the corners as the lead does, and has no C*c. Every bench sets nodesets on the replica nodes and free outputs, writes its operating point, and fails its run through `dacprims.analysis.rails` when a node lies more than 0.1 V outside the rails.
 
 On sg13g2, R and the bias resistor are rppd units, not the rhigh that the requirements name, because rhigh spreads 2.205 over the corners against the 1.67 that the gm band of 30 to 50 uA/V allows, while rppd spreads 1.246 (`studies/resistor_corners`). rhigh stays a primitive with its own test cells. The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes, sources, common-mode loop and bias, is drawn in xschem for both kits (`doc/plain_pair.rst`). It was resized with the OTA on each kit and takes its bias from a copy of the same core. It is laid out on both kits from the same primitives. `dacprims.analysis` recomputes the reference paper's theory (`doc/theory.rst`) and measures THD and excess phase for the benches.
 
@@ -40,7 +40,7 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 | own gm (schematic and extracted) | 39 |
 | signoff, both kits side by side | 1380 |
 
-Each kit's signoff run extracts both blocks, runs every bench at the five corners and the mismatch rows with 20 samples on the extracted netlists, and builds and runs its four faults.
+Each kit's signoff run extracts both blocks and the copy feedforward_ota_rc, runs every bench at the five corners, the mismatch rows with 20 samples at tt and the project's mismatch rows with 20 samples at slow_hot and fast_cold on the extracted netlists, and builds and runs its faults: five on sky130, six on sg13g2.
 
 ## Requirements
 
@@ -85,7 +85,7 @@ Each study runs as `studies/NAME/run` under the project's `.venv` (it stops and 
 | plain_pair | both | `make layouts` (its decks run through `signoff sim`) | 61 s |
 | thd_amplitude | sky130 | `make netlists` | 25 s |
 | thd_null | sky130 | `make netlists`, then `signoff sim signoff/sky130.toml supply --schematic --corner tt`, whose tt deck it reads | about 21 s |
-| cstar_sweep | one, named with `--kit KIT` | `signoff sim signoff/KIT.toml integrator` on the extracted netlist (9 s on sky130) | 19 s on sky130 |
+| cstar_sweep | sky130, named with `--kit sky130` (the sg13g2 block has no C*c, and the run stops on its netlist) | `signoff sim signoff/KIT.toml integrator`, or `integrator_rc` with `--bench integrator_rc`, on the extracted netlist (9 s on sky130) | 19 s on sky130 |
 | coupling | the kit of the netlist it is given | `signoff extract signoff/KIT.toml feedforward_ota` (7 s on sky130), which writes `build/extracted/feedforward_ota.spice`, or `--to FOLDER` and the path `FOLDER/feedforward_ota.spice` given to the study | 0.35 s |
 
 The times of thd_null and cstar_sweep's sg13g2 run were not measured in those runs; thd_null's is the one its own report gives.
