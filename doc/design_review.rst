@@ -489,8 +489,8 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        on sky130, and by up to +13.0 % after extraction on sg13g2 (run of
        2026-12-25, without the replica loop's fold), as on its schematic,
        beyond the 5 % target, listed in ``signoff/pending``. THD stays at or
-       below 0.508 % after extraction on sky130 and 0.725 % after extraction
-       on sg13g2 at every crossing.
+       below 0.512 % after extraction on sky130 (C*c of 10 um) and 0.725 %
+       after extraction on sg13g2 at every crossing.
    * - P2
      - The tail nodes sit at 0.2 to 0.27 V at 1.1 V of input common mode.
      - A probe at 0.2 V of overdrive, with nfet_01v8 thresholds of 0.65 to

@@ -632,8 +632,9 @@ The spread between fast_cold and slow_hot at 10 MHz is 1.08 degree on "c" and 1.
 "rc", against 1.88 and 1.97 with 12.5 um of C*c. The least 1 degree frequency is
 16.05 MHz on "c" and 12.24 MHz on "rc". An earlier signoff run of the same design
 that day read 12.01 MHz at fast_cold and 25.17 MHz at tt on "rc", and every "c"
-figure the same to the digit; which step of the "rc" extraction or run differs
-between the two runs is not traced.
+figure the same to the digit. The clean-clone CI run of commit 9bf16aa read 12.24 and
+25.28 MHz again. Which step of the "rc" extraction or run differed in the earlier run
+is not traced.
 
 **The design with C*c.** Until 2026-12-25 the sg13g2 block took its lag from C*c,
 from da and db to vss, and met the locked row on "c" but not excess_phase_rc_mhz.

@@ -29,16 +29,18 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. A run of 2026-12-24 at commit 4baeae9 on a fresh clone with an empty HOME, under `taskset -c 0,1`, took 26 min 36 s on two cores and ended with SIGNOFF PASS on both kits.
+`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. A run of 2026-12-25 at commit 9bf16aa on a fresh clone with an empty HOME, under `taskset -c 0,1`, took 43 min 18 s on two cores and ended with SIGNOFF PASS on both kits. Its figures are those of the signoff runs that the datasheet tables name, to the printed digit.
 
 | stage | time (s) |
 |---|---|
-| install | 20 |
-| test | 147 |
-| build | 9 |
+| install | 13 |
+| test | 111 |
+| build | 6 |
 | own rules | 1 |
-| own gm (schematic and extracted) | 39 |
-| signoff, both kits side by side | 1380 |
+| own gm (schematic and extracted) | 26 |
+| signoff, both kits side by side | 2441 |
+
+Of the signoff stage, the sky130 spec group took 1941 s and its faults 274 s, and the sg13g2 spec group 2209 s and its faults 231 s, the two kits sharing the two cores. The run of 2026-12-24 at commit 4baeae9, before the replica-loop, "rc" and mismatch-corner benches, took 26 min 36 s.
 
 Each kit's signoff run extracts both blocks and the copy feedforward_ota_rc, runs every bench at the five corners, the mismatch rows with 20 samples at tt and the project's mismatch rows with 20 samples at slow_hot and fast_cold on the extracted netlists, and builds and runs its faults: five on sky130, six on sg13g2.
 
