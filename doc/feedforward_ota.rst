@@ -677,16 +677,17 @@ Three attempts followed, each run outside CI on 2026-12-25 at fast_cold and slow
    C*c 13.93 and 13.57 MHz; the spread fell to 1.25 to 1.44 degrees.
 3. The strings drawn by the resistor_string primitive. Five units a side with 6 um of
    C*c read 1.17 MHz (slow_hot) after extraction: every node of the string took 13 to
-   20 fF of wiring and dinp 38 fF, and the sum over the nodes of the resistance
-   upstream times the node's capacitance (about 2.1 ns by hand, 7.6 degrees at
-   10 MHz) is the size of the -5.9 to -8.3 degrees read at 10 MHz on "rc". With one
-   unit and 6 um of C*c "rc" read 5.32 MHz (fast_cold), with two units and 6 um
-   8.69 MHz (slow_hot), and with two units without C*c 12.24 MHz on "rc" and
-   16.05 MHz on "c". Two units of l = 18 um read 14.37 and 13.04 MHz, 0.8 MHz more at
-   the least. The block keeps two units of the 1/16 unit of R without C*c, so that
-   the strings and R are one unit and spread together; the 18 um strings remain a
-   way to that margin. A C*c under 6 um does not build, because the capacitor is then
-   too narrow for its two straps.
+   20 fF of wiring and dinp 38 fF. The sum over the nodes of the resistance upstream
+   (4.2 kOhm a unit) times the node's capacitance, taking 17 fF at each inner node and
+   68 fF at dinp (its wiring and an assumed 30 fF of gates), is 2.14 ns, or 7.7
+   degrees at 10 MHz, the size of the -5.9 to -8.3 degrees read at 10 MHz on "rc".
+   With one unit and 6 um of C*c "rc" read 5.32 MHz (fast_cold), with two units and 6
+   um 8.69 MHz (slow_hot), and with two units without C*c 12.24 MHz on "rc" and 16.05
+   MHz on "c". Two units of l = 18 um read 14.37 and 13.04 MHz, 0.8 MHz more at the
+   least. The block keeps two units of the 1/16 unit of R without C*c, so that the
+   strings and R are one unit and spread together; the 18 um strings remain a way to
+   that margin. A C*c under 6 um does not build, because the capacitor is then too
+   narrow for its two straps.
 
 The fault error_gate_bypassed joins the error pairs' gates to inp and inn again and
 reads 3.13 to 5.18 MHz on "rc" (table of faults below).

@@ -115,3 +115,19 @@ def printed(capsys):
         values = dict(line.split(" = ") for line in captured.out.splitlines())
         return status, {name: float(value) for name, value in values.items()}, captured.err
     return run
+
+
+# one deck of tests/cases/analysis run by ngspice in batch in its own folder, one thread,
+# with HOME there so that no user .spiceinit joins; the deck's text may be given instead
+@pytest.fixture
+def ngspice_case(tmp_path):
+    def run(name, text=None, init=(), timeout=60):
+        assert shutil.which("ngspice"), "ngspice is not on PATH"
+        deck = (CASES / "analysis" / name).read_text() if text is None else text
+        (tmp_path / name).write_text(deck)
+        (tmp_path / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
+        result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True,
+                                env={**os.environ, "HOME": str(tmp_path), "OMP_NUM_THREADS": "1"}, timeout=timeout)
+        assert result.returncode == 0, result.stdout + result.stderr
+        return result
+    return run

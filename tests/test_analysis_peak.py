@@ -76,8 +76,8 @@ def test_no_peak_reads_zero():
 
 
 @pytest.mark.parametrize("frequency, response, words", [
-    (FREQUENCY, np.where(FREQUENCY > 1e6, np.nan, 1.0), "not a number"),
-    (FREQUENCY[::-1], second_order(1.0), "rise"),
+    (FREQUENCY, np.where(FREQUENCY > 1e6, np.nan, 1.0), "the response holds a value that is not a finite number"),
+    (FREQUENCY[::-1], second_order(1.0), "frequency is not positive and increasing"),
     (FREQUENCY[FREQUENCY > 2e4], second_order(1.0, frequency=FREQUENCY[FREQUENCY > 2e4]), "outside"),
     (FREQUENCY[:2], np.ones(2), "three"),
     (FREQUENCY, np.zeros_like(FREQUENCY), "zero"),

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -161,14 +160,9 @@ def test_supply_refused(vdd, words, tmp_path):
     assert words in result.stderr
 
 
-def test_against_ngspice(tmp_path):
+def test_against_ngspice(tmp_path, ngspice_case):
     # the divider's voltages follow from Ohm's law, and ngspice's own raw file must read the same
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    shutil.copy(CASES / "rails_divider.sp", tmp_path)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    simulated = subprocess.run(["ngspice", "-b", "rails_divider.sp"], cwd=tmp_path, capture_output=True, text=True,
-                               env={**os.environ, "HOME": str(tmp_path), "OMP_NUM_THREADS": "1"}, timeout=60)
-    assert simulated.returncode == 0, simulated.stdout + simulated.stderr
+    ngspice_case("rails_divider.sp")
 
     path = tmp_path / "rails_divider.raw"
     volts = {node.name: node.volts for node in read(path)}
@@ -207,20 +201,15 @@ def test_every_bench_checks_the_rails(kit):
         assert bench.get("post", "").split(" && ")[0] == CHECK, bench["name"]
 
 
-def test_against_ngspice_with_osdi_devices(tmp_path):
+def test_against_ngspice_with_osdi_devices(tmp_path, ngspice_case):
     # sg13g2's resistors and transistors are OSDI modules, whose inner nodes are nodes and whose
     # branch flows are listed as voltages and left out
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     assert kit.is_dir(), f"{kit} is missing"
     modules = kit / "libs.tech" / "ngspice" / "osdi"
     deck = (CASES / "rails_sg13g2.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    (tmp_path / "rails_sg13g2.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi {modules / 'psp103.osdi'}\nosdi {modules / 'r3_cmc.osdi'}\n")
-    simulated = subprocess.run(["ngspice", "-b", "rails_sg13g2.sp"], cwd=tmp_path, capture_output=True, text=True,
-                               env={**os.environ, "HOME": str(tmp_path), "OMP_NUM_THREADS": "1"}, timeout=120)
-    assert simulated.returncode == 0, simulated.stdout + simulated.stderr
+    ngspice_case("rails_sg13g2.sp", text=deck, init=[f"osdi {modules / 'psp103.osdi'}", f"osdi {modules / 'r3_cmc.osdi'}"],
+                 timeout=120)
 
     path = tmp_path / "rails_sg13g2.raw"
     text = path.read_text()

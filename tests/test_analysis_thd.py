@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -62,13 +60,8 @@ def test_either_side_of_one_percent(percent, tmp_path, capsys):
     assert float(printed) == pytest.approx(percent, abs=2e-4)
 
 
-def test_against_ngspice_fourier(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    shutil.copy(CASES / "fourier.sp", tmp_path)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "fourier.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "HOME": str(tmp_path), "OMP_NUM_THREADS": "1"}, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
+def test_against_ngspice_fourier(tmp_path, ngspice_case):
+    result = ngspice_case("fourier.sp")
     reference = float(re.search(r"THD: (\S+) %", result.stdout)[1])
 
     # fourier takes the last period

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from dacprims.analysis import AnalysisError, wrdata
+from dacprims.analysis.phase import checked
 from dacprims.errors import DacprimsError
 
 # the closed-loop response of a common-mode loop in the cmloop bench, taken above and against
@@ -19,14 +20,10 @@ class Peak:
 
 
 def measure(frequency, response, reference_hz=REFERENCE_HZ):
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response))
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape or len(frequency) < 3:
+    frequency, response = checked(frequency, response)
+    if len(frequency) < 3:
         raise AnalysisError("the response needs one value at each of three or more frequencies")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
-        raise AnalysisError("the response holds a value that is not a number")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise AnalysisError("the frequencies must be positive and rise")
+    magnitude = np.abs(response)
     if not frequency[0] <= reference_hz <= frequency[-1]:
         raise AnalysisError(f"the reference {reference_hz:g} Hz lies outside {frequency[0]:g} to {frequency[-1]:g} Hz")
 

@@ -94,8 +94,9 @@ def crossing(frequency, excess, start=START, limit=LIMIT_DEG):
     return points[index - 1] + fraction * (points[index] - points[index - 1])
 
 
-def measure(frequency, response):
-    """DC gain, dominant pole and the frequency of 1 degree excess phase of a complex AC response."""
+def checked(frequency, response):
+    """A complex AC response and its frequencies as arrays, refused unless finite, of equal
+    length and at two or more positive, rising frequencies."""
     frequency = np.asarray(frequency, float)
     response = np.asarray(response, complex)
     if frequency.ndim != 1 or frequency.shape != response.shape:
@@ -106,6 +107,12 @@ def measure(frequency, response):
         raise AnalysisError("the response holds a value that is not a finite number")
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise AnalysisError("frequency is not positive and increasing")
+    return frequency, response
+
+
+def measure(frequency, response):
+    """DC gain, dominant pole and the frequency of 1 degree excess phase of a complex AC response."""
+    frequency, response = checked(frequency, response)
     if frequency[0] > START:
         raise AnalysisError(f"the table starts at {frequency[0]:.4g} Hz, above {START:.4g} Hz")
     if np.any(response == 0):
