@@ -60,8 +60,8 @@ build/gds/%/drawn: $(VENV)/ready $$(foreach cell,$$(CELLS_$$*),build/netlist/$$*
 rules: layouts
 	$(PYTHON) -m dacprims.checks.sg13g2_rules $(foreach cell,$(CELLS_sg13g2),build/gds/sg13g2/$(cell).gds)
 
-# own gm run of feedforward_ota on the kit's libs.tech/ngspice models, with every
-# res_xhigh_po as the generic model, beside signoff's gm row on sky130
+# own gm and supply run of feedforward_ota at the corners and crossings on the kit's
+# libs.tech/ngspice models, with every res_xhigh_po as the generic model, beside signoff's rows on sky130
 gm-generic: $(VENV)/ready build/netlist/sky130/feedforward_ota.spice
 	$(PYTHON) -m dacprims.checks.gm_generic build/netlist/sky130/feedforward_ota.spice --cell feedforward_ota
 

@@ -1,18 +1,21 @@
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from dacprims.checks import gm_generic
-from dacprims.checks.gm_generic import (CORNERS, GM_BENCH, UNIT_RATIOS, UNIT_TOLERANCE, WIDTHS, CheckError, Resistor,
-                                        cell_resistors, corner_models, gm_deck, judge_gm, judge_unit, main,
-                                        map_resistors, parameter_lines, read_figure, read_log, resistor, simulate,
-                                        unit_resistances)
+from dacprims.checks.gm_generic import (CORNERS, CROSSINGS, GM_BENCH, ROWS, SUPPLY_LIMITS, UNIT_RATIOS,
+                                        UNIT_TOLERANCE, WIDTHS, CheckError, Resistor, Verdict, cell_resistors,
+                                        corner_models, gm_deck, judge, judge_rows, judge_unit, main, map_resistors,
+                                        parameter_lines, pending_rows, read_figure, read_log, resistor, row_states,
+                                        simulate, unit_resistances)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gm_generic"
-CORNER = {corner.name: corner for corner in CORNERS}
+CORNER = {corner.name: corner for corner in [*CORNERS, *CROSSINGS]}
 
 
 # the check's own tests need no layout, so the session's build is left out
@@ -25,7 +28,7 @@ def all_built():
 
 @pytest.mark.parametrize("value, passed", [(29.99, False), (30.0, True), (50.0, True), (50.01, False)])
 def test_gm_limits(value, passed):
-    verdict = judge_gm({"tt": 40.0, "fast_hot": value})
+    verdict = judge({"tt": 40.0, "fast_hot": value})
     assert verdict.passed is passed
     assert verdict.worst == "fast_hot"
     assert verdict.value == value
@@ -38,7 +41,7 @@ def test_gm_limits(value, passed):
     ({"slow_cold": 31.0, "fast_hot": 49.5}, "fast_hot"),
 ])
 def test_gm_worst_in_both_orders(figures, worst):
-    verdict = judge_gm(figures)
+    verdict = judge(figures)
     assert verdict.passed
     assert verdict.worst == worst
     assert verdict.margin == pytest.approx(min(min(value - 30, 50 - value) for value in figures.values()))
@@ -47,7 +50,7 @@ def test_gm_worst_in_both_orders(figures, worst):
 @pytest.mark.parametrize("figures", [{"tt": 40.0, "slow_cold": 29.0, "fast_hot": 51.5},
                                      {"tt": 40.0, "slow_cold": 28.5, "fast_hot": 51.0}])
 def test_gm_worst_failure_is_the_farthest_out(figures):
-    verdict = judge_gm(figures)
+    verdict = judge(figures)
     assert not verdict.passed
     assert verdict.worst == min(figures, key=lambda corner: min(figures[corner] - 30, 50 - figures[corner]))
     assert verdict.margin == pytest.approx(-1.5)
@@ -56,7 +59,115 @@ def test_gm_worst_failure_is_the_farthest_out(figures):
 @pytest.mark.parametrize("figures", [{}, {"tt": math.nan}, {"tt": 40.0, "fast_hot": None}, {"tt": math.inf}])
 def test_gm_without_a_number_cannot_be_judged(figures):
     with pytest.raises(CheckError):
-        judge_gm(figures)
+        judge(figures)
+
+
+# judging the supply
+
+@pytest.mark.parametrize("value, passed", [(250.0, True), (250.01, False)])
+def test_supply_limit(value, passed):
+    verdict = judge({"tt": 142.7, "ss_low_r_85c_1v62": value}, SUPPLY_LIMITS, "idd_ua", positive=True)
+    assert verdict.passed is passed
+    assert verdict.worst == "ss_low_r_85c_1v62"
+
+
+@pytest.mark.parametrize("figures, worst", [({"tt": 142.7, "fast_hot": 247.2}, "fast_hot"),
+                                            ({"tt": 247.2, "fast_hot": 142.7}, "tt")])
+def test_supply_worst_in_both_orders(figures, worst):
+    verdict = judge(figures, SUPPLY_LIMITS, "idd_ua")
+    assert verdict == Verdict(True, worst, 247.2, pytest.approx(2.8))
+
+
+@pytest.mark.parametrize("figures", [{"tt": math.nan}, {"tt": True}, {"tt": "142.7"}, {"tt": -142.7}, {"tt": 0.0}])
+def test_supply_without_a_number_cannot_be_judged(figures):
+    with pytest.raises(CheckError, match="idd_ua at tt"):
+        judge(figures, SUPPLY_LIMITS, "idd_ua", positive=True)
+
+
+def test_supply_read_the_wrong_way_round_cannot_be_judged():
+    with pytest.raises(CheckError, match="not a positive number"):
+        judge_rows(case_figures(tt={"idd_ua": -142.7}))
+
+
+# rows
+
+def case_figures(gm=40.0, idd=150.0, **changed):
+    figures = {corner.name: {"gm_uav": gm, "idd_ua": idd} for corner in [*CORNERS, *CROSSINGS]}
+    for name, values in changed.items():
+        figures[name] = {**figures[name], **values}
+    return figures
+
+
+def test_rows_split_corners_from_crossings():
+    verdicts = judge_rows(case_figures(ss_low_r_85c_1v98={"idd_ua": 297.3}, ff_high_r_m40c_1v98={"gm_uav": 29.2}))
+    assert {name: verdict.passed for name, verdict in verdicts.items()} == {
+        "gm_uav": True, "gm_crossings_uav": False, "supply_ua": True, "supply_crossings_ua": False}
+    assert verdicts["supply_crossings_ua"].worst == "ss_low_r_85c_1v98"
+    assert verdicts["gm_crossings_uav"].worst == "ff_high_r_m40c_1v98"
+
+
+def test_corner_miss_is_not_hidden_by_the_crossings():
+    verdicts = judge_rows(case_figures(fast_hot={"idd_ua": 250.1}))
+    assert not verdicts["supply_ua"].passed
+    assert verdicts["supply_crossings_ua"].passed
+
+
+@pytest.mark.parametrize("missing", ["tt", "ss_high_r_m40c_1v98"])
+def test_row_without_a_case_cannot_be_judged(missing):
+    figures = case_figures()
+    del figures[missing]["idd_ua"]
+    with pytest.raises(CheckError, match=f"no idd_ua at {missing}"):
+        judge_rows(figures)
+
+
+def test_every_crossing_is_judged_for_both_figures():
+    crossings = tuple(corner.name for corner in CROSSINGS)
+    assert {(row.figure, row.cases) for row in ROWS if row.cases == crossings} == {
+        ("gm_uav", crossings), ("idd_ua", crossings)}
+    assert {(corner.process, corner.vdd, corner.temp, corner.res) for corner in CROSSINGS} == {
+        ("ss", 1.62, 85, "low"), ("ss", 1.98, 85, "low"), ("ff", 1.98, -40, "high"), ("ff", 1.62, -40, "high"),
+        ("ss", 1.98, -40, "high")}
+
+
+# the pending list
+
+def pending(folder, text):
+    path = folder / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_pending_rows_of_this_check(tmp_path):
+    path = pending(tmp_path, "dacprims:cell:filter   not built yet\n\n"
+                             "dacprims:gm_generic:supply_crossings_ua   288.1 uA at ss_low_r_85c_1v62\n")
+    assert pending_rows(path) == {"supply_crossings_ua": "288.1 uA at ss_low_r_85c_1v62"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("dacprims:gm_generic:supply_crossings_ua\n", "without a reason"),
+    ("dacprims:gm_generic:supply_crossings_ua   \n", "without a reason"),
+    ("dacprims:gm_generic:nokit_ua   a row\n", "no row of this check"),
+    ("dacprims:gm_generic:gm_uav   a\ndacprims:gm_generic:gm_uav   b\n", "a second time"),
+])
+def test_garbled_pending_list_is_refused(tmp_path, text, message):
+    with pytest.raises(CheckError, match=message):
+        pending_rows(pending(tmp_path, text))
+
+
+def test_missing_pending_list_is_refused(tmp_path):
+    with pytest.raises(CheckError, match="cannot read the pending list"):
+        pending_rows(tmp_path / "nokit")
+
+
+def test_project_pending_list_is_read():
+    assert set(pending_rows()) <= {row.name for row in ROWS}
+
+
+def test_row_states():
+    verdicts = {"gm_uav": Verdict(True, "tt", 40.0, 10.0), "gm_crossings_uav": Verdict(False, "tt", 29.0, -1.0),
+                "supply_ua": Verdict(True, "tt", 150.0, 100.0), "supply_crossings_ua": Verdict(False, "tt", 260.0, -10.0)}
+    assert row_states(verdicts, {"gm_crossings_uav": "listed", "supply_ua": "listed"}) == {
+        "gm_uav": "pass", "gm_crossings_uav": "open", "supply_ua": "LISTED BUT MET", "supply_crossings_ua": "FAIL"}
 
 
 # judging the unit
@@ -299,11 +410,19 @@ def test_bench_matches_the_project_gm_bench():
         assert line in GM_BENCH.split("\n")
 
 
+def test_bench_reads_the_supply_as_the_project_supply_bench():
+    lines = [line.strip() for line in (ROOT / "benches" / "supply.sp").read_text().split("\n")]
+    wanted = [line for line in lines if re.match(r"(let|print) idd_ua\b|\.nodeset|op$", line)]
+    assert len(wanted) == 4
+    for line in wanted:
+        assert line in GM_BENCH.split("\n")
+
+
 def test_deck_ties_the_ports_to_the_bench():
     ports, _ = cell_resistors((CASES / "every_width.spice").read_text(), "every_width")
     deck = gm_deck("every_width", ports, "", "* models", CORNER["slow_cold"], ".param vcm=1.12")
     assert "xdut inp inn outp outn vcm vdd 0 0 every_width" in deck.split("\n")
-    assert ".nodeset v(xdut.rc)={vcm + 0.13}" in deck.split("\n")
+    assert ".nodeset v(xdut.rc)={vcm + 0.13} v(xdut.ra)={vcm} v(xdut.rb)={vcm}" in deck.split("\n")
     assert ".temp -40" in deck.split("\n")
     assert ".param vdd=1.62" in deck.split("\n")
 
@@ -396,6 +515,14 @@ def test_clean_exit_gives_the_figure(tmp_path, monkeypatch):
     assert simulate(tmp_path / "run", "clean\n.end\n", "gm_uav", timeout=60) == 40.0
 
 
+def test_figures_of_one_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(stand_in_ngspice(tmp_path, 0)))
+    with pytest.raises(CheckError, match="no idd_ua in the log"):
+        simulate(tmp_path / "run", "clean\n.end\n", ("gm_uav", "idd_ua"), timeout=60)
+    log = "idd_ua = 1.4270e+02\ngm_uav = 3.8906e+01\n"
+    assert read_log(log, ("gm_uav", "idd_ua")) == {"gm_uav": 38.906, "idd_ua": 142.70}
+
+
 @pytest.mark.parametrize("arguments", [
     [str(CASES / "nokit.spice")],
     [str(CASES / "no_resistor.spice"), "--cell", "no_resistor"],
@@ -426,17 +553,45 @@ def test_main_without_the_kit(tmp_path, monkeypatch, capsys):
 def result(figures, resistances):
     units = [Resistor("XR1", ("a", "b", "c"), "sky130_fd_pr__res_xhigh_po_0p69", 0.69, 1.335, ())]
     return {"cell": "feedforward_ota", "library": "libs.tech/ngspice", "vcm": 1.12, "units": units,
-            "figures": figures, "resistances": resistances, "gm": judge_gm(figures), "unit": judge_unit(resistances)}
+            "figures": figures, "resistances": resistances, "rows": judge_rows(figures),
+            "unit": judge_unit(resistances)}
+
+
+NO_ROWS = "dacprims:cell:filter   not built yet\n"
 
 
 @pytest.mark.parametrize("low, slow_cold, status", [(30.19, 1.270, 0), (29.99, 1.270, 1), (30.19, 1.149, 1)])
-def test_main_exit_status(low, slow_cold, status, monkeypatch, capsys):
-    figures = {"tt": 38.9, "slow_hot": 36.7, "fast_cold": 40.5, "slow_cold": low, "fast_hot": 49.5}
+def test_main_exit_status(low, slow_cold, status, tmp_path, monkeypatch, capsys):
+    figures = case_figures(slow_cold={"gm_uav": low})
     monkeypatch.setattr(gm_generic, "check", lambda *arguments: result(figures, unit(slow_cold, 0.785)))
-    assert main(["draft.spice"]) == status
+    assert main(["draft.spice", "--pending", str(pending(tmp_path, NO_ROWS))]) == status
     table = capsys.readouterr().out
-    assert re.search(rf"^slow_cold +ss +1\.62 +-40 +high +{low:.2f} +{'pass' if low >= 30 else 'fail'}$", table, re.M)
+    assert re.search(rf"^slow_cold +ss +1\.62 +-40 +high +{low:.2f}( +out)? +150\.0$", table, re.M)
+    assert ("out" in table) is (low < 30)
     assert ("FAIL" in table) is (status == 1)
+
+
+@pytest.mark.parametrize("idd, listed, status, state", [
+    (250.0, "", 0, "supply_crossings_ua pass"),
+    (250.1, "", 1, "supply_crossings_ua FAIL"),
+    (250.1, "dacprims:gm_generic:supply_crossings_ua   over\n", 0, "supply_crossings_ua open"),
+    (250.0, "dacprims:gm_generic:supply_crossings_ua   over\n", 1, "supply_crossings_ua LISTED BUT MET"),
+    (250.1, "dacprims:gm_generic:supply_ua   over\n", 1, "supply_crossings_ua FAIL"),
+])
+def test_main_with_the_pending_list(idd, listed, status, state, tmp_path, monkeypatch, capsys):
+    figures = case_figures(ss_low_r_85c_1v98={"idd_ua": idd})
+    monkeypatch.setattr(gm_generic, "check", lambda *arguments: result(figures, unit(1.270, 0.785)))
+    assert main(["draft.spice", "--pending", str(pending(tmp_path, NO_ROWS + listed))]) == status
+    table = capsys.readouterr().out
+    assert re.search(rf"^{state}: at most 250 uA at the crossings, least margin", table, re.M)
+    assert re.search(rf"^ss_low_r_85c_1v98 +ss +1\.98 +85 +low +40\.00 +{idd:.1f}{' out' if idd > 250 else ''}$",
+                     table, re.M)
+
+
+def test_main_refuses_a_garbled_pending_list(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(gm_generic, "check", lambda *arguments: pytest.fail("ran before the pending list was read"))
+    assert main(["draft.spice", "--pending", str(pending(tmp_path, "dacprims:gm_generic:gm_uav\n"))]) == 2
+    assert "without a reason" in capsys.readouterr().err
 
 
 def stand_in_runs(figures, resistances, decks):
@@ -448,15 +603,18 @@ def stand_in_runs(figures, resistances, decks):
 
 @pytest.mark.parametrize("low, slow_cold, status", [(30.01, 1.270, 0), (29.99, 1.270, 1), (30.01, 1.149, 1)])
 def test_main_on_the_extracted_form(low, slow_cold, status, tmp_path, monkeypatch, capsys):
-    figures = {"tt": 38.8, "slow_hot": 36.6, "fast_cold": 40.3, "slow_cold": low, "fast_hot": 49.4}
+    figures = case_figures(slow_cold={"gm_uav": low})
     decks = {}
     monkeypatch.setattr(gm_generic, "run_all", stand_in_runs(figures, unit(slow_cold, 0.785), decks))
-    assert main([str(CASES / "extracted.spice"), "--cell", "extracted", "--out", str(tmp_path)]) == status
+    assert main([str(CASES / "extracted.spice"), "--cell", "extracted", "--out", str(tmp_path),
+                 "--pending", str(pending(tmp_path, NO_ROWS))]) == status
     table = capsys.readouterr().out
     assert "4 res_xhigh_po instances mapped, w 0.69 1 1.41 um" in table
     assert "unit X1 as sky130_fd_pr__res_xhigh_po w=0.69 l=1.34" in table
-    assert re.search(rf"^slow_cold +ss +1\.62 +-40 +high +{low:.2f} +{'pass' if low >= 30 else 'fail'}$", table, re.M)
+    assert re.search(rf"^slow_cold +ss +1\.62 +-40 +high +{low:.2f}( +out)? +150\.0$", table, re.M)
     assert ("FAIL" in table) is (status == 1)
+    assert set(decks) == {*(("gm", corner.name) for corner in [*CORNERS, *CROSSINGS]),
+                          ("unit", "tt"), ("unit", "slow_cold"), ("unit", "fast_hot")}
 
     deck = decks[("gm", "slow_cold")].split("\n")
     assert "xdut inp inn outp outn vcm vdd 0 0 extracted" in deck
@@ -485,3 +643,29 @@ def test_unit_run_on_the_kit(tmp_path):
     values = unit_resistances(unit, [CORNER["tt"], CORNER["slow_cold"]], tmp_path, timeout=120)
     assert values["tt"] == pytest.approx(12931, rel=0.002)
     assert abs(values["slow_cold"] / values["tt"] - UNIT_RATIOS["slow_cold"]) <= UNIT_TOLERANCE
+
+
+# the supply figure against the currents of the devices on vdd, at tt on the schematic
+
+def test_supply_against_the_device_currents(tmp_path):
+    netlist = tmp_path / "feedforward_ota.spice"
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    subprocess.run([str(ROOT / "xschem" / "netlist"), "sky130", "feedforward_ota", str(netlist)],
+                   env={**os.environ, "HOME": str(home)}, check=True, capture_output=True)
+    text = netlist.read_text()
+    ports, _ = cell_resistors(text, "feedforward_ota")
+    mapped, _ = map_resistors(text)
+    cards, _ = parameter_lines(ROOT / "benches" / "sky130.param")
+    deck = gm_deck("feedforward_ota", ports, mapped, corner_models(gm_generic.library_path(), "tt", "typ"),
+                   CORNER["tt"], cards)
+
+    on_vdd = re.findall(r"^(XM\w+) (\S+) \S+ (\S+) \S+ (sky130_fd_pr__[np]fet_01v8)", text, re.M)
+    terms = [f"abs(@m.xdut.{name.lower()}.m{model}[id])" for name, drain, source, model in on_vdd
+             if "vdd" in (drain, source)]
+    assert len(terms) > 20
+    sum_lines = [f"let idd_devices = 1e6 * ({' + '.join(terms)})", "print idd_devices"]
+    deck = deck.replace("print idd_ua\n", "print idd_ua\n" + "\n".join(sum_lines) + "\n")
+    values = simulate(tmp_path / "run", deck, ("idd_ua", "idd_devices"), timeout=120)
+    assert 100 < values["idd_ua"] < 250
+    assert values["idd_ua"] == pytest.approx(values["idd_devices"], rel=0.002)

@@ -38,7 +38,40 @@ CORNERS = [
     Corner("fast_hot", "ff", 1.62, 85, "low"),
 ]
 
+# passives against transistors, and slow and cold at high supply
+CROSSINGS = [
+    Corner("ss_low_r_85c_1v62", "ss", 1.62, 85, "low"),
+    Corner("ss_low_r_85c_1v98", "ss", 1.98, 85, "low"),
+    Corner("ff_high_r_m40c_1v98", "ff", 1.98, -40, "high"),
+    Corner("ff_high_r_m40c_1v62", "ff", 1.62, -40, "high"),
+    Corner("ss_high_r_m40c_1v98", "ss", 1.98, -40, "high"),
+]
+
 GM_LIMITS = (30.0, 50.0)
+SUPPLY_LIMITS = (None, 250.0)
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    unit: str
+    limits: tuple
+    cases: tuple
+    positive: bool = False
+
+
+ROWS = [
+    Row("gm_uav", "gm_uav", "uA/V", GM_LIMITS, tuple(corner.name for corner in CORNERS)),
+    Row("gm_crossings_uav", "gm_uav", "uA/V", GM_LIMITS, tuple(corner.name for corner in CROSSINGS)),
+    Row("supply_ua", "idd_ua", "uA", SUPPLY_LIMITS, tuple(corner.name for corner in CORNERS), True),
+    Row("supply_crossings_ua", "idd_ua", "uA", SUPPLY_LIMITS, tuple(corner.name for corner in CROSSINGS), True),
+]
+FIGURES = ("gm_uav", "idd_ua")
+
+# pending rows of this check are keyed PENDING_PREFIX + row name
+PENDING_FILE = ROOT / "signoff/pending"
+PENDING_PREFIX = "dacprims:gm_generic:"
 
 # R over its tt value for the generic model on libs.tech/ngspice
 UNIT_RATIOS = {"slow_cold": 1.275, "fast_hot": 0.785}
@@ -67,11 +100,15 @@ vinn inn vcm dc 0 ac 0.5 180
 voutp outp vcm 0
 voutn outn vcm 0
 
-* the replica common node starts near its working level, as in the bench
-.nodeset v(xdut.rc)={vcm + 0.13}
+* the replica nodes start near their working levels, as in the benches
+.nodeset v(xdut.rc)={vcm + 0.13} v(xdut.ra)={vcm} v(xdut.rb)={vcm}
 
 .control
 set num_threads=1
+op
+let idd_ua = -1e6 * i(vdd)
+print idd_ua
+
 ac lin 1 10k 10k
 let gm_uav = 1e6 * real(i(voutp) - i(voutn)) / 2
 print gm_uav
@@ -323,11 +360,13 @@ def read_figure(log, name):
 
 
 def read_log(log, figure):
-    """The figure of an ngspice log, refused if the log shows any error."""
+    """The figure of an ngspice log, or {name: value} for a tuple of names, refused if the log shows any error."""
     for line in log.split("\n"):
         if ERRORS.search(line):
             raise CheckError(f"ngspice failed: {line.strip()}")
-    return read_figure(log, figure)
+    if isinstance(figure, str):
+        return read_figure(log, figure)
+    return {name: read_figure(log, name) for name in figure}
 
 
 def simulate(folder, deck, figure, timeout=TIMEOUT):
@@ -389,18 +428,70 @@ def unit_resistances(unit, corners, output, timeout=TIMEOUT):
     return {name: value for (_, name), value in results.items()}
 
 
-def judge_gm(figures, limits=GM_LIMITS):
-    """Pass if every gm lies within the limits. The worst corner has the least margin to either limit."""
+def judge(figures, limits=GM_LIMITS, name="gm", positive=False):
+    """Pass if every figure lies within the limits, where None is no limit. The worst case has the least margin
+    to either limit. A figure that must be positive and is not cannot be judged, since it tells of a bench read
+    the wrong way round."""
     if not figures:
-        raise CheckError("no gm figure to judge")
+        raise CheckError(f"no {name} figure to judge")
     low, high = limits
     margins = {}
-    for corner, value in figures.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise CheckError(f"gm at {corner} is {value}, not a number")
-        margins[corner] = min(value - low, high - value)
+    for case, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CheckError(f"{name} at {case} is {value}, not a number")
+        if positive and not value > 0:
+            raise CheckError(f"{name} at {case} is {value}, not a positive number")
+        margins[case] = min(math.inf if low is None else value - low, math.inf if high is None else high - value)
     worst = min(margins, key=margins.get)
     return Verdict(margins[worst] >= 0, worst, figures[worst], margins[worst])
+
+
+def judge_rows(figures, rows=ROWS):
+    """{row name: Verdict} of every row, from {case: {figure: value}}. A case of a row without its figure cannot
+    be judged."""
+    verdicts = {}
+    for row in rows:
+        values = {}
+        for case in row.cases:
+            if case not in figures or row.figure not in figures[case]:
+                raise CheckError(f"row {row.name} has no {row.figure} at {case}")
+            values[case] = figures[case][row.figure]
+        verdicts[row.name] = judge(values, row.limits, row.figure, row.positive)
+    return verdicts
+
+
+def pending_rows(path=PENDING_FILE, rows=ROWS):
+    """{row name: reason} of the rows of this check that the pending list holds."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"cannot read the pending list {path}: {error.strerror}") from None
+    names = {row.name for row in rows}
+    listed = {}
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(PENDING_PREFIX):
+            continue
+        name = words[0][len(PENDING_PREFIX):]
+        if name not in names:
+            raise CheckError(f"line {number} of {path} lists {words[0]}, which is no row of this check")
+        if len(words) < 2 or not words[1].strip():
+            raise CheckError(f"line {number} of {path} lists {words[0]} without a reason")
+        if name in listed:
+            raise CheckError(f"line {number} of {path} lists {words[0]} a second time")
+        listed[name] = words[1].strip()
+    return listed
+
+
+def row_states(verdicts, listed):
+    """{row name: state}: pass, open (failed and listed), FAIL (failed and not listed) or LISTED BUT MET."""
+    states = {}
+    for name, verdict in verdicts.items():
+        if verdict.passed:
+            states[name] = "LISTED BUT MET" if name in listed else "pass"
+        else:
+            states[name] = "open" if name in listed else "FAIL"
+    return states
 
 
 def judge_unit(resistances, expected=UNIT_RATIOS, tolerance=UNIT_TOLERANCE):
@@ -434,8 +525,8 @@ def check(netlist, cell="feedforward_ota", parameters=PARAMETER_FILE, output=OUT
 
     output = Path(output) / cell
     jobs = [(("gm", corner.name), output / corner.name,
-             gm_deck(cell, ports, mapped, corner_models(library, corner.process, corner.res), corner, cards), "gm_uav")
-            for corner in CORNERS]
+             gm_deck(cell, ports, mapped, corner_models(library, corner.process, corner.res), corner, cards), FIGURES)
+            for corner in [*CORNERS, *CROSSINGS]]
     unit_corners = [corner for corner in CORNERS if corner.name in ("tt", *UNIT_RATIOS)]
     jobs += unit_jobs(units[0], unit_corners, library, output)
     results = run_all(jobs, timeout)
@@ -443,58 +534,89 @@ def check(netlist, cell="feedforward_ota", parameters=PARAMETER_FILE, output=OUT
     figures = {name: value for (kind, name), value in results.items() if kind == "gm"}
     resistances = {name: value for (kind, name), value in results.items() if kind == "unit"}
     return {"cell": cell, "library": library, "vcm": vcm, "units": units, "figures": figures,
-            "resistances": resistances, "gm": judge_gm(figures), "unit": judge_unit(resistances)}
+            "resistances": resistances, "rows": judge_rows(figures), "unit": judge_unit(resistances)}
 
 
-def report(result):
-    """The table lines and the verdict line."""
+def limit_text(limits, unit):
+    low, high = limits
+    if low is None:
+        return f"at most {high:g} {unit}"
+    if high is None:
+        return f"at least {low:g} {unit}"
+    return f"{low:g} to {high:g} {unit}"
+
+
+def report(result, states):
+    """The table lines and a verdict line for each row."""
     units, unit = result["units"], result["units"][0]
     widths = sorted({resistor.width for resistor in units})
-    lines = [f"gm of {result['cell']} on {result['library']}, res_xhigh_po as {GENERIC}, vcm {result['vcm']:g} V",
+    lines = [f"gm and supply of {result['cell']} on {result['library']}, res_xhigh_po as {GENERIC},"
+             f" vcm {result['vcm']:g} V",
              f"{len(units)} res_xhigh_po instances mapped, w {' '.join(f'{width:g}' for width in widths)} um",
              "",
-             f"{'corner':10} {'process':7} {'vdd (V)':>7} {'temp (C)':>8} {'res':>4} {'gm (uA/V)':>10}  result"]
-    low, high = GM_LIMITS
-    for corner in CORNERS:
-        value = result["figures"][corner.name]
-        verdict = "pass" if low <= value <= high else "fail"
-        lines.append(f"{corner.name:10} {corner.process:7} {corner.vdd:7.2f} {corner.temp:8d} {corner.res:>4}"
-                     f" {value:10.2f}  {verdict}")
+             f"{'case':20} {'process':7} {'vdd (V)':>7} {'temp (C)':>8} {'res':>4} {'gm (uA/V)':>10} {'':4}"
+             f" {'idd (uA)':>9}"]
+    for corner in [*CORNERS, *CROSSINGS]:
+        figures = result["figures"][corner.name]
+        flags = {}
+        for row in ROWS:
+            if corner.name in row.cases:
+                low, high = row.limits
+                value = figures[row.figure]
+                inside = (low is None or value >= low) and (high is None or value <= high)
+                flags[row.figure] = "" if inside else "out"
+        if corner is CROSSINGS[0]:
+            lines.append("")
+        lines.append(f"{corner.name:20} {corner.process:7} {corner.vdd:7.2f} {corner.temp:8d} {corner.res:>4}"
+                     f" {figures['gm_uav']:10.2f} {flags['gm_uav']:4} {figures['idd_ua']:9.1f} {flags['idd_ua']}"
+                     .rstrip())
 
     lines += ["", f"unit {unit.name} as {GENERIC} w={unit.width:g} l={unit.length:g}",
-              f"{'corner':10} {'R (kOhm)':>9} {'R/R_tt':>7} {'expected':>9}  result"]
+              f"{'case':20} {'R (kOhm)':>9} {'R/R_tt':>7} {'expected':>9}  result"]
     typical = result["resistances"]["tt"]
     for corner in CORNERS:
         if corner.name not in result["resistances"]:
             continue
         value = result["resistances"][corner.name]
-        row = f"{corner.name:10} {value / 1e3:9.3f} {value / typical:7.3f}"
+        row = f"{corner.name:20} {value / 1e3:9.3f} {value / typical:7.3f}"
         if corner.name in UNIT_RATIOS:
             expected = UNIT_RATIOS[corner.name]
             verdict = "pass" if abs(value / typical - expected) <= UNIT_TOLERANCE else "fail"
             row += f" {expected:9.3f}  {verdict}"
         lines.append(row)
 
-    gm, ratio = result["gm"], result["unit"]
-    lines += ["", f"gm {'pass' if gm.passed else 'FAIL'}: limits {low:g} to {high:g} uA/V, least margin"
-                  f" {gm.margin:.2f} uA/V at {gm.worst} ({gm.value:.2f} uA/V)",
-              f"unit {'pass' if ratio.passed else 'FAIL'}: R/R_tt within {UNIT_TOLERANCE:g} of"
-              f" {' and '.join(f'{value:g} at {name}' for name, value in UNIT_RATIOS.items())}, worst"
-              f" {ratio.value:.3f} at {ratio.worst}"]
+    lines.append("")
+    for row in ROWS:
+        verdict = result["rows"][row.name]
+        where = "the five corners" if row.cases == tuple(corner.name for corner in CORNERS) else "the crossings"
+        lines.append(f"{row.name} {states[row.name]}: {limit_text(row.limits, row.unit)} at {where}, least margin"
+                     f" {verdict.margin:.2f} {row.unit} at {verdict.worst} ({verdict.value:.2f} {row.unit})")
+    ratio = result["unit"]
+    lines.append(f"unit {'pass' if ratio.passed else 'FAIL'}: R/R_tt within {UNIT_TOLERANCE:g} of"
+                 f" {' and '.join(f'{value:g} at {name}' for name, value in UNIT_RATIOS.items())}, worst"
+                 f" {ratio.value:.3f} at {ratio.worst}")
+    for name, state in states.items():
+        if state == "open":
+            lines.append(f"open: {PENDING_PREFIX}{name} is listed in signoff/pending")
+        elif state == "LISTED BUT MET":
+            lines.append(f"{PENDING_PREFIX}{name} is listed in signoff/pending but met: remove its row")
     return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dacprims.checks.gm_generic",
-                                     description="gm of a sky130 cell at the five corners on the kit's "
-                                                 "libs.tech/ngspice models, with res_xhigh_po as its generic model")
+                                     description="gm and supply current of a sky130 cell at the five corners and "
+                                                 "the crossings on the kit's libs.tech/ngspice models, with "
+                                                 "res_xhigh_po as its generic model")
     parser.add_argument("netlist", help="SPICE netlist that holds the cell's .subckt")
     parser.add_argument("--cell", default="feedforward_ota")
     parser.add_argument("--parameters", default=str(PARAMETER_FILE), help="bench parameter file with vcm")
+    parser.add_argument("--pending", default=str(PENDING_FILE), help="pending list whose rows are open")
     parser.add_argument("--out", default=str(OUTPUT), help="folder for the decks and logs")
     parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds allowed for each ngspice run")
     arguments = parser.parse_args(argv)
     try:
+        listed = pending_rows(arguments.pending)
         result = check(arguments.netlist, arguments.cell, arguments.parameters, arguments.out, arguments.timeout)
     except CheckError as error:
         print(f"gm_generic: cannot run: {error}", file=sys.stderr)
@@ -503,9 +625,11 @@ def main(argv=None):
         # any other failure must still read as a check that did not run, never as a verdict
         print(f"gm_generic: cannot run: {type(error).__name__}: {error}".split("\n")[0], file=sys.stderr)
         return 2
-    for line in report(result):
+    states = row_states(result["rows"], listed)
+    for line in report(result, states):
         print(line)
-    return 0 if result["gm"].passed and result["unit"].passed else 1
+    failed = [name for name, state in states.items() if state not in ("pass", "open")]
+    return 1 if failed or not result["unit"].passed else 0
 
 
 if __name__ == "__main__":
