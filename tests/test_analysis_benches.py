@@ -101,10 +101,10 @@ def test_gm_against_replica_resistor(netlist, tmp_path):
 
 
 def test_psrr_against_transient(netlist, tmp_path):
-    # one output source unit narrowed from 62.5 to 50 um gives a supply path near 53 dB
-    source = "XMO1B1 outp n2 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=62.5 "
+    # one output source unit narrowed from 63.5 to 50 um gives a supply path that the bench reads within 40 to 70 dB
+    source = "XMO1B1 outp n2 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=63.5 "
     assert netlist.count(source) == 1
-    cells = netlist.replace(source, source.replace("W=62.5", "W=50"))
+    cells = netlist.replace(source, source.replace("W=63.5", "W=50"))
     figures = clean(simulate(tmp_path / "ac", cells, BENCHES / "psrr.sp"))
     clean(simulate(tmp_path / "tran", cells, CASES / "psrr_tran.sp"))
 

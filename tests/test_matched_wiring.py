@@ -310,7 +310,6 @@ KNOWN_MISSES = {
     ("sky130", "inp", "met1"): INSIDE_PARTS,
     ("sky130", "inp", "met3"): STUB_METAL,
     ("sky130", "inp", "met4"): STUB_METAL,
-    ("sky130", "da", "met2"): INSIDE_PARTS,
     ("sg13g2", "outp", "met2"): INSIDE_PARTS,
     ("sg13g2", "ra", "met3"): STUB_METAL,
     ("sg13g2", "ra", "met4"): STUB_METAL,

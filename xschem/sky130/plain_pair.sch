@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 50 0 1 {name=l3 lab=vss}
 N 20 0 140 0 {lab=vss}
 C {devices/lab_pin.sym} 140 0 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MK1_1
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 20 200 0 1 {name=l7 lab=vss}
 N 20 150 140 150 {lab=vss}
 C {devices/lab_pin.sym} 140 150 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MK1_2
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 20 350 0 1 {name=l11 lab=rs}
 N 20 300 140 300 {lab=vss}
 C {devices/lab_pin.sym} 140 300 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MK2_1
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 20 500 0 1 {name=l15 lab=rs}
 N 20 450 140 450 {lab=vss}
 C {devices/lab_pin.sym} 140 450 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MK2_2
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 20 650 0 1 {name=l19 lab=rs}
 N 20 600 140 600 {lab=vss}
 C {devices/lab_pin.sym} 140 600 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MK2_3
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 20 800 0 1 {name=l23 lab=rs}
 N 20 750 140 750 {lab=vss}
 C {devices/lab_pin.sym} 140 750 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MK2_4
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 20 950 0 1 {name=l27 lab=rs}
 N 20 900 140 900 {lab=vss}
 C {devices/lab_pin.sym} 140 900 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MK2_5
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 20 1100 0 1 {name=l31 lab=rs}
 N 20 1050 140 1050 {lab=vss}
 C {devices/lab_pin.sym} 140 1050 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MK2_6
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 320 50 0 1 {name=l35 lab=rs}
 N 320 0 440 0 {lab=vss}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MK2_7
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 320 200 0 1 {name=l39 lab=rs}
 N 320 150 440 150 {lab=vss}
 C {devices/lab_pin.sym} 440 150 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MK2_8
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 320 350 0 1 {name=l43 lab=rs}
 N 320 300 440 300 {lab=vss}
 C {devices/lab_pin.sym} 440 300 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MK2_9
-W=1.5
+W=1.7
 L=3.5
 nf=1
 mult=1
@@ -311,7 +311,7 @@ N 920 0 1040 0 {lab=vdd}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l63 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MU1
 W=0.42
-L=8
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
