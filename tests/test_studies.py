@@ -1,5 +1,8 @@
+import importlib.machinery
+import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -199,3 +202,26 @@ def test_study_runs_again_under_the_project_venv(tmp_path):
     result = subprocess.run([BASE_PYTHON, str(probe)], capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert os.path.realpath(result.stdout.strip()) == os.path.realpath(ROOT / ".venv")
+
+
+# plain_pair's decks are the OTA's with the replica taken out
+
+def plain_pair_study():
+    loader = importlib.machinery.SourceFileLoader("plain_pair_run", str(ROOT / "studies" / "plain_pair" / "run"))
+    study = importlib.util.module_from_spec(importlib.util.spec_from_loader(loader.name, loader))
+    loader.exec_module(study)
+    return study
+
+
+def test_plain_pair_decks_keep_no_replica_nodeset():
+    study = plain_pair_study()
+    for bench in study.BENCHES:
+        text = study.derive(bench, (ROOT / "benches" / f"{bench}.sp").read_text())
+        assert not re.search(r"xdut\.r[abc]\b", text)
+        assert "plain_pair" in text
+
+
+def test_plain_pair_deck_with_an_unknown_nodeset_is_refused():
+    study = plain_pair_study()
+    with pytest.raises(SystemExit, match="still reads the OTA"):
+        study.derive("gm", "xdut a b feedforward_ota\n.nodeset v(xdut.rd)={vcm}\nprint v(xdut.ra)\n")
