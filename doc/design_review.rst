@@ -22,7 +22,7 @@ four faults of the specification and a fault of the replica common-mode loop are
 caught after extraction (``doc/feedforward_ota.rst``). The project row
 excess_phase_rc_mhz, the excess-phase limit on an extraction with wire resistance,
 is met on both kits (L1), on sg13g2 since C*c gave way to resistor strings before the
-error pairs' input gates. The stretch area row is missed on both kits, at 61049 um2
+error pairs' input gates. The stretch area row is missed on both kits, at 60611 um2
 on sky130 and 74431 um2 on sg13g2 against 10000 um2. The studies of the
 vcm window, the crossing corners, the resistor corners and C*c are run
 (``studies/``). C*c is chosen on the extracted netlist of sky130 with wire resistance,
@@ -57,8 +57,8 @@ rhigh that the requirements name.
        the schematic and after extraction.
      - The bench and ``dacprims.analysis.phase`` are built and run on
        feedforward_ota at every corner. After extraction on sky130 the DC gain
-       reads 44.54 to 54.09 dB, and with C*c in place (R7) the excess phase
-       reaches 1 degree at 17.9 MHz at worst (fast_cold,
+       reads 45.74 to 54.87 dB, and with C*c in place (R7) the excess phase
+       reaches 1 degree at 16.34 MHz at worst (fast_cold,
        ``doc/feedforward_ota.rst``). After extraction on sg13g2 the DC gain
        reads 61.30 to 64.67 dB, and with its C*c of 12 by 12 um (R7) the
        excess phase reaches 1 degree at 11.06 MHz at worst (slow_hot).
@@ -92,16 +92,16 @@ rhigh that the requirements name.
      - supply bench at all five corners, crossing run of ss with low R at
        85 degC.
      - The constant-gm bias is built into both blocks on both kits. After
-       extraction on sky130 the supply bench reads 90.58 to 221.9 uA over the
+       extraction on sky130 the supply bench reads 78.31 to 186.9 uA over the
        five corners, the highest at fast_hot, within the 230 uA budget. After
        extraction on sg13g2 it reads 105.2 to 179.6 uA, the highest at
        fast_hot.
        ``studies/crossings`` runs the supply bench at sf and fs at both
        temperatures and both supply ends, and at ss with low R at 85 degC and
-       ff with high R at -40 degC. On sky130 ss with low R reaches 244.9 uA on
-       the schematic and 242.6 uA after extraction, at 1.98 V, under the 250 uA
-       limit but over the budget (``dacprims:study:crossings`` in
-       ``signoff/pending``). On sg13g2 ss with low R reaches 187.3 uA on the
+       ff with high R at -40 degC. On sky130 ss with low R reaches 202.3 uA on
+       the schematic and 200.6 uA after extraction, at 1.98 V, within the
+       budget, and 240.4 and 238.7 uA with res_xhigh_po's temperature
+       coefficient counted (own check, L6). On sg13g2 ss with low R reaches 187.3 uA on the
        schematic and after extraction, at 3.6 V, under the 230 uA budget.
    * - R4
      - On sky130 the input common-mode window closes at slow_hot and
@@ -139,11 +139,12 @@ rhigh that the requirements name.
      - gm bench at all corners. The datasheet gives gm for the generic and
        the fixed-width resistor models.
      - The gm bench runs on feedforward_ota. After extraction on sky130 it
-       reads 33.33 to 45.66 uA/V at the five corners and 37.15 to 39.81 uA/V
+       reads 33.42 to 45.73 uA/V at the five corners and 37.22 to 39.69 uA/V
        over 20 samples, with the library that signoff loads. The own check on
-       the generic resistor model (D5) reads 30.20 to 49.55 uA/V on the
-       schematic and 30.08 to 49.37 uA/V after extraction, which leaves
-       0.08 uA/V at slow_cold and 0.63 uA/V at fast_hot. The datasheet gives
+       the generic resistor model (D5) reads 30.34 to 49.61 uA/V on the
+       schematic and 30.23 to 49.43 uA/V after extraction at the five corners,
+       which leaves 0.23 uA/V at slow_cold and 0.57 uA/V at fast_hot, and
+       misses the band at the crossings (L6). The datasheet gives
        both sets of figures. The resistor corner study finds that signoff's
        models give res_xhigh_po no temperature coefficient (second review, case
        2a, and D5 below).
@@ -178,12 +179,11 @@ rhigh that the requirements name.
        MiM units in series.
      - integrator bench on the extracted netlist, swept over C*c.
      - Run on the sky130 layout. Without C*c the extracted block shows a net
-       lead and reaches 1 degree at 4.7 MHz. ``studies/cstar_sweep`` runs the
-       integrator bench on the extracted netlist with C*c units of 0 to 14 um a
-       side, and the least 1 degree frequency over the corners is highest at
-       9 um. C*c is therefore a 9 by 9 um MiM unit from each of da and db to
-       vss, which adds lag, and after extraction the excess phase reaches 1
-       degree at 17.9 MHz at worst (fast_cold). It is far above one unit and
+       lead and reaches 1 degree at 4.9 MHz. ``studies/cstar_sweep`` runs the
+       integrator bench on both extractions with C*c units of 0 to 10 um a
+       side, and C*c is an 8 by 8 um MiM unit from each of da and db to vss,
+       which adds lag. After extraction the excess phase reaches 1 degree at
+       16.34 MHz at worst (fast_cold), and at 19.68 MHz on "rc". It is far above one unit and
        needs no series units (D3). On sg13g2 the extracted block without C*c
        also shows a net lead and reaches 1 degree at 3.7 MHz. The sweep of its
        extracted netlist with C*c units of 0 to 16 um a side finds the least
@@ -330,8 +330,9 @@ A second review of the plan raised the cases below.
      - Open. Listed in ``signoff/pending`` as a row whose reason starts
        with ``tool:``. The own run is ``dacprims.checks.gm_generic``, which CI
        runs on the sky130 schematic of feedforward_ota (``make gm-generic``)
-       and on its extracted netlist (``make gm-generic-extracted``). It reads
-       30.20 to 49.55 uA/V and 30.08 to 49.37 uA/V (D5 below).
+       and on its extracted netlist (``make gm-generic-extracted``). At the
+       five corners it reads gm of 30.34 to 49.61 uA/V and 30.23 to
+       49.43 uA/V (D5 below).
    * - 3
      - The sg13g2 gm row was given up because the plan forces rhigh, whose
        spread cannot fit the band, while rppd may.
@@ -420,11 +421,11 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        effect on the replica node.
      - integrator bench on the extracted netlist.
      - Run on the sky130 layout. The extracted block without C*c shows a net
-       lead and reaches 1 degree at 4.7 MHz. ``studies/cstar_sweep`` chose C*c
-       on the extracted netlist as a 9 by 9 um MiM unit from each of da and db
-       to vss. That is far above one unit and goes to vss, so neither series
+       lead and reaches 1 degree at 4.9 MHz. ``studies/cstar_sweep`` chose C*c
+       on the extracted netlists as an 8 by 8 um MiM unit from each of da and
+       db to vss. That is far above one unit and goes to vss, so neither series
        units, a hold resistor nor the midpoint tap is used. After extraction
-       the excess phase reaches 1 degree at 17.9 MHz at worst (fast_cold).
+       the excess phase reaches 1 degree at 16.34 MHz at worst (fast_cold).
    * - D4
      - The vcm sweep leaves out the error pairs' input swing.
      - The two gates of each error pair move together by 0.1 V, so its tail
@@ -459,11 +460,11 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        generic model of libs.tech/ngspice at its drawn w and l, and is
        checked on one unit against 1.275 and 0.785 of tt.
      - Own gm check at the five corners, on the schematic and extracted.
-     - Done. ``dacprims.checks.gm_generic`` runs in CI and reads 30.20 to
-       49.55 uA/V on the schematic (``make gm-generic``), with one unit at
-       1.270 and 0.785 of tt, and 30.08 to 49.37 uA/V on the extracted netlist
-       (``make gm-generic-extracted``). The extracted figures are 0.12 to
-       0.18 uA/V lower because the extracted res_xhigh_po units are 1.34 um
+     - Done. ``dacprims.checks.gm_generic`` runs in CI and reads 30.34 to
+       49.61 uA/V on the schematic (``make gm-generic``), with one unit at
+       1.270 and 0.785 of tt, and 30.23 to 49.43 uA/V on the extracted netlist
+       (``make gm-generic-extracted``), at the five corners. The extracted
+       figures are 0.11 to 0.18 uA/V lower because the extracted res_xhigh_po units are 1.34 um
        long against 1.335 um on the schematic (``doc/feedforward_ota.rst``).
    * - P1
      - g R must track to a few percent over the corners, which a fixed or
@@ -479,18 +480,19 @@ is tested on feedforward_ota or its bias, whose sky130 schematic now exists.
        as R, so that g R is set by a resistor ratio. g R and g3 R stay
        within 5 % of their tt values at every corner and crossing.
      - g R design figures at every corner and crossing, ``thd_pct``.
-     - Done on sky130 at the locked corners. The core runs at the pairs'
-       current density and its resistor is five units of R's unit, so g3 R
-       stays within -2.1 and +2.4 % of tt. ``studies/thd_null`` finds the
-       null near g3 R of 1.009, and the schematic sits at 0.999.
+     - Done on sky130 at the locked corners. The core's devices are the
+       pair's length at 1.7 um against 1.5 um of width, and its resistor is
+       five units of R's unit, so g3 R stays within -1.0 and +2.7 % of tt.
+       ``studies/thd_null`` finds the null between g3 R of 0.983 and 1.020,
+       and the schematic sits at 1.002.
        ``studies/crossings`` runs the crossings on the schematics and the
        extracted netlists of both kits. At the two crossings of passives
-       against transistors g3 R moves by up to -7.6 and +6.1 % after extraction
-       on sky130, and by up to +13.0 % after extraction on sg13g2 (run of
-       2026-12-25, without the replica loop's fold), as on its schematic,
-       beyond the 5 % target, listed in ``signoff/pending``. THD stays at or
-       below 0.512 % after extraction on sky130 (C*c of 10 um) and 0.725 %
-       after extraction on sg13g2 at every crossing.
+       against transistors g3 R moves by up to +13.0 % after extraction on
+       sg13g2 (run of 2026-12-25, without the replica loop's fold), as on its
+       schematic, beyond the 5 % target, listed in ``signoff/pending``. On
+       sky130 it stays within 2.8 % of tt at every crossing after extraction.
+       THD stays at or below 0.509 % after extraction on sky130 (C*c of 8 um)
+       and 0.725 % after extraction on sg13g2 at every crossing.
    * - P2
      - The tail nodes sit at 0.2 to 0.27 V at 1.1 V of input common mode.
      - A probe at 0.2 V of overdrive, with nfet_01v8 thresholds of 0.65 to
@@ -638,7 +640,7 @@ Findings on the landed feedforward_ota
 --------------------------------------
 
 Measurements on the block as it first signed off on both kits raised the cases below,
-L1 to L5. The figures of the state column are from the runs named there.
+L1 to L6. The figures of the state column are from the runs named there.
 
 .. list-table:: Findings on the landed feedforward_ota
    :header-rows: 1
@@ -662,9 +664,9 @@ L1 to L5. The figures of the state column are from the runs named there.
        integrator on it at the five corners beside the locked row. C*c is chosen
        again on "rc" with ``studies/cstar_sweep/run --bench integrator_rc``.
      - Bench integrator_rc and row excess_phase_rc_mhz on both kits.
-     - Done. In the signoff runs of 2026-12-25 sky130 reads 16.14 MHz at least
-       (slow_hot) with C*c chosen again on "rc" at 10 um, and the locked row
-       14.54 MHz. On sg13g2 no C*c met both rows (8.65 MHz at best on "rc" with
+     - Done. In the signoff runs of 2026-12-25 sky130 reads 19.68 MHz at least
+       (slow_cold) with C*c chosen on both extractions at 8 um, and the locked
+       row 16.34 MHz. On sg13g2 no C*c met both rows (8.65 MHz at best on "rc" with
        12.5 um); after three recorded attempts the block feeds the error pairs'
        input gates through two rppd units a side and has no C*c, and reads
        12.24 MHz (fast_cold) on "rc" and 16.05 MHz (slow_hot) on "c". The fault
@@ -682,10 +684,10 @@ L1 to L5. The figures of the state column are from the runs named there.
        at the five corners, the peak reader's test against the hand-computed
        peak of a series RLC (``tests/test_analysis_peak.py``), and the faults
        replica_loop_folded (sg13g2) and loop_capacitor_deleted (sky130).
-     - Done. In the signoff runs of 2026-12-25 the peak is 1.02 to 2.34 dB on
+     - Done. In the signoff runs of 2026-12-25 the peak is 0.72 to 1.84 dB on
        sky130 and 0.002 to 0.13 dB on sg13g2. replica_loop_folded reads 16.6 to
-       23.8 dB, and loop_capacitor_deleted 1.9 to 11.8 dB, over 3 dB at four
-       of the five corners.
+       23.8 dB, and loop_capacitor_deleted 5.7 to 14.7 dB, over 3 dB at every
+       corner.
    * - L3
      - Free-output operating points depended on luck.
      - On sky130 the integrator on "rc" at tt stopped on an ngspice error, 9 of 20
@@ -729,5 +731,12 @@ L1 to L5. The figures of the state column are from the runs named there.
        the extreme processes and temperatures meet.
      - The two rows in ``signoff/sky130.toml`` and ``signoff/sg13g2.toml``.
      - Done. In the signoff runs of 2026-12-25 psrr_db under mismatch reads at
-       least 43.85 dB on sky130 and 50.23 dB on sg13g2, and thd_pct at most
-       0.401 % and 0.410 %, both at fast_cold.
+       least 43.00 dB on sky130 and 50.23 dB on sg13g2, and thd_pct at most
+       0.481 % and 0.410 %, both at fast_cold.
+   * - L6
+     - sky130 crossings were judged without res_xhigh_po's temperature coefficient.
+     - ss, low R, 85 degC: 295.1 uA. ff, high R, -40 degC: 29.06 uA/V.
+     - high
+     - Own crossing rows, wider core and error devices.
+     - ``make gm-generic``
+     - Supply 238.7 uA. gm 29.70 uA/V, listed.

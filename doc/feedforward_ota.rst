@@ -41,16 +41,22 @@ error pair on inp (M3) takes inp and rb as its gates, the one on inn (M4) takes 
 and ra, because rb moves with inp. Both drain into da and db.
 
 The bias is a constant-gm (beta multiplier) core with start-up. Its diode (MK1) is
-two units of the pair device and its source-degenerated side (MK2) is nine units
-over five resistor units of the same size as R. The pairs therefore run at the
-core's current density, and g R is set by the resistor ratio 3/5 and the unit
-ratio 9/2. A weak PMOS (MU1) charges a node that turns on MU3, which pulls the PMOS
-gate of the core low until the core's diode turns MU2 on and MU3 off.
+two units and its source-degenerated side (MK2) nine units of a 1.7/3.5 um device,
+over five resistor units of the same size as R. g R is therefore set by the resistor
+ratio 3/5, the unit ratio 9/2 and the width of the core device over the pair
+device's 1.5 um. The core device is wider than the pair device to lower the current
+of every mirrored branch. The supply current follows the core current, which rises
+as 1/(mu Cox (W/L) R^2) and is highest with ss transistors and low R at 85 degC, and
+the 250 uA limit must hold there with res_xhigh_po's temperature coefficient counted
+(gm and supply with the generic resistor model, below). A weak PMOS (MU1) charges a
+node that turns on MU3, which pulls the PMOS gate of the core low until the core's
+diode turns MU2 on and MU3 off. MU1 is 16 um long because its current flows at all
+times.
 
 Each output is fed by a PMOS source that carries twice the main device's current.
-The error pairs' remaining current comes from PMOS sources on da and db, so the
-cascodes carry only part of the total and the output sources stay small enough for
-40 dB of DC gain at 1.62 V.
+The error pairs' remaining current comes from one PMOS source unit on each of da and
+db, so the cascodes carry only part of the total and the output sources stay small
+enough for 40 dB of DC gain at 1.62 V.
 
 The output common-mode loop senses each output against vcm with its own pair and
 acts on half of the main and replica tail (MC2). The replica common-mode loop
@@ -64,15 +70,14 @@ differential signal.
 The cascode gate comes from vcm through a follower (MX2) and a weak diode (MX3), as
 in plain_pair.
 
-C*c is a MiM unit of 10 by 10 um from each of da and db to vss (C2A, C2B). The replica
+C*c is a MiM unit of 8 by 8 um from each of da and db to vss (C2A, C2B). The replica
 node's pole gives a lead and the cascode node's pole a lag. The sg13g2 block has no
 C*c and takes its lag from resistor strings before the error pairs' input gates (see
-sg13g2). Without C*c the schematic's 1 degree point lies at 48 MHz or above, but the
-wiring of the layout adds more capacitance to ra and rb than to da and db, and the
-extracted block without C*c reaches 1 degree at 4.7 MHz. C*c was chosen from that lead
-with the sweep of ``studies/cstar_sweep``, on the extraction with wire resistance (see
-After extraction). The schematic figures below are of the schematic before C*c was
-added.
+sg13g2). The wiring of the layout adds more capacitance to ra and rb than to da and
+db, and the extracted block without C*c reaches 1 degree at 5.0 MHz. C*c was chosen
+from that lead with the sweeps of ``studies/cstar_sweep`` on both extractions (see
+After extraction). The schematic lacks the wiring's lead, so its 1 degree figures
+below, which include C*c, are a lag that the layout does not have.
 
 Device groups
 -------------
@@ -86,14 +91,14 @@ group                       primitive       unit (W/L in um)         units
 =========================== =============== ======================== ==========================
 main pair (M1)              diff_pair       nfet 1.5/3.5             4 a side
 replica pair (M2)           diff_pair       nfet 1.5/3.5             4 a side
-error pairs (M3, M4)        diff_pair       nfet 0.75/1.75           4 a side, each pair
-bias core (MK)              current_mirror  nfet 1.5/3.5             2 and 9
+error pairs (M3, M4)        diff_pair       nfet 1.2/1.75            4 a side, each pair
+bias core (MK)              current_mirror  nfet 1.7/3.5             2 and 9
 bias resistor (RK)          resistor_string res_xhigh_po_0p69 1.335  5 in series
 replica R (RA, RB)          resistor_string res_xhigh_po_0p69 1.335  3 in series a side
-start-up (MU)               current_mirror  pfet 0.42/8, nfet 2/1    1 each
-pmos bias mirror (MP)       current_mirror  pfet 32/4                13
-output sources (MO)         current_mirror  pfet 62.5/4              2 a side
-nmos bias mirror (MN)       current_mirror  nfet 8/2                 23
+start-up (MU)               current_mirror  pfet 0.42/16, nfet 2/1   1 each
+pmos bias mirror (MP)       current_mirror  pfet 32/4                11
+output sources (MO)         current_mirror  pfet 63.5/4              2 a side
+nmos bias mirror (MN)       current_mirror  nfet 8/2                 19
 output cmfb mirror (MC)     current_mirror  nfet 8/2                 1 and 4
 output cascodes (MX1)       current_mirror  nfet 20/0.5              1 a side
 cascode bias (MX2, MX3)     current_mirror  nfet 2.6/2, 0.6/4        1 each
@@ -102,14 +107,17 @@ replica cmfb (MS3, MS4)     diff_pair       nfet 2/1                 1 a side, e
 replica cmfb fold (MF)      current_mirror  nfet 8/2                 1 and 1
 replica source (MR)         current_mirror  pfet 4/1                 1 and 4
 replica loop capacitor (C1) mim_pair        cap_mim_m3_1 12/12       1
-C*c (C2A, C2B)              mim_pair        cap_mim_m3_1 10/10       1 a side
+C*c (C2A, C2B)              mim_pair        cap_mim_m3_1 8/8         1 a side
 =========================== =============== ======================== ==========================
 
-The error devices have the replica's W/L at a quarter of its gate area. Their gates
-on ra and rb are part of the replica node's capacitance, whose lead sets much of the
-integrator's excess phase, so they are kept small.
+The error devices are 1.2/1.75 um, 1.6 times the replica's W/L at 0.4 of its gate
+area, and each error pair has three tail units (MN5A, MN5B). g3 R, which THD
+follows, then sits near its null with three quarters of the tail current that four
+units would take. Their gates on ra and rb are part of the replica node's
+capacitance, whose lead sets much of the integrator's excess phase, and C*c is
+chosen on the layout with them.
 
-The output source unit is 62.5 um wide rather than twice the bias unit, so that the
+The output source unit is 63.5 um wide rather than twice the bias unit, so that the
 PMOS and NMOS currents on the outputs balance at tt. The common-mode loop then
 corrects only what the corners move.
 
@@ -118,28 +126,28 @@ Operating point
 
 The figures are from ``signoff sim signoff/sky130.toml gm supply psrr integrator thd
 startup swing replica --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot
---samples 0 -j 4 --out build/sim_all`` of 2026-12-24. g2 R is measured from the
-replica drains' AC response, so it survives extraction. g3 R and g2 R (op) use
-@m[gm] of one error and one replica unit and R from the operating point (replica
-bench, schematic only).
+--samples 0 -j 2 --out build/sim_all`` of 2026-12-25, on the working tree over commit
+737bf25 with the schematic of commit c5a881b. g2 R is measured from the replica
+drains' AC response, so it survives extraction. g3 R and g2 R (op) use @m[gm] of one
+error and one replica unit and R from the operating point (replica bench, schematic
+only).
 
 ========== ====== ====== ========== ====== ====== ===========
 corner     idd    R      g2 R (ac)  g2 R   g3 R   replica cm
            (uA)   (kOhm)            (op)          (mV)
 ========== ====== ====== ========== ====== ====== ===========
-tt         144.3  12.62  1.076      1.083  0.999  4.1
-slow_hot   139.3  14.45  1.066      1.073  0.987  0.4
-fast_cold  146.5  10.73  1.105      1.114  1.023  6.1
-slow_cold  91.2   14.48  1.115      1.123  1.016  -1.5
-fast_hot   223.9  10.70  1.017      1.025  0.979  -1.3
+tt         123.2  12.62  1.031      1.038  1.002  4.2
+slow_hot   119.5  14.45  1.024      1.031  1.014  0.8
+fast_cold  124.9  10.73  1.057      1.065  0.997  6.2
+slow_cold  78.8   14.48  1.069      1.076  0.991  -1.3
+fast_hot   188.4  10.70  0.973      0.980  1.028  -0.4
 ========== ====== ====== ========== ====== ====== ===========
 
-Over the locked corners g3 R stays within -2.1 and +2.4 % of its tt value and g2 R
-within -5.4 and +3.7 %. The beta multiplier moves between moderate and strong
+Over the locked corners g3 R stays within -1.0 and +2.7 % of its tt value and g2 R
+within -5.6 and +3.7 %. The beta multiplier moves between moderate and strong
 inversion as mobility and R change, which is what remains of the spread.
-``studies/thd_null`` sweeps the replica R at tt and finds the THD null near g3 R of
-1.009. The schematic sits at 0.999, within 0.001 percentage points of the least THD
-of that sweep.
+``studies/thd_null`` sweeps the replica R at tt and finds the THD null between g3 R
+of 0.983 and 1.020. The schematic sits at 1.002, the least THD of that sweep.
 
 The replica cm column is the distance of the replica drains' mean from vcm, with
 the outputs held at vcm.
@@ -147,70 +155,89 @@ the outputs held at vcm.
 Figures at the corners
 ----------------------
 
-Same run as above.
+Same run as above. The sky130 figures at -40 and 85 degC are of res_xhigh_po without
+its temperature coefficient, which the library that signoff loads does not apply; gm
+and the supply current are also given with it below.
 
 ========== ======= ======= ======== ======= ======== ====== ======= ========== ======= ======== ========
 corner     thd     plain   margin   gm      psrr     gain   f1deg   bias       vcm     swing    swing cm
            (%)     (%)     (dB)     (uA/V)  (dB)     (dB)   (MHz)   ratio      error   thd (%)  (mV)
                                                                                (mV)
 ========== ======= ======= ======== ======= ======== ====== ======= ========== ======= ======== ========
-tt         0.0472  3.074   36.3     38.91   160      51.2   107.9   1.000      3.8     0.040    4.2
-slow_hot   0.0999  2.409   27.6     34.01   160      46.7   82.1    1.000      4.6     0.028    5.2
-fast_cold  0.0936  4.686   34.0     45.23   160      54.1   48.7    1.000      1.3     0.039    1.6
-slow_cold  0.1076  7.444   36.8     33.48   160      50.9   83.0    1.000      2.8     0.062    5.2
-fast_hot   0.1100  1.255   21.1     45.83   160      44.5   110.3   1.000      5.3     0.032    5.8
+tt         0.0618  3.489   35.0     38.89   160      52.0   12.6    1.000      4.5     0.031    5.0
+slow_hot   0.0593  2.742   33.3     33.99   160      47.6   8.8     1.000      5.7     0.026    6.4
+fast_cold  0.0832  5.233   36.0     45.32   160      54.9   19.4    1.000      2.5     0.022    2.9
+slow_cold  0.2988  8.054   28.6     33.55   160      51.6   7.2     1.000      1.0     0.044    3.2
+fast_hot   0.0452  1.497   30.4     45.91   160      45.7   19.2    1.000      8.1     0.028    8.7
 ========== ======= ======= ======== ======= ======== ====== ======= ========== ======= ======== ========
 
 plain is thd_plain_pct, the THD of plain_pair in the same bench run. bias ratio
 and vcm error are the same for the 1 us and the 100 us ramp. The schematic is
-exactly symmetric, so psrr_db sits at the bench's 160 dB ceiling.
+exactly symmetric, so psrr_db sits at the bench's 160 dB ceiling. f1deg is of the
+schematic with C*c and without the layout's wiring, so it reads the lag that C*c
+adds (Circuit); the design figure is the one after extraction.
 
 Under mismatch
 --------------
 
 ``signoff sim signoff/sky130.toml gm psrr thd --schematic --corner tt --samples 20
--j 4 --out build/sim_mm`` of 2026-12-24 drew 20 samples at tt with signoff's fixed
-seeds.
+-j 2 --out build/sim_mm`` of 2026-12-25, on the same tree as above, drew 20 samples
+at tt with signoff's fixed seeds.
 
 ================ ================= ======== ==========
 figure           range             limit    worst at
 ================ ================= ======== ==========
-thd_pct          0.038 to 0.299 %  1 %      sample 16
-margin_db        19.9 to 38.7 dB   10 dB
-gm_uav           37.10 to 40.85    30 to 50 sample 19
-psrr_db          56.2 to 75.2 dB   40 dB    sample 12
-replica cm       -10.1 to 14.5 mV
+thd_pct          0.061 to 0.263 %  1 %      sample 14
+margin_db        21.8 to 34.9 dB   10 dB
+gm_uav           37.49 to 40.50    30 to 50 sample 12
+psrr_db          50.8 to 80.4 dB   40 dB    sample 2
+replica cm       -12.8 to 20.1 mV
 ================ ================= ======== ==========
 
-The worst sample reaches six times the THD of the tt corner, which has no
-mismatch, and still keeps 19.9 dB of margin.
+The worst sample reaches four times the THD of the tt corner, which has no
+mismatch, and still keeps 21.8 dB of margin.
 
-gm with the generic resistor model
-----------------------------------
+gm and supply with the generic resistor model
+---------------------------------------------
 
 The library that signoff loads gives res_xhigh_po no temperature coefficient, so R
 spreads 1.353 over the corners there, against 1.62 in the kit's libs.tech/ngspice
-library. The own check ``dacprims.checks.gm_generic`` (``make gm-generic``, run by
-CI) runs the gm bench on libs.tech/ngspice with every res_xhigh_po mapped to the
-generic model at its drawn size. Its run of 2026-12-24 on the schematic gives these
-figures.
+library. The own check ``dacprims.checks.gm_generic`` (``make gm-generic`` on the
+schematic and ``make gm-generic-extracted`` after extraction, both run by CI) runs the
+gm bench on libs.tech/ngspice with every res_xhigh_po mapped to the generic model at
+its drawn size, and reads gm and the supply current at the five corners and at five
+crossings: ss transistors with low R at 85 degC and ff transistors with high R at
+-40 degC, each at both ends of the supply, and ss transistors with high R at -40 degC
+at 1.98 V. The supply current is the current from vdd with the inputs and outputs at
+vcm, as in the supply bench. The table gives its runs of 2026-12-25 on the working
+tree over commit 737bf25 with the schematic of commit c5a881b.
 
-========== ======= ========
-corner     gm      limit
-           (uA/V)
-========== ======= ========
-tt         38.90   30 to 50
-slow_hot   36.70
-fast_cold  40.58
-slow_cold  30.20
-fast_hot   49.55
-========== ======= ========
+==================== ======= ==== ====== ========= ========= ========= =========
+case                 process vdd  temp   gm        gm        idd       idd
+                             (V)  (degC) schematic extracted schematic extracted
+                                         (uA/V)    (uA/V)    (uA)      (uA)
+==================== ======= ==== ====== ========= ========= ========= =========
+tt                   tt      1.80 27     38.89     38.74     120.4     119.7
+slow_hot             ss      1.62 85     36.67     36.53     136.7     135.8
+fast_cold            ff      1.98 -40    40.82     40.66     102.4     101.9
+slow_cold            ss      1.62 -40    30.34     30.23     66.8      66.4
+fast_hot             ff      1.62 85     49.61     49.43     206.0     204.6
+ss, low R            ss      1.62 85     49.49     49.31     234.0     232.3
+ss, low R            ss      1.98 85     50.14     49.96     240.4     238.7
+ff, high R           ff      1.98 -40    29.81     29.70     67.5      67.1
+ff, high R           ff      1.62 -40    29.91     29.80     64.4      64.1
+ss, high R           ss      1.98 -40    30.31     30.19     69.6      69.3
+==================== ======= ==== ====== ========= ========= ========= =========
 
-gm is centred for this check, so slow_cold keeps 0.2 uA/V and fast_hot 0.45 uA/V.
-That is the margin that the sky130 gm row has once the resistor's temperature
-coefficient is counted. It is the architecture's known risk and is watched again
-after extraction. One unit of the bias resistor reads 1.270 and 0.785 of its tt
-value at slow_cold and fast_hot in the same run.
+At the five corners gm keeps 0.23 uA/V to its lower limit at slow_cold and the supply
+current 45.4 uA to its limit at fast_hot, after extraction. At the crossings the
+supply current stays under 250 uA, while gm leaves the band, 0.30 uA/V low with ff
+transistors and high R at -40 degC, and on the schematic 0.14 uA/V high with ss
+transistors and low R at 85 degC. R spreads 1.618 between those two cases, and gm 2R
+moves from 0.957 to 0.995 as the beta multiplier's g R rises toward weak inversion
+at low current, so no centring of gm meets both ends. The miss is listed in
+``signoff/pending``. One unit of the bias resistor reads 1.270 and 0.785 of its tt
+value at slow_cold and fast_hot in the same runs.
 
 Second methods
 --------------
@@ -220,7 +247,8 @@ figures that signoff does not simulate again against a second method, the first 
 tt.
 
 - gm against 1/(2R), with R from a copy of the three replica units at their
-  simulated voltages. gm 2R is 0.982, and the test accepts 0.97 to 1.03.
+  simulated voltages. The test accepts gm 2R of 0.97 to 1.03. With gm and R of the
+  replica bench in the schematic run above, gm 2R is 0.981 at tt.
 - psrr against two transients with 10 mV steps on the supply and the input, with
   one output source narrowed so that the supply reaches the output. The two agree
   within 0.01 dB.
@@ -238,57 +266,59 @@ The four faults of the specification, the project's fault of the replica loop an
 sg13g2, the fault of the error gate strings run in CI with ``signoff run signoff/KIT.toml`` on each kit. Each patch is applied to a
 copy of the project, the layouts are built again from the patched source (``make
 layouts``), and the row that catches it runs on the extracted netlist. The figures
-below are of the sky130 signoff run of 2026-12-25 (the working tree over commit
-77d9996 with C*c of 10 um); the sg13g2 figures are in the section After extraction on
-sg13g2.
+below are of the sky130 signoff run of 2026-12-25 on the working tree over commit
+737bf25 with the schematic of commit c5a881b (After extraction on sky130); the sg13g2
+figures are in the section After extraction on sg13g2.
 
 ==================== ================================================ ======================== ======================================
 fault                patch                                            caught by                figure seen
 ==================== ================================================ ======================== ======================================
-error pair mis-sized tests/faults/sky130_error_pair_missized.patch    thd_margin_floor_db      3.4 to 8.3 dB at the corners
-R doubled            tests/faults/sky130_r_doubled.patch              spec:gm_uav              -7.0 to 0.7 uA/V at the corners
+error pair mis-sized tests/faults/sky130_error_pair_missized.patch    thd_margin_floor_db      7.6 to 13.8 dB at the corners
+R doubled            tests/faults/sky130_r_doubled.patch              spec:gm_uav              -4.1 to 0.3 uA/V at the corners
 guard ring deleted   tests/faults/sky130_guard_ring_deleted.patch     lvs                      the port vsub has no label
-start-up removed     tests/faults/sky130_startup_removed.patch        spec:startup_ratio       3.5e-4 to 8.9e-4
-loop cap deleted     tests/faults/sky130_loop_capacitor_deleted.patch spec:cmloop_peak_db      1.9 to 11.8 dB, 4 corners over 3 dB
+start-up removed     tests/faults/sky130_startup_removed.patch        spec:startup_ratio       3.8e-4 to 9.7e-4
+loop cap deleted     tests/faults/sky130_loop_capacitor_deleted.patch spec:cmloop_peak_db      5.7 to 14.7 dB at the corners
 ==================== ================================================ ======================== ======================================
 
 thd_margin_floor_db is a project row of signoff/sky130.toml. Its bound, 17.926 dB, is
 the clean extracted design's worst-corner THD margin (20.926 dB at fast_hot) less
 3 dB, taken from the first signoff run that held all four faults, on the layout with
-C*c of 10 um, and it is not lowered afterwards. The final layout reads 20.91 dB there. The mis-sized pair is M3,
-widened from 0.75 to 3 um on both sides, which moves g3 R of that pair to about four
-times its null. The guard ring fault deletes the call that draws the ring. LVS then
+C*c of 10 um, and it is not lowered afterwards. The layout now reads 25.32 dB at
+slow_cold, its worst corner. The mis-sized pair is M3, widened from 1.2 to 4.8 um on
+both sides, which moves g3 R of that pair to about four times its null. The guard ring fault deletes the call that draws the ring. LVS then
 fails first on the missing vsub port, since only the outer ring carries that label;
 with the deep n-well gone the block's p-well also becomes the substrate.
 The loop capacitor fault deletes C1, so the replica common-mode loop keeps only the
-capacitance of its devices and wiring. It is caught at four corners, but fast_hot
-stays at 1.9 dB, so the row catches it with little room at the corner where the
-clean design peaks least.
+capacitance of its devices and wiring. It is caught at every corner, with the least
+room at fast_hot, where the clean design peaks least.
 
 Window and crossings
 --------------------
 
 ``studies/vcm_window`` sweeps vcm with the error pairs' 0.1 V of common-mode swing and
-0.1 V of output swing. At 1.12 V every transistor but MP5 keeps at least 28.3 mV at
-every corner, the replica sense device MS3A at fast_hot being the least, and the
-error tails keep 46 mV there. With MP5 left out the window of all five corners is
-1.06 to 1.14 V. The study recommends 1.10 V, its middle, which raises the least
-margin at fast_hot to 31.5 mV. The benches still run at 1.12 V, and the move is
-listed in ``signoff/pending``. MP5, the PMOS that feeds
-the cascode-gate diode, lacks 39 mV at slow_hot and 70 mV at fast_hot, because the
-cascode gate sits near 1.52 V there. A trial schematic with MX3 widened from 0.6 to
-1 um lowered the cascode gate and kept MP5 saturated at every corner, but the benches
-of ``signoff sim`` at the five corners (2026-12-24) then read thd_pct of 0.26 to
-0.81 %, against 0.05 to 0.11 %, because the main pair lost its margin. The trial was
-not kept, so MP5 runs in triode at those corners, where it only sets the cascode
-gate's voltage.
+0.1 V of output swing (runs of 2026-12-25 on the schematic of commit c5a881b). MP5, the
+PMOS that feeds the cascode-gate diode, lacks 29.1 mV at slow_hot and 58.5 mV at
+fast_hot at 1.12 V, because the cascode gate sits near 1.52 V there. With MP5 left
+out the window of all five corners is 0.96 to 1.14 V, and 1.04 to 1.08 V keeps 50 mV
+at every corner. At 1.12 V every other transistor keeps at least 21.9 mV, the replica
+sense device MS3A at fast_hot being the least, and the error tails keep 137.6 mV.
+The study recommends 1.06 V, the middle of the 50 mV window, which raises the least
+margin at fast_hot to 69.8 mV. The benches still run at 1.12 V, and the move is
+listed in ``signoff/pending``. A trial schematic with MX3 widened from 0.6 to 1 um
+lowered the cascode gate and kept MP5 saturated at every corner, but the benches of
+``signoff sim`` at the five corners (2026-12-24, on an earlier design) then read
+thd_pct of 0.26 to 0.81 %, because the main pair lost its margin. The trial was not
+kept, so MP5 runs in triode at those corners, where it only sets the cascode gate's
+voltage.
 
 ``studies/crossings`` runs the operating point and THD at the skewed processes and
-at two crossings of passives against transistors. THD stays at or below 0.374 % with
-at least 17.3 dB of margin. The supply current reaches 244.9 uA with ss transistors
-and low R at 85 degC, and g3 R moves by -7.7 and +6.1 % at the two crossings of
-passives against transistors. Both studies give their tables and runs in their own
-README, and every finding is listed in ``signoff/pending``.
+at two crossings of passives against transistors. After extraction THD stays at or
+below 0.509 % with at least 24.6 dB of margin, g3 R stays within 2.8 % of its tt
+value, and the supply current reaches 200.6 uA with ss transistors and low R at
+85 degC and 1.98 V. MP5 leaves saturation at 85 degC and 1.62 V as at the hot
+corners. Both studies give their tables and runs in their own README, and every
+finding is listed in ``signoff/pending``. The supply current and gm at the crossings
+with res_xhigh_po's temperature coefficient counted are those of the own check above.
 
 Layout on sky130
 ----------------
@@ -352,22 +382,22 @@ it, side by side. The inputs and the replica drains take the lowest tracks of th
 channel, 3.6 um apart. The next track, 2 um above them, is a 1 um vss track, and the
 outputs and vdd take the highest tracks. No part lies under a channel, so no track
 passes over a resistor body. ``studies/coupling/run`` reads the extracted netlist;
-its run of 2026-12-24 finds no capacitor between an input or replica drain and an
-output, 21 to 34 fF from each of them to vss, and 3.0 fF from ra to vdd against
-0.24 fF from rb, an imbalance of the replica pair's wiring (``studies/coupling``).
+its run of 2026-12-25 on the layout of commit c5a881b finds no capacitor between an
+input or replica drain and an output, 21 to 34 fF from each of them to vss, and
+3.0 fF from ra to vdd against 0.24 fF from rb, an imbalance of the replica pair's wiring (``studies/coupling``).
 
 =================== ======= =======
 cell                width   height
                     (um)    (um)
 =================== ======= =======
-feedforward_ota     322.6   189.2
+feedforward_ota     318.6   190.2
 plain_pair          188.5   163.6
 =================== ======= =======
 
 Both layouts pass the kit's KLayout deck and Magic's full rules, LVS with pins and
 sizes, and extraction in ``signoff run signoff/sky130.toml``. The area row, a
 stretch row of at most 10000 um2, is printed and missed: the bounding box of
-feedforward_ota holds 61049 um2, since the gate area of the PMOS sources alone is
+feedforward_ota holds 60611 um2, since the gate area of the PMOS sources alone is
 over 2600 um2 and the channels hold up to 20 tracks.
 
 The locked rows are judged on a netlist extracted with wiring capacitance only
@@ -377,33 +407,32 @@ it at the five corners for the project row excess_phase_rc_mhz, which holds the
 locked limit of at least 10 MHz. The copy is the same layout under another top-cell
 name (``make`` writes it with ``dacprims.rename``), because signoff extracts each cell
 one way. Only the integrator runs on "rc". A one-off ``signoff sim`` of the
-integrator, thd and gm benches with "rc" on both blocks, on the layout with C*c of
-9 um (2026-12-24, outside CI, ``--samples 0``), took 80 minutes of processor time for
+integrator, thd and gm benches with "rc" on both blocks, on an earlier layout
+(2026-12-24, outside CI, ``--samples 0``), took 80 minutes of processor time for
 those three benches at the five corners, and its netlist holds 33,000 lines against
 660, so "rc" for every bench, the samples and the faults does not fit CI's 60 minutes
-on two cores. That run read thd_pct of 0.126 to 0.335 % with at least 19.2 dB of
-margin and gm of 32.97 to 44.90 uA/V, every row it reached being met. Its tt
-integrator run stopped on an ngspice error (a value out of range for the power
-operator). Every bench now sets nodesets on the replica nodes and the free outputs
-and checks its operating point against the rails, and the same run with those
-nodesets read 33.25 MHz at tt. With 9 um units the "rc" figure was 11.01 MHz at
-fast_cold, against 17.9 MHz on "c", so C*c was chosen again on "rc" and is now 10 um
-(After extraction on sky130).
+on two cores.
 
 The res_xhigh_po generator draws a unit of l = 1.335 um as 1.34 um, and the extracted
 netlist carries 1.34. The own gm check on the extracted netlist (``make
-gm-generic-extracted``, run by CI) reads 30.08 to 49.37 uA/V, 0.12 to 0.18 uA/V below
-the schematic's 30.20 to 49.55, and a copy of the extracted netlist with the units set
-back to 1.335 um gives the schematic's figures.
+gm-generic-extracted``, run by CI) reads gm 0.11 to 0.18 uA/V below the schematic at
+the five corners, and a copy of the extracted netlist with the units set back to
+1.335 um gives the schematic's gm and supply current to the printed digit.
 
 After extraction on sky130
 --------------------------
 
-The figures are from ``signoff run signoff/sky130.toml`` of 2026-12-25 on the
-extracted netlists, on the working tree over commit 77d9996 with C*c of 10 um. The
-tables are written by ``make doc-tables`` from that run's ``spec/values.csv``. The
-margin is the distance to the nearer bound in the row's unit. The second table is
-the integrator on feedforward_ota_rc, the copy extracted with wire resistance.
+The figures are from ``signoff run signoff/sky130.toml`` (``make signoff-sky130``) of
+2026-12-25 on the extracted netlists, on the working tree over commit 737bf25 with
+the schematics of commit c5a881b, where SIGNOFF PASS held every row and caught all
+five faults. The tables are written by ``make doc-tables`` from that run's
+``spec/values.csv``. The margin is the distance to the nearer bound in the row's
+unit. The second table is the integrator on feedforward_ota_rc, the copy extracted
+with wire resistance. The sky130 figures at -40 and 85 degC are of res_xhigh_po
+without its temperature coefficient, which the library that signoff loads does not
+apply; gm and the supply current are also given with it (gm and supply with the
+generic resistor model), where the supply current reads 204.6 uA at fast_hot after
+extraction against 186.9 uA in the table.
 
 .. include:: tables/feedforward_ota_sky130_extracted.rst
 
@@ -412,32 +441,30 @@ the integrator on feedforward_ota_rc, the copy extracted with wire resistance.
 .. image:: figures/integrator_phase_sky130.png
 
 The plot shows the integrator's excess phase on the extracted block at the five
-corners, dashed without C*c and solid with it, from the run with 9 um units
-(``studies/cstar_sweep/plot``, not drawn again for 10 um). Without C*c the lead
-crosses 1 degree between 4.8 and 7.7 MHz. The sweeps of ``studies/cstar_sweep`` on
-the layout with 10 um units give the least 1 degree frequency over the corners in
-the table below. On "c" 9 um is best, but on "rc" fast_cold keeps a lead at 9 um
-and reads 11.0 MHz. 10 um gives the greatest least frequency over both extractions,
-14.54 MHz on "c" (slow_cold) and 16.14 MHz on "rc".
+corners, dashed without C*c and solid with it (``studies/cstar_sweep/plot``). Without
+C*c the lead crosses 1 degree between 4.9 and 6.6 MHz. C*c was chosen with the sweeps
+of ``studies/cstar_sweep`` on the layout with 10 um units that the design change
+first drew, where 8 um gave the greatest least 1 degree frequency over both
+extractions (19.42 MHz on "c" and 18.96 MHz on "rc"). The same sweeps on the final
+layout with 8 um units give the table below. There 8 and 8.5 um read 16.34 and
+16.74 MHz at least over both extractions, and the layout keeps 8 um.
 
 ============= ========================== ==========================
 C*c side (um) least f1deg on "c" (MHz)   least f1deg on "rc" (MHz)
 ============= ========================== ==========================
-0             4.78 (slow_cold)           4.14 (slow_cold)
-6             7.79 (fast_cold)           not run
-8             11.48 (fast_cold)          8.65 (fast_cold)
-9             19.72 (fast_cold)          11.36 (fast_cold)
-9.5           not run                    14.44 (fast_cold)
-10            14.54 (slow_cold)          16.14 (slow_hot)
-10.5          not run                    13.16 (slow_hot)
-11            9.49 (slow_cold)           10.68 (slow_hot)
-12            6.54 (slow_cold)           7.32 (slow_hot)
-14            3.64 (slow_cold)           not run
+0             4.89 (slow_hot)            5.33 (slow_hot)
+7             10.88 (fast_cold)          not run
+7.5           12.69 (fast_cold)          22.43 (slow_cold)
+8             16.34 (fast_cold)          19.68 (slow_cold)
+8.5           20.53 (slow_cold)          16.74 (slow_cold)
+9             17.49 (slow_cold)          13.77 (slow_cold)
+9.5           14.39 (slow_cold)          not run
+10            11.60 (slow_cold)          not run
 ============= ========================== ==========================
 
 cmloop drives a common-mode current into both outputs of the extracted block and
-reads the peak of (ra + rb)/2 over its low-frequency value. sky130 peaks 1.02 dB
-(fast_hot) to 2.34 dB (slow_hot) at 6.6 to 10 MHz, which leaves 0.66 dB to the
+reads the peak of (ra + rb)/2 over its low-frequency value. sky130 peaks 0.72 dB
+(fast_hot) to 1.84 dB (slow_hot) at 6.6 to 10 MHz, which leaves 1.16 dB to the
 project's 3 dB.
 
 The mismatch rows of signoff draw 20 samples at tt, and the project rows

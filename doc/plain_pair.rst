@@ -11,11 +11,12 @@ against it.
 
 On sky130, plain_pair has its own copy of the OTA's constant-gm bias core with its
 start-up devices (XMU1 to XMU3), so that both cells are biased alike at every
-corner, and it has no bias pin. The core is a beta multiplier of
-nine nfet_01v8 units against two, with five res_xhigh_po units from its source node
-rs to vss, and its PMOS mirror feeds the tail reference, the common-mode diode and the
-cascode-gate diode. The main pair is that of the OTA, four units a side of nfet_01v8
-at W = 1.5 um and L = 3.5 um, with the OTA's cascodes, PMOS output sources and
+corner, and it has no bias pin. The core is a beta multiplier of nine nfet_01v8 units
+against two, all at W = 1.7 um and L = 3.5 um, with five res_xhigh_po units from its
+source node rs to vss, and its PMOS mirror feeds the tail reference, the common-mode
+diode and the cascode-gate diode. The start-up PMOS XMU1 is W = 0.42 um and
+L = 16 um. The main pair is that of the OTA, four units a side of nfet_01v8 at
+W = 1.5 um and L = 3.5 um, with the OTA's cascodes, PMOS output sources and
 common-mode loop.
 
 On sg13g2, plain_pair likewise has its own copy of the OTA's core with the same
@@ -52,22 +53,22 @@ On sky130, vcm is 1.12 V, the value chosen for feedforward_ota, and plain_pair s
 it. The operating-point deck of ``studies/plain_pair/run`` holds the inputs at
 vcm and the outputs at vcm and at outp = vcm +- 0.1 V (outn opposite), and prints the
 magnitude of vds less vdsat of every transistor except the start-up devices, which
-rest in triode or off once the core runs. Its run of 2026-12-24 reads vcm at 1.12 V at
-every corner. Every transistor is saturated at tt, fast_cold and slow_cold. At
-slow_hot and fast_hot, both at 1.62 V, XMP5 is not. It is the PMOS that feeds the
-cascode-gate diode, and the cascode gate sits near 1.52 V, which leaves about 0.1 V
-across it. Every other transistor keeps at least 116 mV at slow_hot and 94 mV at
-fast_hot, the least being a sense device on vcm (XMS1B, XMS2B). At 1.12 V, therefore,
-not every transistor of plain_pair is saturated at the bench's corners.
+rest in triode or off once the core runs. Its run of 2026-12-25 at commit c5a881b
+reads vcm at 1.12 V at every corner. Every transistor is saturated at tt, fast_cold
+and slow_cold. At slow_hot and fast_hot, both at 1.62 V, XMP5 is not. It is the PMOS
+that feeds the cascode-gate diode, and the cascode gate sits near 1.52 V, which leaves
+about 0.1 V across it. Every other transistor keeps at least 109 mV at slow_hot and
+85 mV at fast_hot, the least being a sense device on vcm (XMS1B, XMS2B). At 1.12 V,
+therefore, not every transistor of plain_pair is saturated at the bench's corners.
 
 ========== ================ ========================= =========
 corner     XMP5 (mV)        others, least (mV)        vcasc (V)
 ========== ================ ========================= =========
-tt         157.4            162.4 (XMN3A1)            1.516
-slow_hot   -39.2            115.9 (XMS1B)             1.521
-fast_cold  437.6            179.4 (XMN3A1)            1.433
-slow_cold  126.2            191.6 (XMN3A1)            1.403
-fast_hot   -70.2            93.6 (XMS1B)              1.523
+tt         180.5            157.4 (XMS1B)             1.498
+slow_hot   -29.1            109.3 (XMS1B)             1.515
+fast_cold  455.8            188.5 (XMN3A1)            1.419
+slow_cold  139.6            196.7 (XM1A1)             1.392
+fast_hot   -58.5            84.7 (XMS1B)              1.518
 ========== ================ ========================= =========
 
 The margins are the least over the three output states, and vcasc is taken with the
@@ -195,18 +196,18 @@ The gm figure was compared with half the transconductance of one side of the inp
 pair at the operating point of the gm bench, from @m[gm] of the input devices. For a
 plain pair the two should nearly agree. The operating-point deck of
 ``studies/plain_pair/run`` prints four times @m[gm] of XM1A1 over 2, with the inputs
-and outputs at vcm. Its runs of 2026-12-24 give 42.48 uA/V at tt against the bench's
-42.28 uA/V on sky130, and 0.5 to 0.6 % above the bench at every corner. On sg13g2
-they give 41.21 uA/V at tt against the bench's 41.12 uA/V, and 0.17 to 0.24 % above
-the bench at every corner.
+and outputs at vcm. On sky130 its run of 2026-12-25 at commit c5a881b gives
+40.66 uA/V at tt against the bench's 40.47 uA/V, and 0.47 to 0.57 % above the bench
+at every corner. On sg13g2 the run of 2026-12-24 gives 41.21 uA/V at tt against the
+bench's 41.12 uA/V, and 0.17 to 0.24 % above the bench at every corner.
 
 sky130
 ------
 
-The figures of plain_pair alone were made on 2026-12-24 by
-``studies/plain_pair/run sky130``, which made these two calls on the netlist that
-``make netlists`` wrote from the schematic (``build/netlist/sky130/plain_pair.spice``),
-with vcm at 1.12 V::
+The figures of plain_pair alone were made on 2026-12-25 by ``studies/plain_pair/run``
+on the working tree over commit c5a881b, on the netlist that ``make netlists`` wrote
+from the schematic (``build/netlist/sky130/plain_pair.spice``), with vcm at 1.12 V.
+For sky130 it made these two calls::
 
     signoff sim build/studies/plain_pair/sky130/plain_pair_sky130.toml gm supply psrr \
         integrator startup swing operating --schematic \
@@ -216,11 +217,11 @@ with vcm at 1.12 V::
         --schematic --corner tt --samples 20 -j 2 \
         --out build/studies/plain_pair/sky130/samples
 
-thd_plain_pct is that of the OTA's THD bench, from the call of 2026-12-24 that ran the
-sky130 benches on feedforward_ota::
+thd_plain_pct is that of the OTA's THD bench, from the call of 2026-12-25 that ran the
+sky130 benches on feedforward_ota (``doc/feedforward_ota.rst``, Operating point)::
 
     signoff sim signoff/sky130.toml gm supply psrr integrator thd startup swing replica \
-        --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0 -j 4 \
+        --schematic --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --samples 0 -j 2 \
         --out build/sim_all
 
 The locked rows bind feedforward_ota, so signoff judges none of them on plain_pair,
@@ -229,16 +230,16 @@ and these figures are for comparison only.
 ========== ============= ====== ====== ======= ========== ========= ========== ============ ============= ===========
 corner     thd_plain_pct gm_uav idd_ua psrr_db dc_gain_db f1deg_mhz bias_ratio vcm_error_mv swing_thd_pct swing_cm_mv
 ========== ============= ====== ====== ======= ========== ========= ========== ============ ============= ===========
-tt         3.074         42.28  67.37  160     58.47      3.65      1.000      15.22        0.052         16.62
-slow_hot   2.409         36.57  64.71  160     53.89      3.19      1.000      15.83        0.045         17.08
-fast_cold  4.686         50.87  68.77  160     61.77      4.16      1.000      14.68        0.061         16.62
-slow_cold  7.444         37.97  42.32  160     58.43      2.96      1.000      11.45        0.117         14.23
-fast_hot   1.255         47.07  103.85 160     51.46      4.30      1.000      19.61        0.032         20.64
+tt         3.489         40.47  61.02  160     58.84      3.46      1.000      14.94        0.059         16.46
+slow_hot   2.742         35.12  59.02  160     54.36      3.04      1.000      15.56        0.051         16.90
+fast_cold  5.233         48.60  62.00  160     62.06      3.94      1.000      14.46        0.069         16.56
+slow_cold  8.054         36.36  38.84  160     58.71      2.81      1.000      11.32        0.133         14.30
+fast_hot   1.497         45.02  93.01  160     52.15      4.08      1.000      19.21        0.033         20.23
 ========== ============= ====== ====== ======= ========== ========= ========== ============ ============= ===========
 
-psrr_db is the ceiling at every corner. bias_ratio lies within 5e-6 of 1 for both
-ramps at every corner, and vcm_error_mv is the same for both ramps to within 4 nV.
-The swing bench drove v_od to between 0.3997 and 0.4000 Vpp over the measured periods
+psrr_db is the ceiling at every corner. bias_ratio lies within 2.4e-6 of 1 for both
+ramps at every corner, and vcm_error_mv is the same for both ramps to within 10 nV.
+The swing bench drove v_od to between 0.3996 and 0.4000 Vpp over the measured periods
 at every corner.
 
 The second call drew 20 mismatch samples at tt with signoff's fixed seeds.
@@ -246,17 +247,17 @@ The second call drew 20 mismatch samples at tt with signoff's fixed seeds.
 ========== ============== ==============
 corner     gm_uav         psrr_db
 ========== ============== ==============
-tt         40.49 to 43.89 73.2 to 108.7
+tt         38.80 to 41.99 73.0 to 109.0
 ========== ============== ==============
 
 sky130 after extraction
 -----------------------
 
-The figures after extraction were made on 2026-12-24 by ``make layouts`` followed by
-``studies/plain_pair/run sky130 --extracted``. The script made the two calls of the
-sky130 section without ``--schematic``, so signoff extracted plain_pair from
-``build/gds/sky130/plain_pair.gds`` with Magic and simulated that netlist, with vcm at
-1.12 V::
+The figures after extraction were made on 2026-12-25 on the
+``build/gds/sky130/plain_pair.gds`` that ``make layouts`` wrote on the same tree, by
+``studies/plain_pair/run --extracted``. It made the two calls of
+the sky130 section without ``--schematic``, so signoff extracted plain_pair from the
+GDS with Magic and simulated that netlist, with vcm at 1.12 V::
 
     signoff sim build/studies/plain_pair/sky130-extracted/plain_pair_sky130.toml gm supply \
         psrr integrator startup swing \
@@ -266,7 +267,7 @@ sky130 section without ``--schematic``, so signoff extracted plain_pair from
         --corner tt --samples 20 -j 2 \
         --out build/studies/plain_pair/sky130-extracted/samples
 
-The extracted netlist carries wiring capacitance only (180 capacitors, no wire
+The extracted netlist carries wiring capacitance only (181 capacitors, no wire
 resistance), which is signoff's default for a cell. Both plain_pair instances of the
 swing bench are extracted. The operating-point deck is not run, because it reads @m
 values of devices that extraction renumbers. thd_plain_pct is not given, because the
@@ -275,16 +276,16 @@ THD bench is not among the decks of the study.
 ========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
 corner     gm_uav idd_ua psrr_db dc_gain_db f1deg_mhz bias_ratio vcm_error_mv swing_thd_pct swing_cm_mv
 ========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
-tt         42.17  66.86  60.28   58.51      2.94      1.000      15.18        0.049         16.62
-slow_hot   36.48  64.23  61.26   53.94      2.56      1.000      15.79        0.044         17.08
-fast_cold  50.74  68.26  61.80   61.80      3.36      1.000      14.65        0.057         16.62
-slow_cold  37.87  42.03  59.34   58.46      2.36      1.000      11.42        0.116         14.28
-fast_hot   46.96  102.94 63.76   51.52      3.51      1.000      19.54        0.032         20.58
+tt         40.37  60.59  61.73   58.88      2.78      1.000      14.90        0.057         16.46
+slow_hot   35.05  58.61  60.79   54.40      2.43      1.000      15.52        0.051         16.90
+fast_cold  48.49  61.56  63.32   62.08      3.17      1.000      14.43        0.066         16.57
+slow_cold  36.27  38.59  60.80   58.73      2.24      1.000      11.30        0.134         14.35
+fast_hot   44.92  92.26  63.00   52.21      3.31      1.000      19.16        0.033         20.19
 ========== ====== ====== ======= ========== ========= ========== ============ ============= ===========
 
-bias_ratio lies within 1.4e-5 of 1 for both ramps at every corner, and vcm_error_mv is
-the same for both ramps to within 0.4 uV. The swing bench drove v_od to between
-0.3992 and 0.3999 Vpp over the measured periods at every corner.
+bias_ratio lies within 9.3e-6 of 1 for both ramps at every corner, and vcm_error_mv is
+the same for both ramps to within 0.3 uV. The swing bench drove v_od to between
+0.3991 and 0.4000 Vpp over the measured periods at every corner.
 
 The second call drew 20 mismatch samples at tt with signoff's fixed seeds. The
 schematic's samples are given beside them.
@@ -292,22 +293,22 @@ schematic's samples are given beside them.
 ========== ============== ==============
 figure     extracted      schematic
 ========== ============== ==============
-gm_uav     40.11 to 43.11 40.49 to 43.89
-psrr_db    58.8 to 61.3   73.2 to 108.7
+gm_uav     39.14 to 42.55 38.80 to 41.99
+psrr_db    57.1 to 62.4   73.0 to 109.0
 ========== ============== ==============
 
-psrr_db and f1deg_mhz move the most after extraction. psrr_db falls from the deck's ceiling to between 59.3
-and 63.8 dB, and its samples narrow to 58.8 to 61.3 dB, so the layout rather than
-mismatch now sets it. The extracted netlist couples outn to vdd with 35.3 fF and outp
-with 21.2 fF. At 1 MHz the 14.1 fF difference alone carries about 44 nA/V from vdd to
-(i_outp - i_outn) / 2, which against a gm of 42.17 uA/V gives about 59.6 dB at tt,
-near the 60.3 dB measured. f1deg_mhz is 18 to 20 % lower at every corner with the
-added wiring capacitance. gm_uav is 0.2 to 0.3 % lower and idd_ua 0.7 to 0.9 % lower
-at every corner. The extracted netlist gives each res_xhigh_po unit of the bias core
-L = 1.34 um where the schematic has 1.335 um, and a longer resistor lowers the current
-of the constant-gm core, which is consistent with both. dc_gain_db rises by less than
-0.07 dB, vcm_error_mv and swing_cm_mv move by less than 0.07 mV, and swing_thd_pct is
-lower by at most 0.0041 percentage points.
+psrr_db and f1deg_mhz move the most after extraction. psrr_db falls from the deck's
+ceiling to between 60.8 and 63.3 dB, and its samples lie between 57.1 and 62.4 dB, so
+the layout rather than mismatch now sets it. The extracted netlist couples outn to vdd
+with 33.0 fF and outp with 23.0 fF. At 1 MHz the 10.0 fF difference alone carries
+about 31 nA/V from vdd to (i_outp - i_outn) / 2, which against a gm of 40.37 uA/V
+gives about 62.2 dB at tt, near the 61.7 dB measured. f1deg_mhz is 19 to 20 % lower
+at every corner with the added wiring capacitance. gm_uav is 0.2 % lower and idd_ua
+0.6 to 0.8 % lower at every corner. The extracted netlist gives each res_xhigh_po unit
+of the bias core L = 1.34 um where the schematic has 1.335 um, and a longer resistor
+lowers the current of the constant-gm core, which is consistent with both. dc_gain_db
+rises by less than 0.07 dB, vcm_error_mv and swing_cm_mv move by less than 0.06 mV,
+and swing_thd_pct moves by at most 0.0027 percentage points.
 
 plain_pair has no rows of its own. Every row of ``signoff/sky130.limits.toml`` that
 reads these figures names feedforward_ota, so plain_pair is held to none of the limits
@@ -319,21 +320,22 @@ psrr_db is the deck's ceiling at every corner, so it gives no margin.
 ================ ==================== =============== ====================== ====== ================
 figure           OTA row              limit           worst after extraction margin schematic margin
 ================ ==================== =============== ====================== ====== ================
-gm_uav           gm_uav               30 to 50 uA/V   50.74 (fast_cold)      -0.74  -0.87
-idd_ua           supply_ua            at most 250 uA  102.94 (fast_hot)      147.1  146.1
-psrr_db          psrr_db              at least 40 dB  59.34 (slow_cold)      19.34  none
-dc_gain_db       dc_gain_db           at least 40 dB  51.52 (fast_hot)       11.52  11.46
-f1deg_mhz        excess_phase_mhz     at least 10 MHz 2.36 (slow_cold)       -7.64  -7.04
-bias_ratio       startup_ratio        0.9 to 1.1      0.999987 (slow_cold)   0.100  0.100
-vcm_error_mv     startup_vcm_error_mv at most 20 mV   19.54 (fast_hot)       0.46   0.39
-swing_thd_pct    swing_thd_pct        at most 1 %     0.116 (slow_cold)      0.884  0.883
-swing_cm_mv      swing_cm_mv          at most 20 mV   20.58 (fast_hot)       -0.58  -0.64
-gm_uav, samples  gm_mismatch_uav      30 to 50 uA/V   43.11 (tt)             6.89   6.11
-psrr_db, samples psrr_mismatch_db     at least 40 dB  58.76 (tt)             18.76  33.15
+gm_uav           gm_uav               30 to 50 uA/V   48.49 (fast_cold)      1.51   1.40
+idd_ua           supply_ua            at most 250 uA  92.26 (fast_hot)       157.7  157.0
+psrr_db          psrr_db              at least 40 dB  60.79 (slow_hot)       20.79  none
+dc_gain_db       dc_gain_db           at least 40 dB  52.21 (fast_hot)       12.21  12.15
+f1deg_mhz        excess_phase_mhz     at least 10 MHz 2.24 (slow_cold)       -7.76  -7.19
+bias_ratio       startup_ratio        0.9 to 1.1      0.999991 (slow_cold)   0.100  0.100
+vcm_error_mv     startup_vcm_error_mv at most 20 mV   19.16 (fast_hot)       0.84   0.79
+swing_thd_pct    swing_thd_pct        at most 1 %     0.134 (slow_cold)      0.866  0.867
+swing_cm_mv      swing_cm_mv          at most 20 mV   20.19 (fast_hot)       -0.19  -0.23
+gm_uav, samples  gm_mismatch_uav      30 to 50 uA/V   42.55 (tt)             7.45   8.01
+psrr_db, samples psrr_mismatch_db     at least 40 dB  57.07 (tt)             17.07  33.00
 ================ ==================== =============== ====================== ====== ================
 
-gm_uav at fast_cold, f1deg_mhz at every corner and swing_cm_mv at fast_hot lie outside
-the OTA's limits after extraction, as they do on the schematic.
+f1deg_mhz at every corner and swing_cm_mv at fast_hot lie outside the OTA's limits
+after extraction, as they do on the schematic. gm_uav, which lay above 50 uA/V at
+fast_cold before commit c5a881b, now lies within 30 to 50 uA/V at every corner on both.
 
 sg13g2
 ------

@@ -84,41 +84,43 @@ reference's single-ended form. The block's gm, (i_outp - i_outn) / (2 v_id), is 
 a plain pair.
 
 Both cells were simulated on sky130 at tt by ``studies/thd_amplitude/run`` on
-2026-12-24, with the THD bench's method at differential input amplitudes from 0.05 to
+2026-12-25, with the THD bench's method at differential input amplitudes from 0.05 to
 0.6 Vpp. The script writes ``doc/theory/thd_amplitude_sky130.csv``. The peak
 differential input is half the amplitude in Vpp, so x = Vpp / (4 (VGS - VT)). VGS - VT
-is taken as vgs - vth of XM1A1 at the operating point, which is 221.0 mV in plain_pair
-and 220.2 mV in feedforward_ota. The figure converts with the first, and 0.6 Vpp is
-then x = 0.68. The figures are those of the run at commit 94bb94b.
+is taken as vgs - vth of XM1A1 at the operating point, which is 211.1 mV in plain_pair
+and 210.2 mV in feedforward_ota. The figure converts with the first, and 0.6 Vpp is
+then x = 0.71, just beyond the plain pair's saturation point at sqrt(2)/2. The figures
+are those of the run at commit c5a881b.
 
 .. figure:: theory/thd_sky130.png
 
    THD of i_outp - i_outn against the differential input amplitude on sky130 at tt,
    beside equation (3) for the plain pair and the linearized circuit. The top axis gives
-   x. Made by ``python3 doc/theory_plots.py`` on 2026-12-24 from the table of
+   x. Made by ``python3 doc/theory_plots.py`` on 2026-12-25 from the table of
    ``studies/thd_amplitude/run``.
 
-plain_pair follows equation (3) to within 5 % at every amplitude. It lies 1.3 % below
-the curve at 0.05 Vpp, 3.0 % above it at 0.4 Vpp and 4.1 % below it at 0.6 Vpp, near
+plain_pair follows equation (3) to within 5 % up to 0.5 Vpp. It lies 1.8 % above the
+curve at 0.05 Vpp, 5.0 % above it at 0.4 Vpp and 7.1 % below it at 0.6 Vpp, beyond
 the saturation point. feedforward_ota does not follow the x^8 law of the linearized
-circuit. Its THD is set by the third harmonic and grows as the square of the
-amplitude, 35.0 to 35.1 dB below plain_pair up to 0.3 Vpp and 33.7 dB below it at
-0.6 Vpp, so the cell leaves about 1/57 of the main pair's third-order term where the
-theory, with g R = 1 and square-law devices, cancels all of it. The cell therefore lies far above
-the theory curve at small amplitude (0.012 % against 1.6e-5 % at 0.2 Vpp) and meets
-it near 0.6 Vpp (0.168 % against 0.16 %). The theory columns below are equation (3)
-for the plain pair and for the linearized circuit at the same x.
+circuit. Its THD is set by the third harmonic and grows about as the square of the
+amplitude, 34.2 to 34.7 dB below plain_pair up to 0.3 Vpp and 33.7 dB below it at
+0.6 Vpp, so the cell leaves about 1/51 of the main pair's third-order term where the
+theory, with g R = 1 and square-law devices, cancels all of it. The cell therefore lies
+far above the theory curve at small amplitude (0.0143 % against 2.3e-5 % at 0.2 Vpp)
+and crosses it between 0.5 and 0.6 Vpp (0.188 % against 0.24 % at 0.6 Vpp). The theory
+columns below are equation (3) for the plain pair and for the linearized circuit at
+the same x.
 
 =========== ======= ================ ============ ===================== ============
 input (Vpp) x       plain_pair (%)   theory (%)   feedforward_ota (%)   theory (%)
 =========== ======= ================ ============ ===================== ============
-0.05        0.057   0.0396           0.0401       0.000699              2.4e-10
-0.1         0.113   0.160            0.161        0.00282               6.1e-8
-0.2         0.226   0.664            0.663        0.0118                1.6e-5
-0.3         0.339   1.59             1.56         0.0284                4.3e-4
-0.4         0.452   3.07             2.98         0.0553                0.0047
-0.5         0.566   5.26             5.15         0.0979                0.031
-0.6         0.679   8.19             8.53         0.168                 0.16
+0.05        0.059   0.0447           0.0439       0.000868              3.4e-10
+0.1         0.118   0.181            0.177        0.00349               8.8e-8
+0.2         0.237   0.753            0.730        0.0143                2.3e-5
+0.3         0.355   1.81             1.73         0.0334                6.3e-4
+0.4         0.474   3.49             3.32         0.0618                0.0069
+0.5         0.592   5.94             5.81         0.102                 0.046
+0.6         0.711   9.13             9.83         0.188                 0.24
 =========== ======= ================ ============ ===================== ============
 
 Integrator

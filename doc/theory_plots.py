@@ -24,7 +24,7 @@ SIMULATED = ROOT / "doc" / "theory" / "thd_amplitude_sky130.csv"
 COLUMNS = ("amplitude_vpp", "thd_plain_pct", "thd_ota_pct")
 CELLS = [("pair", "plain pair", "plain_pair", "thd_plain_pct"),
          ("feedforward", "linearized circuit", "feedforward_ota", "thd_ota_pct")]
-OVERDRIVE = 0.2210
+OVERDRIVE = 0.2111
 
 
 def figure(title, ylabel):

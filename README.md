@@ -23,7 +23,7 @@ The OTA, feedforward_ota, exists as a schematic on both kits with its own consta
 
 On sg13g2, R and the bias resistor are rppd units, not the rhigh that the requirements name, because rhigh spreads 2.205 over the corners against the 1.67 that the gm band of 30 to 50 uA/V allows, while rppd spreads 1.246 (`studies/resistor_corners`). rhigh stays a primitive with its own test cells. The reference cell plain_pair, the OTA's main pair alone with its tail, cascodes, sources, common-mode loop and bias, is drawn in xschem for both kits (`doc/plain_pair.rst`). It was resized with the OTA on each kit and takes its bias from a copy of the same core. It is laid out on both kits from the same primitives. `dacprims.analysis` recomputes the reference paper's theory (`doc/theory.rst`) and measures THD and excess phase for the benches.
 
-On sky130 the library that signoff loads gives res_xhigh_po no temperature coefficient, so the project's own check `make gm-generic` runs the gm bench on the kit's libs.tech/ngspice models beside signoff's gm rows, and `make gm-generic-extracted` runs it on the extracted netlist. CI runs both.
+On sky130 the library that signoff loads gives res_xhigh_po no temperature coefficient, so the sky130 figures at -40 and 85 degC are of res_xhigh_po without it. The project's own check `make gm-generic` therefore runs the gm bench on the kit's libs.tech/ngspice models, with every res_xhigh_po as the generic model, and reads gm and the supply current at the five corners and at the crossings of passives against transistors and of slow and cold at high supply, beside signoff's gm and supply rows. `make gm-generic-extracted` runs it on the extracted netlist. CI runs both, and a row of the check that fails is open only while `signoff/pending` lists it.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
