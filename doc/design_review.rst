@@ -705,8 +705,8 @@ L1 to L6. The figures of the state column are from the runs named there.
      - Done. Every bench of both configurations runs the check. 100 samples at tt
        on the extracted netlists (``signoff sim ... gm psrr thd --samples 100``,
        outside CI, 2026-12-25) all converged within the rails. sky130 read
-       thd_pct 0.106 to 0.286 %, gm_uav 37.08 to 40.24 and psrr_db 43.40 to
-       58.76 dB, sg13g2 (with the error gate strings) 0.163 to 0.254 %, 38.64 to
+       thd_pct 0.133 to 0.409 %, gm_uav 37.17 to 40.37 and psrr_db 40.96 to
+       70.49 dB, sg13g2 (with the error gate strings) 0.163 to 0.254 %, 38.64 to
        39.70 and 49.62 to 56.96 dB.
    * - L4
      - Nothing required the two halves of a matched pair to be equal.

@@ -471,17 +471,21 @@ The mismatch rows of signoff draw 20 samples at tt, and the project rows
 psrr_mismatch_corners_db and thd_mismatch_corners_pct draw 20 at slow_hot and
 fast_cold. A run of 100 samples at tt on the extracted netlists, outside CI
 (``signoff sim signoff/sky130.toml gm psrr thd --corner tt --samples 100 -j 2 --out
-/tmp/mc100/sky130`` of 2026-12-25, 11 minutes on two cores), converged within the
-rails in every sample and read the figures below.
+/tmp/mc100/sky130`` of 2026-12-25 on the layout of commit c5a881b, 21 minutes while
+other runs shared the cores), converged within the rails in every sample and read the
+figures below.
 
 ========= ===================== ======== ===========
 figure    range over 100        limit    worst at
 ========= ===================== ======== ===========
-thd_pct   0.106 to 0.286 %      1 %      sample 96
-margin_db 20.24 to 29.16 dB     10 dB
-gm_uav    37.08 to 40.24 uA/V   30 to 50 sample 35
-psrr_db   43.40 to 58.76 dB     40 dB    sample 48
+thd_pct   0.133 to 0.409 %      1 %      sample 83
+margin_db 19.05 to 29.61 dB     10 dB
+gm_uav    37.17 to 40.37 uA/V   30 to 50 sample 62
+psrr_db   40.96 to 70.49 dB     40 dB    sample 34
 ========= ===================== ======== ===========
+
+The least psrr_db of the 100 samples keeps 0.96 dB to its limit, against 5.63 dB in
+the 20 samples of signoff's row, so the row's margin rests on the draw.
 
 sg13g2
 ------
