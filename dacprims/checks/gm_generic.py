@@ -508,7 +508,8 @@ def judge_unit(resistances, expected=UNIT_RATIOS, tolerance=UNIT_TOLERANCE):
 
 
 def check(netlist, cell="feedforward_ota", parameters=PARAMETER_FILE, output=OUTPUT, timeout=TIMEOUT):
-    """Simulate gm at every corner and the unit at tt, slow_cold and fast_hot. Returns what report() prints."""
+    """Simulate gm and the supply current at every corner and crossing, and the unit at tt, slow_cold and
+    fast_hot. Returns what report() prints."""
     if shutil.which("ngspice") is None:
         raise CheckError("ngspice is not on PATH")
     try:

@@ -29,18 +29,18 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. A run of 2026-12-25 at commit 9bf16aa on a fresh clone with an empty HOME, under `taskset -c 0,1`, took 43 min 18 s on two cores and ended with SIGNOFF PASS on both kits. Its figures are those of the signoff runs that the datasheet tables name, to the printed digit.
+`.ci/run` installs what it uses, runs `make test`, builds every netlist and layout from source, runs the own rule and gm checks and `signoff run` on both kits side by side, and prints `signoff/pending`. It prints the time of each stage. A run of 2026-12-25 at commit 7595df9 on a fresh clone with an empty HOME, under `taskset -c 0,1`, ended with SIGNOFF PASS on both kits and exit status 0, but took 75 min 45 s on two cores, over the hour that CI must keep to. Its sky130 figures are those of the signoff run that the datasheet tables name, to the printed digit.
 
 | stage | time (s) |
 |---|---|
-| install | 13 |
-| test | 111 |
-| build | 6 |
+| install | 20 |
+| test | 178 |
+| build | 12 |
 | own rules | 1 |
-| own gm (schematic and extracted) | 26 |
-| signoff, both kits side by side | 2441 |
+| own gm (schematic and extracted) | 57 |
+| signoff, both kits side by side | 4276 |
 
-Of the signoff stage, the sky130 spec group took 1941 s and its faults 274 s, and the sg13g2 spec group 2209 s and its faults 231 s, the two kits sharing the two cores. The run of 2026-12-24 at commit 4baeae9, before the replica-loop, "rc" and mismatch-corner benches, took 26 min 36 s.
+Of the signoff stage, the sky130 spec group took 3632 s and its faults 533 s, and the sg13g2 spec group 3516 s and its faults 759 s, the two kits sharing the two cores. The run of 2026-12-25 at commit 9bf16aa took 43 min 18 s, its sky130 spec group 1941 s and its sg13g2 spec group 2209 s. The sg13g2 design is the same in both runs, and one sky130 thd deck at fast_cold with two samples ran in 71.7 s on this design against 82.8 s on the design before it, so the longer run does not come from the sky130 change. Its cause is not found.
 
 Each kit's signoff run extracts both blocks and the copy feedforward_ota_rc, runs every bench at the five corners, the mismatch rows with 20 samples at tt and the project's mismatch rows with 20 samples at slow_hot and fast_cold on the extracted netlists, and builds and runs its faults: five on sky130, six on sg13g2.
 
