@@ -40,7 +40,7 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 | own gm (schematic and extracted) | 57 |
 | signoff, both kits side by side | 4276 |
 
-Of the signoff stage, the sky130 spec group took 3632 s and its faults 533 s, and the sg13g2 spec group 3516 s and its faults 759 s, the two kits sharing the two cores. The run of 2026-12-25 at commit 9bf16aa took 43 min 18 s, its sky130 spec group 1941 s and its sg13g2 spec group 2209 s. The sg13g2 design is the same in both runs, and one sky130 thd deck at fast_cold with two samples ran in 71.7 s on this design against 82.8 s on the design before it, so the longer run does not come from the sky130 change. Its cause is not found.
+Of the signoff stage, the sky130 spec group took 3632 s and its faults 533 s, and the sg13g2 spec group 3516 s and its faults 759 s, the two kits sharing the two cores. The run of 2026-12-25 at commit 9bf16aa took 43 min 18 s, its sky130 spec group 1941 s and its sg13g2 spec group 2209 s. The sg13g2 design is the same in both runs, and one sky130 thd deck at fast_cold with two samples ran in 71.7 s on this design against 82.8 s on the design before it, so the longer run does not come from the sky130 change. Its cause is not found. A second run at commit cf097b8, with a copy of shared beside it and nothing else running, took 83 min 1 s and ended the same way, with the signoff stage at 4698 s.
 
 Each kit's signoff run extracts both blocks and the copy feedforward_ota_rc, runs every bench at the five corners, the mismatch rows with 20 samples at tt and the project's mismatch rows with 20 samples at slow_hot and fast_cold on the extracted netlists, and builds and runs its faults: five on sky130, six on sg13g2.
 
